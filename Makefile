@@ -1,0 +1,37 @@
+# OPHLO: build, simulate and check. `make check` is the test command that CI runs.
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all sim test check signoff window halfstep clean
+
+all: test
+
+# The whole oscillator from enable at one corner (osc bench): make sim CORNER=ss_cold
+sim:
+	signoff sim signoff/ophlo.toml osc --corner $(CORNER)
+
+# The project's own tests (measurement code, bench wiring, Tian's probe on a known loop).
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Tests, then `signoff run`, whole, on each configuration in signoff/.
+check: test signoff
+
+signoff:
+	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# The regulator's window (D2) at VDD 1.14 and 1.32 V at every corner, into docs/window.md.
+window:
+	@set -e; for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/ophlo.toml window --corner $$c --at vdd=1.14,1.32 --out build/window/$$c; \
+	done
+	$(PYTHON) tools/window_table.py build/window > docs/window.md
+
+# The trim bench with its largest time step halved (D13): compare with a normal run.
+halfstep:
+	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+"""Trim-code choice and supply-pushing figures of the trim bench."""
+
+import math
+
+F_TARGET = 1.2e9
+
+
+class TrimError(ValueError):
+    """Inputs that do not allow a code choice or a pushing figure."""
+
+
+def _finite_positive(values, what):
+    vals = [float(v) for v in values]
+    if not vals:
+        raise TrimError(f"no {what}")
+    for v in vals:
+        if not (math.isfinite(v) and v > 0):
+            raise TrimError(f"{what}: {v!r} is not a finite positive frequency")
+    return vals
+
+
+def choose_code(freqs, target=F_TARGET, scale=1.0):
+    """Index of the code whose predicted frequency, times `scale` (the measured ratio of a
+    transient frequency to its .ac prediction), lies nearest `target`. Ties go to the lower
+    code."""
+    vals = _finite_positive(freqs, "predicted frequencies")
+    if not (math.isfinite(scale) and scale > 0):
+        raise TrimError(f"scale {scale!r} is not finite and positive")
+    errors = [abs(f * scale - target) for f in vals]
+    return min(range(len(vals)), key=lambda k: (errors[k], k))
+
+
+def freq_error_pct(freq, target=F_TARGET):
+    """|f - target| / target in percent."""
+    (f,) = _finite_positive([freq], "frequency")
+    return 100.0 * abs(f - target) / target
+
+
+def pushing_ppm(freq_by_vdd, reference_vdd):
+    """Highest minus lowest frequency over all supply points, in ppm of the frequency at
+    `reference_vdd` (which must be one of the points). At least two points are needed."""
+    if len(freq_by_vdd) < 2:
+        raise TrimError("pushing needs at least two supply points")
+    vals = _finite_positive(freq_by_vdd.values(), "frequencies")
+    if reference_vdd not in freq_by_vdd:
+        raise TrimError(f"reference supply {reference_vdd} is not among the points")
+    return 1e6 * (max(vals) - min(vals)) / freq_by_vdd[reference_vdd]

@@ -1,0 +1,35 @@
+# Recorded attempts at rows not met
+
+Each row of the OPHLO specification that is still missed keeps its attempts here: what was tried,
+the figure it gave, and the run that gave it. A row stays on the pending list (signoff/pending)
+with its best figure until it is met.
+
+## psrr_dc: rejection from VDD to VCT at DC, at least 30 dB at every corner (R3)
+
+Analysis (architecture, "Regulator"; D4). With the core as a current-source load, the DC
+rejection of the FVF is gm1 / ((g_o1 + g_osink)(1 + g_opass/gm_pass)): XD must follow VDD so
+that the pass device's Vsg stays put, and the current that XD's conductances then draw must come
+from M1, whose gate is held by VREF. The plan budgets gm1/(g_o1 + g_osink) >= 200. The kit gives
+far less where the D2 window is tight: M1 sits at its saturation edge at ff_hot and 1.32 V
+(gm1/g_o1 ~ 15) and the sink at its edge at ss_cold and 1.14 V (gm1/g_osink ~ 30), with the pass
+in triode there (g_opass/gm_pass ~ 1). A device check at 0.45 mA (tt) gave an NMOS Early
+voltage of only 1.6-3.7 V at Vds 0.2-0.4 V for L = 1, 2 or 4 um, so a longer sink does not help.
+
+| attempt | what | dc_db tt / ss_cold / ff_hot | run |
+|---|---|---|---|
+| 1 | first cut: M1 48 um/0.3 um, pass 60 um, sink on NB | 3.5 / - / - (VCT 1.07 V, sink in triode) | regulator block bench, tt |
+| 2 | sizing sweep of about 110 points: M1 W 192-768 um and L 0.13-1 um, sink 6-12 units, pass 60-160 um; best: M1 384/0.25 um, sink 9 units, pass 70 um, Cc 1.35 pF, VREF cap 1.35 pF | 27.5 / 21.7 / 21.5 | psrr bench of the whole circuit, each corner |
+| 3 | (a) a wide, long sink (180 um/2 um, 720 um/4 um) on a local bias with a lower Vds,sat, pass 40-70 um: 18 + 16 points, best 23.7 / 20.3 / 21.7; (b) feed-forward injectors from VDD into XD with ground-referenced gates (4 um/1 um on VSS, 16 um/1 um on NB), sink 12 units, pass 75 um: best of about 40 points | 29.5 / 29.2 / 31.3 | psrr bench of the whole circuit, each corner |
+
+Attempt 3 (b) is the design now. Its costs, from the window bench: rejection at the other end of
+the supply range is lower (24.0 dB at tt and 25.2 dB at ss_cold at 1.32 V, against 27.7 and 28.5
+for attempt 2), M1 is 38 mV out of saturation at ff_hot and 1.32 V (attempt 2: at its edge), and
+M1's current there is 0.335 mA (budget 0.4-0.6 mA). Pushing, which the rejection serves, is far
+inside its limit either way: trim bench at ss_cold, 30.8 ppm with attempt 2 and 15.2 ppm with
+attempt 3. A mismatch check of attempt 3 at tt (5 samples, regulator block bench) gave 29.4-30.3
+dB. What is left to try is outside the plan's allowed means: gain at XD (a cascode on M1 or an
+added stage), which the D2 window has no room for at ff_hot and 1.32 V.
+
+## Time step of the trim bench (D13)
+
+See the "halfstep" record below (`make halfstep`).

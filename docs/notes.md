@@ -1,0 +1,71 @@
+# OPHLO design notes: failures met, their causes and fixes
+
+Each entry: what failed, its cause, its fix (or that it stays open). Figures name the run that
+showed them; "block bench" means a bench of that block alone with its neighbours as load, run at
+one corner with `signoff sim` while designing (not part of CI).
+
+## Tail (ophlo_tail)
+
+- **Tail mirror in triode at 2.0 mA.** First cut: 2 um/1 um units, 44 in the mirror. An operating
+  point at tt gave TAIL = 0.29 V against a mirror Vds,sat of ~0.3 V: 1.99 mA instead of 2.2, and
+  an output conductance of 1.9 mS. Cause: too little W for the current at the pair's common-source
+  level. Fix: 4 um/1 um units, 48 in the mirror: 2.27 mA, TAIL 0.32 V, 0.86 mS (same run).
+
+## Core (ophlo_core)
+
+- **Pair gm below the planned 3x critical.** At 1.1 mA a device, 60 um/0.13 um gave 11 mS
+  (1.6x the 7.1 mS critical gm). Cause: the plan's 3x needs gm/Id ~ 19/V, weak inversion, at
+  several times the gate capacitance. Fix for the first cut: 96 um (13.4 mS, 1.9x); start-up is
+  fast anyway (osc bench: t90 36 ns at tt), so the margin is kept as it is, to be checked at
+  ss 85 C (D10).
+
+## Regulator (ophlo_fvf)
+
+- **First cut starved.** M1 48 um/0.3 um and a 60 um pass gave VCT = 1.07 V at tt, the sink in
+  triode and 3.5 dB of DC rejection (block bench). Cause: the PMOS needs far more Vsg at 0.4 mA
+  than planned. Fix: a wide M1 in moderate inversion (384 um/0.25 um) and the pass sized from a
+  corner sweep.
+- **DC rejection under 30 dB at every corner (open).** 27.5 dB at tt, 21.7 dB at ss_cold and
+  21.5 dB at ff_hot (psrr bench). Cause: rejection is (g_o1 + g_osink)/gm1 x (1 + g_opass/gm_pass)
+  and the kit gives gm1/g_o1 ~ 15 where M1 sits at its saturation edge (ff_hot, 1.32 V) and
+  gm1/g_osink ~ 30 where the sink sits at its edge (ss_cold, 1.14 V); the pass is in triode at
+  ss_cold (g_opass/gm_pass ~ 1). A sweep of about 110 sizings (M1 W 192-768 um, L 0.13-1 um;
+  sink 6-12 units; pass 60-160 um) found the best worst corner at 21.5-22.4 dB: widening the pass
+  helps ss_cold and hurts ff_hot. Attempts are recorded in docs/attempts.md; the row stays pending.
+- **Probe orientation.** Of the four ways to place Tian's probe, three gave a wrong phase margin
+  (23, 25 or 106 deg against 49.36 analytic) on the known loop (tests/cases/tian_known.sp). Fix:
+  Vx from XD (+) to XG, Ix into XD, as the loop bench has it.
+- **10 MHz rejection depends on VREF's source impedance.** 20.2 dB at 1 kohm but 14.0 dB at
+  10 kohm at ss_cold (block bench). Cause: VDD reaches VREF through M1's gate-drain capacitance.
+  Fix: a 1.35 pF MIM from VREF to VSS inside the regulator, and a datasheet limit of 1 kohm on
+  VREF's source impedance (second plan review, case 2).
+- **A PMOS sized with 48 um fingers showed Vsg rising with W.** Cause: finger width outside the
+  model's range. Fix: fingers of 5 um or less everywhere.
+
+## Capacitor bank (ophlo_bank)
+
+- **Fixed capacitor 1 % high.** 2 x 27 um x 27 um put code 8 at 1211.5 MHz (bank block bench).
+  Cause: the core's capacitance was estimated. Fix: 2 x 27.35 um: 1199.7 MHz.
+- **The widest step is at wcs, not bcs as the plan says.** ss_cold 1.278 %, ff_hot 1.216 %
+  (bank block bench). Cause: the core, buffer and wire capacitance do not scale with the MIM
+  corner. No fix needed: under 1.5 % everywhere.
+
+## Buffer (ophlo_buf)
+
+- **No CLK at ss_cold.** Stage-1 inverters of 0.5/1 um had a gain of ~1.3 at 1.2 GHz, so stage 2
+  never crossed its trip point and the latch stuck. Fix: stage 1 at 2 um N, latch weakened to
+  0.2/0.3 um at L = 0.26 um.
+- **Duty 54-56 % at tt and ss_cold.** Cause: P/N = 2 trips above VDD/2 and a weak NAND PMOS.
+  Fix: P/N = 1.5 everywhere (trip within 3 mV of VDD/2 at all three corners), NAND PMOS 5 um.
+- **Swing 90.4 % at ss_cold.** Cause: ~80 ps edges of a 2/4 um driver into the buf_4 and 20 fF.
+  Fix: a 4/6 um driver: ~35 ps edges, 94 %.
+- **128 uA with EN low.** Cause: both stage-1 inputs pulled high fought the latch. Fix: one side
+  to VDD, the other to VSS, with dummy switches for equal capacitance: 8-20 uA.
+- **Load drop near the 0.35 V limit** (0.33 V nominal, 0.354 V in mismatch with a 3.2 um rppd).
+  Fix: 3.0 um: 0.29-0.31 V nominal, at most 0.335 V over the samples.
+
+## Benches
+
+- **osc transient over 90 s.** 500 ns at a 4 ps largest step took 3 min 11 s with the whole
+  circuit. Cause: the buffer's ~35 ps edges and ~100 PSP devices. Fix: 300 ns (EN at 20 ns,
+  t90 ~ 36 ns) and a 10 ps largest step: 57 s; fout moved 0.12 % (1206.5 to 1205.0 MHz at tt).
