@@ -39,7 +39,36 @@ yet. Sign-off: **SIGNOFF OPEN** (results below; open items in `signoff/pending`)
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run: `.ci/run` on a clean clone of commit 216fe2f
+(2026-12-25, `signoff run signoff/ophlo.toml`, 343 s on 8 cores), every block as transistors on
+its schematic (no layout yet), at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, wcs,
+1.14 V, -40 C) and ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench.
+
+| row (the OPHLO specification) | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| clock_typical: CLK at code 8 | 1140-1260 MHz | 1205.1 | - | - | met |
+| clock_duty | 40-60 % | 50.6 | 51.1 | 50.1 | met |
+| clock_swing | >= 90 % of VDD | 94.6 | 94.0 | 95.2 | met |
+| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 41.5 | 71.7 | 40.0 | met |
+| startup_amplitude (R5): differential peak | >= 250 mV | 630 | 575 | 680 | met |
+| supply_current (R6), buffer and bias included | <= 5 mA | 3.47 | - | - | met |
+| freq_trim (R1): error at the chosen code | <= 1 % | 0.52 (code 7) | 0.39 (code 11) | 0.26 (code 3) | met (schematic; R1 asks extracted) |
+| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 27.9 | 15.2 | 42.8 | met (schematic; R2 asks extracted) |
+| pushing_goal (S2, stretch) | <= 200 ppm | 27.9 | 15.2 | 42.8 | met |
+| bank_step: largest step, 30 mismatch samples | <= 2 % | 1.212-1.286 over the 90 runs, worst at ss_cold | | | met |
+| psrr_dc (R3) | >= 30 dB | 29.5 | 29.2 | 31.3 | **missed** (pending, three attempts) |
+| psrr_10mhz (R3) | >= 20 dB | 27.9 | 21.9 | 25.2 | met |
+| phase_margin (R4) | >= 50 deg | 73.5 | 93.9 | 71.9 | met |
+| phase_margin_vref_range (own row), VREF at 1 ohm / 1 kohm | >= 50 deg | 67.7 / 73.5 | 87.8 / 93.9 | 63.5 / 71.9 | met |
+| psrr_10mhz_vref_range (own row), VREF at 1 ohm / 1 kohm | >= 20 dB | 29.9 / 27.9 | 22.7 / 21.9 | 26.6 / 25.2 | met |
+| spur (R7), model | <= -40 dBc | not built yet | | | pending |
+| model_agreement, model | <= 0.5 % | not built yet | | | pending |
+| phase_noise (S1, stretch) | <= -95 dBc/Hz | not built yet | | | - |
+
+Fault 1 (M1's n-well on VDD) is caught on psrr_10mhz in that run; its entry on psrr_dc waits
+for that row to be met. The time step of the trim bench, halved once (`make halfstep` at tt, same
+commit's circuit): the frequency at the chosen code moved by 0.025 % (1194.0 against 1193.7 MHz)
+and pushing from 27.9 to 24.3 ppm.
 
 ## Using the IP
 

@@ -32,4 +32,13 @@ added stage), which the D2 window has no room for at ff_hot and 1.32 V.
 
 ## Time step of the trim bench (D13)
 
-See the "halfstep" record below (`make halfstep`).
+Not a missed row: the record of the one run with the largest time step halved. `make halfstep
+CORNER=tt` (2 ps) against the trim bench of the CI run of commit 216fe2f (4 ps), same circuit:
+
+| largest step | code | f at 1.2 V | freq_error_pct | pushing_ppm |
+|---|---|---|---|---|
+| 4 ps (CI) | 7 | 1193.70 MHz | 0.525 | 27.9 |
+| 2 ps | 7 | 1194.0 MHz | 0.503 | 24.3 |
+
+The absolute frequency moves by 0.025 % (the integration error of the larger step), inside the
+1 % trim row by far; pushing, a difference at identical numerics, moves by 3.6 ppm.

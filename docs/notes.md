@@ -32,6 +32,21 @@ one corner with `signoff sim` while designing (not part of CI).
   ss_cold (g_opass/gm_pass ~ 1). A sweep of about 110 sizings (M1 W 192-768 um, L 0.13-1 um;
   sink 6-12 units; pass 60-160 um) found the best worst corner at 21.5-22.4 dB: widening the pass
   helps ss_cold and hurts ff_hot. Attempts are recorded in docs/attempts.md; the row stays pending.
+- **A local low-Vds,sat sink bias lowered the rejection** (attempt 3 (a): 27.5 to 23.7 dB at
+  tt, regulator block bench). Cause: the bias branch sees the whole supply swing; the 4/1 um unit
+  on NB moved the local bias by 34 mV/V, so the sink drew 156 uA/V more from XD, about 58 % of
+  the conductance that sets the rejection. A low-drift version (PMOS mirror) recovered only to
+  24.4 dB. Dropped.
+- **A longer sink does not lower its output conductance here.** A device check at 0.45 mA (tt)
+  gave an NMOS Early voltage of 1.6-3.7 V at Vds 0.2-0.4 V for L = 1, 2 and 4 um; wide
+  weak-inversion sinks were worse. Narrowing the pass to use the extra margin then starved
+  ss_cold (4-16 dB at 40-60 um). Dropped.
+- **One feed-forward injector helps one corner only.** On NB it overcorrects tt and leaves
+  ss_cold; on VSS it lifts ss_cold to 28 dB but takes its current from M1 and pushes M1 out of
+  saturation at ff_hot. Fix: one of each, with three more sink units to give M1 its current back
+  (the design now: 29.5 / 29.2 / 31.3 dB). Left open: the cancellation is tuned at each corner's
+  own supply, so at 1.32 V tt and ss_cold fall to 24.0 and 25.2 dB, and M1 is 38 mV out of
+  saturation at ff_hot and 1.32 V (window bench).
 - **Probe orientation.** Of the four ways to place Tian's probe, three gave a wrong phase margin
   (23, 25 or 106 deg against 49.36 analytic) on the known loop (tests/cases/tian_known.sp). Fix:
   Vx from XD (+) to XG, Ix into XD, as the loop bench has it.
@@ -65,6 +80,11 @@ one corner with `signoff sim` while designing (not part of CI).
   Fix: 3.0 um: 0.29-0.31 V nominal, at most 0.335 V over the samples.
 
 ## Benches
+
+- **Swing over 100 % of VDD.** The first osc measure took each cycle's maximum minus its minimum:
+  108.9 % at tt, from ringing of CLK above VDD and below VSS as the buf_4 load switches. Cause: a
+  peak is not a level. Fix: the high and low levels are the time-weighted means of CLK above and
+  below VDD/2 (ophlo.measure.duty_and_swing): 94.6 % at tt from the same waveform.
 
 - **osc transient over 90 s.** 500 ns at a 4 ps largest step took 3 min 11 s with the whole
   circuit. Cause: the buffer's ~35 ps edges and ~100 PSP devices. Fix: 300 ns (EN at 20 ns,
