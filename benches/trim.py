@@ -16,7 +16,6 @@ over all supply points) and f_<vdd>_mhz for each point. Exits non-zero when a si
 measurement fails. Runs in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 """
 
-import concurrent.futures
 import os
 import subprocess
 import sys
@@ -32,7 +31,6 @@ T_STOP = 120e-9
 T_MEAS = 30e-9
 # Largest time step, the same at every supply (D13); halving it is a recorded run, not CI.
 T_STEP = float(os.environ.get("OPHLO_TRIM_STEP", "4e-12"))
-PARALLEL = 3
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -142,11 +140,9 @@ def main():
     # Of the codes run, the one whose measured frequency lies nearest the target.
     code = min(tried, key=lambda k: (trim.freq_error_pct(tried[k]), k))
     points = sorted(set(PUSH_VDDS) | {vdd_corner})
-    freqs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = {v: pool.submit(transient, run_dir, f"push_{v:.2f}", v, code) for v in points}
-        for v, job in jobs.items():
-            freqs[v] = job.result()[0]
+    # One transient at a time: signoff already runs the corners side by side, and more at
+    # once overloads the cores (three at a time took up to 127 s a transient in CI).
+    freqs = {v: transient(run_dir, f"push_{v:.2f}", v, code)[0] for v in points}
     print(f"code = {code}")
     print(f"freq_error_pct = {trim.freq_error_pct(freqs[vdd_corner]):.4f}")
     print(f"pushing_ppm = {trim.pushing_ppm(freqs, vdd_corner):.2f}")

@@ -89,3 +89,7 @@ one corner with `signoff sim` while designing (not part of CI).
 - **osc transient over 90 s.** 500 ns at a 4 ps largest step took 3 min 11 s with the whole
   circuit. Cause: the buffer's ~35 ps edges and ~100 PSP devices. Fix: 300 ns (EN at 20 ns,
   t90 ~ 36 ns) and a 10 ps largest step: 57 s; fout moved 0.12 % (1206.5 to 1205.0 MHz at tt).
+- **Trim transients over 90 s in CI.** The first CI run (commit 216fe2f) ran three pushing
+  transients at a time in each corner's trim bench beside signoff's own parallel runs (and a
+  designer's run of `make halfstep`): up to 127 s a transient against about 50-70 s alone.
+  Fix: the trim bench runs its transients one at a time.
