@@ -33,7 +33,7 @@ added stage), which the D2 window has no room for at ff_hot and 1.32 V.
 ## Time step of the trim bench (D13)
 
 Not a missed row: the record of the one run with the largest time step halved. `make halfstep
-CORNER=tt` (2 ps) against the trim bench of the CI run of commit 216fe2f (4 ps), same circuit:
+CORNER=tt` (2 ps) against the trim bench of the CI runs of commits 216fe2f and b0d81b7 (4 ps, equal figures), same circuit:
 
 | largest step | code | f at 1.2 V | freq_error_pct | pushing_ppm |
 |---|---|---|---|---|
