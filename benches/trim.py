@@ -7,7 +7,8 @@ supply pushing at that code (the OPHLO specification, section 3, R1 and R2).
    prediction; the code is chosen again with that ratio, and the transient repeated at a new code,
    until the choice holds (at most three transients).
 3. At the chosen code, transients at VDD = 1.14, 1.18, 1.23, 1.28 and 1.32 V and at the corner's
-   VDD, with EN, TRIM and IBIAS's source on the swept rail (D12). Each starts near its settled
+   VDD (the step-2 transient of that code, not run again), with EN, TRIM and IBIAS's source on
+   the swept rail (D12). Each starts near its settled
    state (a 1 ns differential current kick of 1 mA into the tank), runs 120 ns, and its
    frequency is the mean over the whole cycles of v(tp)-v(tn) from 30 to 120 ns (~108 cycles),
    at the same numerics (largest step 4 ps) at every supply (D13).
@@ -140,9 +141,13 @@ def main():
     # Of the codes run, the one whose measured frequency lies nearest the target.
     code = min(tried, key=lambda k: (trim.freq_error_pct(tried[k]), k))
     points = sorted(set(PUSH_VDDS) | {vdd_corner})
-    # One transient at a time: signoff already runs the corners side by side, and more at
+    # The chosen code's transient at the corner's VDD is already run (the same deck); the other
+    # supplies run one at a time: signoff already runs the corners side by side, and more at
     # once overloads the cores (three at a time took up to 127 s a transient in CI).
-    freqs = {v: transient(run_dir, f"push_{v:.2f}", v, code)[0] for v in points}
+    freqs = {vdd_corner: tried[code]}
+    for v in points:
+        if v != vdd_corner:
+            freqs[v] = transient(run_dir, f"push_{v:.2f}", v, code)[0]
     print(f"code = {code}")
     print(f"freq_error_pct = {trim.freq_error_pct(freqs[vdd_corner]):.4f}")
     print(f"pushing_ppm = {trim.pushing_ppm(freqs, vdd_corner):.2f}")
