@@ -67,8 +67,8 @@ its schematic (no layout yet), at the three locked corners: tt (1.2 V, 27 C), ss
 | phase_noise (S1, stretch) | <= -95 dBc/Hz | not built yet | | | - |
 
 Fault 1 (M1's n-well on VDD) is caught on psrr_10mhz in that run; its entry on psrr_dc waits
-for that row to be met. The time step of the trim bench, halved once (`make halfstep` at tt, same
-commit's circuit): the frequency at the chosen code moved by 0.025 % (1194.0 against 1193.7 MHz)
+for that row to be met. The time step of the trim bench, halved once (`make halfstep` at tt, run on
+the same circuit files): the frequency at the chosen code moved by 0.025 % (1194.0 against 1193.7 MHz)
 and pushing from 27.9 to 24.3 ppm.
 
 ## Using the IP

@@ -18,7 +18,7 @@ voltage of only 1.6-3.7 V at Vds 0.2-0.4 V for L = 1, 2 or 4 um, so a longer sin
 | attempt | what | dc_db tt / ss_cold / ff_hot | run |
 |---|---|---|---|
 | 1 | first cut: M1 48 um/0.3 um, pass 60 um, sink on NB | 3.5 / - / - (VCT 1.07 V, sink in triode) | regulator block bench, tt |
-| 2 | sizing sweep of about 110 points: M1 W 192-768 um and L 0.13-1 um, sink 6-12 units, pass 60-160 um; best: M1 384/0.25 um, sink 9 units, pass 70 um, Cc 1.35 pF, VREF cap 1.35 pF | 27.5 / 21.7 / 21.5 | psrr bench of the whole circuit, each corner |
+| 2 | sizing sweep of about 110 points: M1 W 192-768 um and L 0.13-1 um, sink 6-12 units, pass 60-160 um; best: M1 384/0.25 um, sink 9 units, pass 70 um, Cc 1.35 pF, VREF cap 1.35 pF | 27.5 / 21.7 / 21.5 | psrr bench of the whole circuit at tt; regulator block bench at ss_cold and ff_hot |
 | 3 | (a) a wide, long sink (180 um/2 um, 720 um/4 um) on a local bias with a lower Vds,sat, pass 40-70 um: 18 + 16 points, best 23.7 / 20.3 / 21.7; (b) feed-forward injectors from VDD into XD with ground-referenced gates (4 um/1 um on VSS, 16 um/1 um on NB), sink 12 units, pass 75 um: best of about 40 points | 29.5 / 29.2 / 31.3 | psrr bench of the whole circuit, each corner |
 
 Attempt 3 (b) is the design now. Its costs, from the window bench: rejection at the other end of

@@ -16,7 +16,7 @@ one corner with `signoff sim` while designing (not part of CI).
 - **Pair gm below the planned 3x critical.** At 1.1 mA a device, 60 um/0.13 um gave 11 mS
   (1.6x the 7.1 mS critical gm). Cause: the plan's 3x needs gm/Id ~ 19/V, weak inversion, at
   several times the gate capacitance. Fix for the first cut: 96 um (13.4 mS, 1.9x); start-up is
-  fast anyway (osc bench: t90 36 ns at tt), so the margin is kept as it is, to be checked at
+  fast anyway (osc bench in CI: t90 41.5 ns at tt, 71.7 ns at ss_cold), so the margin is kept as it is, to be checked at
   ss 85 C (D10).
 
 ## Regulator (ophlo_fvf)
@@ -26,7 +26,8 @@ one corner with `signoff sim` while designing (not part of CI).
   than planned. Fix: a wide M1 in moderate inversion (384 um/0.25 um) and the pass sized from a
   corner sweep.
 - **DC rejection under 30 dB at every corner (open).** 27.5 dB at tt, 21.7 dB at ss_cold and
-  21.5 dB at ff_hot (psrr bench). Cause: rejection is (g_o1 + g_osink)/gm1 x (1 + g_opass/gm_pass)
+  21.5 dB at ff_hot (psrr bench of the whole circuit at tt, regulator block bench at ss_cold
+  and ff_hot). Cause: rejection is (g_o1 + g_osink)/gm1 x (1 + g_opass/gm_pass)
   and the kit gives gm1/g_o1 ~ 15 where M1 sits at its saturation edge (ff_hot, 1.32 V) and
   gm1/g_osink ~ 30 where the sink sits at its edge (ss_cold, 1.14 V); the pass is in triode at
   ss_cold (g_opass/gm_pass ~ 1). A sweep of about 110 sizings (M1 W 192-768 um, L 0.13-1 um;
@@ -67,6 +68,9 @@ one corner with `signoff sim` while designing (not part of CI).
 
 ## Buffer (ophlo_buf)
 
+All figures in this section are from the buffer block bench (tank nodes driven by a 1.2 GHz
+sine through 50 ohm, CLK loaded by a buf_4 and 20 fF).
+
 - **No CLK at ss_cold.** Stage-1 inverters of 0.5/1 um had a gain of ~1.3 at 1.2 GHz, so stage 2
   never crossed its trip point and the latch stuck. Fix: stage 1 at 2 um N, latch weakened to
   0.2/0.3 um at L = 0.26 um.
@@ -82,14 +86,15 @@ one corner with `signoff sim` while designing (not part of CI).
 ## Benches
 
 - **Swing over 100 % of VDD.** The first osc measure took each cycle's maximum minus its minimum:
-  108.9 % at tt, from ringing of CLK above VDD and below VSS as the buf_4 load switches. Cause: a
-  peak is not a level. Fix: the high and low levels are the time-weighted means of CLK above and
-  below VDD/2 (ophlo.measure.duty_and_swing): 94.6 % at tt from the same waveform.
-
+  107.9 % at tt (a designer's osc run of 300 ns, first-cut regulator), from ringing of CLK above
+  VDD and below VSS as the buf_4 load switches. Cause: a peak is not a level. Fix: the high and
+  low levels are the time-weighted means of CLK above and below VDD/2
+  (ophlo.measure.duty_and_swing): 94.6 % at tt from the same waveform.
 - **osc transient over 90 s.** 500 ns at a 4 ps largest step took 3 min 11 s with the whole
   circuit. Cause: the buffer's ~35 ps edges and ~100 PSP devices. Fix: 300 ns (EN at 20 ns,
   t90 ~ 36 ns) and a 10 ps largest step: 57 s; fout moved 0.12 % (1206.5 to 1205.0 MHz at tt).
 - **Trim transients over 90 s in CI.** The first CI run (commit 216fe2f) ran three pushing
   transients at a time in each corner's trim bench beside signoff's own parallel runs (and a
   designer's run of `make halfstep`): up to 127 s a transient against about 50-70 s alone.
-  Fix: the trim bench runs its transients one at a time.
+  Fix: the trim bench runs its transients one at a time (CI of b0d81b7: 40-51 s each), and no
+  longer runs the chosen code's transient at the corner's VDD twice.
