@@ -39,9 +39,9 @@ yet. Sign-off: **SIGNOFF OPEN** (results below; open items in `signoff/pending`)
 
 ## Results
 
-All figures below are from one run: `.ci/run` on a clean clone of commit b0d81b7
-(2026-12-25, `signoff run signoff/ophlo.toml`, 383 s on 8 cores, no transient over 58 s; the
-earlier run of commit 216fe2f gave the same figures), every block as transistors on
+All figures below are from one run: `.ci/run` on a clean clone of commit fd53f5a
+(2026-12-25, `signoff run signoff/ophlo.toml`, 377 s on 8 cores, no transient over 67 s; the
+earlier runs of commits 216fe2f and b0d81b7 gave the same figures), every block as transistors on
 its schematic (no layout yet), at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, wcs,
 1.14 V, -40 C) and ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench.
 

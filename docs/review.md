@@ -3,7 +3,7 @@
 The project's own record of the findings of design review 1 (D1-D17) and of the second plan
 review's cases, each with what in the project covers it and its result now. Results name the run
 that made them: "CI" is the whole `signoff run signoff/ophlo.toml` of the last CI run (figures in
-README, "Results": `.ci/run` on a clean clone of commit b0d81b7); "block bench" is a designer's run of one block at one corner, not in CI.
+README, "Results": `.ci/run` on a clean clone of commit fd53f5a); "block bench" is a designer's run of one block at one corner, not in CI.
 
 | finding | what covers it | result now |
 |---|---|---|
@@ -19,7 +19,7 @@ README, "Results": `.ci/run` on a clean clone of commit b0d81b7); "block bench" 
 | D10 start-up at slow and hot | osc t90_ns at the ss 85 C crossing, outside CI | not run yet (pending: crossings) |
 | D11 disabled state and missing inputs | osc starts from the real EN-low state; buffer block bench with EN low (CLK low, 8-20 uA); the reference diode never leaves IBIAS (cells/ophlo_tail.spice) | osc: start from EN low at every corner (CI). A disabled-state run of the whole circuit (idd, VCT with EN low) is not built yet (pending) |
 | D12 pushing bench must move EN, TRIM, IBIAS with VDD | benches/fixture.inc: EN and TRIM are VDD x their bit, IBIAS's source hangs from VDD; the trim bench sweeps the fixture's VDD | built: every trim transient runs EN, TRIM and IBIAS on the swept rail |
-| D13 ppm resolution and CI time | trim transients at identical numerics (largest step 4 ps) from a near-settled start; `make halfstep` halves the step once | run at tt: pushing 27.9 ppm at 4 ps, 24.3 ppm at 2 ps; frequency 0.025 % apart (docs/attempts.md, "Time step"). CI: 383 s in all; each transient 40-58 s |
+| D13 ppm resolution and CI time | trim transients at identical numerics (largest step 4 ps) from a near-settled start; `make halfstep` halves the step once | run at tt: pushing 27.9 ppm at 4 ps, 24.3 ppm at 2 ps; frequency 0.025 % apart (docs/attempts.md, "Time step"). CI of fd53f5a: 377 s in all; each transient 46-67 s |
 | D14 (S) pushing budget summed to 600 ppm | trim pushing_ppm at every corner (row pushing); the per-path split | CI: 27.9 / 15.2 / 42.8 ppm at tt / ss_cold / ff_hot (limit 600): met on schematics. The per-path split is not recorded yet (pending: pushing_split) |
 | D15 block currents | osc idd_ma (row supply_current) | CI: 3.47 mA at tt (limit 5, plan 4.2): met |
 | D16 coil loss lowers resonance | osc fout_mhz at code 8 (row clock_typical) | CI: 1205.1 MHz at tt: met |
