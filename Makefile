@@ -4,9 +4,21 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window halfstep clean
+.PHONY: all sim test check signoff window halfstep layout clean
 
 all: test
+
+# Core, bank and tail drawn by Magic from the kit's generators and extracted (C only) into
+# build/layout/: one script a block, layout/<cell>.tcl.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/ophlo_*.tcl))
+layout:
+	@mkdir -p build/layout
+	@set -e; for c in $(LAYOUT_CELLS); do \
+	  echo "== layout $$c"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$c.tcl < /dev/null > $$c.log 2>&1) \
+	    || { tail -n 30 build/layout/$$c.log; exit 1; }; \
+	done
 
 # The whole oscillator from enable at one corner (osc bench): make sim CORNER=ss_cold
 sim:

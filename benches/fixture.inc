@@ -6,7 +6,6 @@
 *   X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo   the IP itself
 .include cells/ophlo_coil.spice
 .include cells/ophlo.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * VDD feeds the IP and its IBIAS source only, so i(Vdd) is OPHLO's supply current.
 Vdd vdd 0 {vdd}

@@ -32,7 +32,9 @@ T_STOP = 120e-9
 T_MEAS = 30e-9
 # Largest time step, the same at every supply (D13); halving it is a recorded run, not CI.
 T_STEP = float(os.environ.get("OPHLO_TRIM_STEP", "4e-12"))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
+# the CLK load (sg13g2_buf_4): the kit's cell netlist, which $SIGNOFF_NETLIST does not carry
+STDCELL = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -54,6 +56,7 @@ def deck_head(title, vdd, code):
         f"* {title}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {STDCELL}",
         f".param vdd={vdd}",
         f".param {bits} rref=1k",
         "Venc enc 0 dc 1",
@@ -87,6 +90,7 @@ def predict(run_dir, vdd):
         "* OPHLO trim bench: .ac prediction of the 16 codes (the bank bench's deck)",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {STDCELL}",
         f".param vdd={vdd}",
         body])
     log = run_ngspice(run_dir, "predict", text)
