@@ -12,7 +12,8 @@ def read_wrdata(path, names):
 
     The file's first line holds the vector names (the scale first); every following line holds
     one number per name. A missing file, a missing vector, a short or non-numeric line, or a
-    file with fewer than two rows raises WaveError.
+    file with fewer than two rows raises WaveError. A row whose time equals the previous row's
+    (ngspice writes a breakpoint at the stop time twice) replaces that row.
     """
     try:
         with open(path, encoding="ascii") as handle:
@@ -41,6 +42,10 @@ def read_wrdata(path, names):
             raise WaveError(f"{path}:{number}: {err}") from err
         if not all(math.isfinite(v) for v in values):
             raise WaveError(f"{path}:{number}: non-finite value")
+        # keep the later of two rows at the same time
+        if data["scale"] and values[0] == data["scale"][-1]:
+            for key in data:
+                data[key].pop()
         data["scale"].append(values[0])
         for name, col in cols.items():
             data[name].append(values[col])

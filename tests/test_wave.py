@@ -46,3 +46,15 @@ def test_garbled_line(tmp_path):
 def test_too_short(tmp_path):
     with pytest.raises(wave.WaveError):
         wave.read_wrdata(write(tmp_path, " time v(a)\n 0 1\n"), ["v(a)"])
+
+
+def test_repeated_time_keeps_later_row(tmp_path):
+    d = wave.read_wrdata(write(tmp_path, GOOD + " 2.0e-9 2.2 3.3\n"), ["v(a)", "v(b)"])
+    assert d["scale"] == [0.0, 1e-9, 2e-9]
+    assert d["v(a)"] == [1.0, 1.5, 2.2]
+    assert d["v(b)"] == [2.0, 2.5, 3.3]
+
+
+def test_time_going_back_is_kept_for_the_measure_to_refuse(tmp_path):
+    d = wave.read_wrdata(write(tmp_path, GOOD + " 1.5e-9 2.2 3.3\n"), ["v(a)"])
+    assert d["scale"] == [0.0, 1e-9, 2e-9, 1.5e-9]

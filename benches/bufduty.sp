@@ -1,0 +1,41 @@
+* OPHLO bufduty bench: the buffer alone at the tank's least amplitude
+* ophlo_buf driven by a 1.2 GHz differential sine of 250 mV peak about 0.9 V through 50 ohm a
+* side, NB from the tail block on IBIAS, EN rising at 2 ns with a 50 ps edge, CLK loaded by a
+* kit sg13g2_buf_4 and 20 fF. benches/bufduty_post.py prints duty_pct and swing_pct over the
+* last 30 ns (36 cycles); its self-biased inverters take up to ~20 ns to
+* settle after EN at ss_cold, so the run is 60 ns.
+
+* supply, bias and enable
+Vdd vdd 0 {vdd}
+Iib vdd ibias 50u
+Rib vdd ibias 10meg
+Venc enc 0 PWL(0 0 2n 0 2.05n 1)
+Ben en_s 0 V = v(vdd) * v(enc)
+Ren en_s en 1k
+
+* tail block for NB, its output at the core's common-source level
+Vtail tail 0 0.32
+Xtail ibias en tail nb vdd 0 ophlo_tail
+
+* tank drive: 125 mV a side, opposite phases
+Vtp tp_s 0 sin(0.9 0.125 1.2g)
+Vtn tn_s 0 sin(0.9 -0.125 1.2g)
+Rtp tp_s tp 50
+Rtn tn_s tn 50
+
+* buffer and its load
+Xbuf tp tn en nb clk vdd 0 ophlo_buf
+Vload vload 0 {vdd}
+Xload clkbuf clk vload 0 sg13g2_buf_4
+Cwire clk 0 20f
+
+.option method=gear reltol=1e-4
+.save v(clk) v(en)
+.control
+tran 2p 60.2n 0 4p
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata bufduty_wave.txt v(clk) v(en)
+.endc
+.end
