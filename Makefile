@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window halfstep layout clean
+.PHONY: all sim test check signoff window halfstep layout pictures clean
 
 all: test
 
@@ -18,6 +18,13 @@ layout:
 	  echo "== layout $$c"; \
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$c.tcl < /dev/null > $$c.log 2>&1) \
 	    || { tail -n 30 build/layout/$$c.log; exit 1; }; \
+	done
+
+# Small PNGs of the drawn blocks into doc/, by KLayout's Python module.
+PYTHON_EXE ?= python3
+pictures: layout
+	@set -e; for c in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) tools/layout_png.py build/layout/$$c.gds doc/layout_$$c.png; \
 	done
 
 # The whole oscillator from enable at one corner (osc bench): make sim CORNER=ss_cold
