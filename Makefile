@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window halfstep layout pictures clean
+.PHONY: all sim test check signoff window halfstep layout pictures crossings clean
 
 all: test
 
@@ -38,19 +38,23 @@ test:
 # Tests, then `signoff run`, whole, on each configuration in signoff/.
 check: test signoff
 
-signoff:
+signoff: layout
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# The regulator's window (D2) at VDD 1.14 and 1.32 V at every corner, into docs/window.md.
+# The regulator's window at VDD 1.14, 1.2 and 1.32 V at every corner, into doc/window.md.
 window:
 	@set -e; for c in tt ss_cold ff_hot; do \
-	  signoff sim signoff/ophlo.toml window --corner $$c --at vdd=1.14,1.32 --out build/window/$$c; \
+	  signoff sim signoff/ophlo.toml window --corner $$c --at vdd=1.14,1.2,1.32 --out build/window/$$c; \
 	done
-	$(PYTHON) tools/window_table.py build/window > docs/window.md
+	$(PYTHON) tools/window_table.py build/window > doc/window.md
 
 # The trim bench with its largest time step halved (D13): compare with a normal run.
 halfstep:
 	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
+
+# Each block's shortest bench at the corners' crossings, outside CI, into doc/crossings.md.
+crossings: layout
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -1,14 +1,10 @@
 * OPHLO bufduty bench: the buffer alone at the tank's least amplitude
-* ophlo_buf driven by a 1.2 GHz differential sine of 250 mV peak about 0.9 V through 50 ohm a
-* side, NB from the tail block on IBIAS, EN rising at 2 ns with a 50 ps edge, CLK loaded by a
-* kit sg13g2_buf_4 and 20 fF. benches/bufduty_post.py prints duty_pct and swing_pct over the
-* last 30 ns (36 cycles); its self-biased inverters take up to ~20 ns to
-* settle after EN at ss_cold, so the run is 60 ns.
 
 * supply, bias and enable
 Vdd vdd 0 {vdd}
 Iib vdd ibias 50u
 Rib vdd ibias 10meg
+* enable at 2 ns with a 50 ps edge
 Venc enc 0 PWL(0 0 2n 0 2.05n 1)
 Ben en_s 0 V = v(vdd) * v(enc)
 Ren en_s en 1k
@@ -17,7 +13,7 @@ Ren en_s en 1k
 Vtail tail 0 0.32
 Xtail ibias en tail nb vdd 0 ophlo_tail
 
-* tank drive: 125 mV a side, opposite phases
+* tank drive at 250 mV differential peak, 50 ohm a side
 Vtp tp_s 0 sin(0.9 0.125 1.2g)
 Vtn tn_s 0 sin(0.9 -0.125 1.2g)
 Rtp tp_s tp 50
@@ -32,6 +28,7 @@ Cwire clk 0 20f
 .option method=gear reltol=1e-4
 .save v(clk) v(en)
 .control
+* the self-biased inverters settle within ~20 ns at ss_cold; the stop time avoids an edge
 tran 2p 60.2n 0 4p
 set wr_singlescale
 set wr_vecnames

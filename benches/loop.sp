@@ -1,14 +1,9 @@
-* OPHLO loop bench: regulator loop gain by Tian's probe between XD and XG (R4, D6)
-* The whole circuit at its DC point in the shared fixture (benches/fixture.inc), with the top
-* level copied below as ophlo_loop: the same lines as cells/ophlo.spice except that the
-* regulator's XD and XG are two nets brought out as ports (tests/test_loop_wiring.py checks that
-* this is the only difference). Tian's probe: Vx from XD (+) to XG, Ix into XD; run A injects
-* voltage, run B current. benches/loop_post.py (ophlo.loop) computes T and prints
-* phase_margin_deg ugf_mhz dc_gain_db peak_above_2ugf_db.
+* OPHLO loop bench: regulator loop gain by Tian's probe between XD and XG
 .param tb3=1 tb2=0 tb1=0 tb0=0 rref=1k
 Venc enc 0 dc 1
 .include benches/fixture.inc
 
+* the top level with XD and XG brought out apart
 .subckt ophlo_loop VDD VSS EN VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 CLK XD XG
 xfvf VDD VSS EN VREF NB VCT XD XG ophlo_fvf
 xcore TP TN TAIL VSS ophlo_core
@@ -19,11 +14,14 @@ xcoil TP TN VCT ophlo_coil
 .ends ophlo_loop
 
 X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk xd xg ophlo_loop
+
+* Tian's probe: Vx from XD (+) to XG, Ix into XD
 Vx xd xg dc 0 ac 1
 Ix 0 xd dc 0 ac 0
 
 .control
 set noaskquit
+* run A injects voltage, run B current
 alter @vx[acmag]=1
 alter @ix[acmag]=0
 ac dec 50 1k 20g
@@ -40,6 +38,7 @@ let vb_re = real(v(xd))
 let vb_im = imag(v(xd))
 let ib_re = real(i(vx))
 let ib_im = imag(i(vx))
+* save both runs for benches/loop_post.py
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

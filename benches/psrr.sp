@@ -1,19 +1,19 @@
-* OPHLO psrr bench: rejection from VDD to the centre tap VCT (R3)
-* The whole circuit at its DC point in the shared fixture (benches/fixture.inc), code 8, EN high:
-* the core is DC-biased and loads VCT through the coil. A 1 V ac source on VDD (EN, TRIM and
-* IBIAS's source sit on the same rail and follow it). Prints rejection as positive dB:
-* dc_db at 1 kHz and at_10mhz_db at 10 MHz, each = -20 log10 |v(vct) / v(vdd)|.
-* A failed measure keeps its old value, so each is zeroed first and printed only when set.
+* OPHLO psrr bench: rejection from VDD to the centre tap
 .param tb3=1 tb2=0 tb1=0 tb0=0 rref=1k
-Venc enc 0 dc 1
 .include benches/fixture.inc
+
+* enabled at its DC point, code 8
+Venc enc 0 dc 1
 X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
 
 .control
 set noaskquit
+* 1 V ac on VDD; EN, TRIM and IBIAS follow it
 alter @vdd[acmag]=1
 ac dec 20 100 1g
 let rej = -db(v(x1.vct)/v(vdd))
+
+* measure at 1 kHz and 10 MHz
 let r1k = 0
 let r10m = 0
 meas ac r1k find rej at=1e3
@@ -24,6 +24,8 @@ end
 if r10m ne 0
   echo "at_10mhz_db = $&r10m"
 end
+
+* report the operating point
 op
 let vct = v(x1.vct)
 let xd = v(x1.xd)

@@ -32,7 +32,7 @@ one corner with `signoff sim` while designing (not part of CI).
   gm1/g_osink ~ 30 where the sink sits at its edge (ss_cold, 1.14 V); the pass is in triode at
   ss_cold (g_opass/gm_pass ~ 1). A sweep of about 110 sizings (M1 W 192-768 um, L 0.13-1 um;
   sink 6-12 units; pass 60-160 um) found the best worst corner at 21.5-22.4 dB: widening the pass
-  helps ss_cold and hurts ff_hot. Attempts are recorded in docs/attempts.md; the row stays pending.
+  helps ss_cold and hurts ff_hot. Attempts are recorded in doc/attempts.md; the row stays pending.
 - **A local low-Vds,sat sink bias lowered the rejection** (attempt 3 (a): 27.5 to 23.7 dB at
   tt, regulator block bench). Cause: the bias branch sees the whole supply swing; the 4/1 um unit
   on NB moved the local bias by 34 mV/V, so the sink drew 156 uA/V more from XD, about 58 % of
