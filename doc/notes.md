@@ -80,10 +80,35 @@ sine through 50 ohm, CLK loaded by a buf_4 and 20 fF).
   Fix: a 4/6 um driver: ~35 ps edges, 94 %.
 - **128 uA with EN low.** Cause: both stage-1 inputs pulled high fought the latch. Fix: one side
   to VDD, the other to VSS, with dummy switches for equal capacitance: 8-20 uA.
+- **Still 12.2 uA at tt with EN low** (design review 2, R3: whole circuit, EN low throughout).
+  Cause: each stage-1 inverter's input was pulled to one rail while its output sat at the other,
+  so its 200 kohm feedback resistor carried VDD/200 kohm, about 6 uA a side. Fix: stage 1 is
+  switched off with EN (a PMOS header and an NMOS footer on each inverter), YA is parked low and
+  YB high, and the resistors then carry no current. The off bench gives 0.12 uA at tt (`signoff
+  sim signoff/ophlo.toml off --corner tt`, first-cut regulator). The buffer now takes up to
+  ~20 ns after EN to toggle at ss_cold (the inputs start from the rails), far inside the tank's own
+  start-up.
+- **Duty spread under mismatch near the limit at ss_cold.** With the 4 um pair, the bufduty bench
+  (250 mV differential peak, 30 samples) gave 46.5-58.2 % at ss_cold (sigma 2.8 %). Doubling
+  stage 2 changed nothing (48.5-58.9 %). Cause: the pair's offset, which moves the point where
+  the limited input crosses over (duty error ~ Vos / (pi x amplitude)). Fix: pair 8 um/0.13 um:
+  48.4-54.5 % (sigma 1.7 %), at ~12 fF of gate per tank node (budget 25 fF).
+- **A small-signal input capacitance overstates its change with VDD.** At 100 MHz with the tank
+  nodes held at the balance point, the buffer's input capacitance moved 4.1 fF between 1.14 and
+  1.32 V (Miller effect of the pair's gain into the AC-coupled inverter). The tank sees the
+  large-signal capacitance at the fundamental instead: the bufcap bench drives the tank nodes at
+  the typical amplitude and takes the quadrature current at 1.2 GHz, which moves 0.24-0.28 fF
+  over the three corners (budget 0.6 fF per node).
 - **Load drop near the 0.35 V limit** (0.33 V nominal, 0.354 V in mismatch with a 3.2 um rppd).
   Fix: 3.0 um: 0.29-0.31 V nominal, at most 0.335 V over the samples.
 
 ## Benches
+
+- **Duplicate last sample.** At ss_cold ngspice wrote the stop time twice in the bufduty bench,
+  and the measurement refused the waveform (time not increasing). Cause: a breakpoint at the stop
+  time. Fix: the wrdata reader keeps the later of two rows at the same time (ophlo.wave), and
+  the bench's stop time (60.2 ns) no longer lands on an edge of the drive, where 9 of 30 samples
+  had stopped with 'timestep too small' at 60 ns.
 
 - **Swing over 100 % of VDD.** The first osc measure took each cycle's maximum minus its minimum:
   107.9 % at tt (a designer's osc run of 300 ns, first-cut regulator), from ringing of CLK above
