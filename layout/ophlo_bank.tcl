@@ -1,0 +1,331 @@
+# OPHLO capacitor bank layout
+
+# helpers: rectangles in microns
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc place {gencell instance llx lly args} {
+    box values 0 0 0 0
+    magic::gencell $gencell $instance {*}$args
+    select cell $instance
+    move to ${llx}um ${lly}um
+    select clear
+}
+
+proc stack {x y bottom top} {
+    # one cut of each via from metal $bottom up to metal $top, centred on x y
+    set x1 [expr {$x - 0.1}]
+    set y1 [expr {$y - 0.1}]
+    set x2 [expr {$x + 0.1}]
+    set y2 [expr {$y + 0.1}]
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+        rect m$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    rect m$top [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+}
+
+puts "ophlo_bank: drawing the unit cell"
+
+# start from nothing left by an earlier run
+file delete -force ophlo_bank.mag ophlo_bank_unit.mag
+
+# unit cell geometry, in microns from the column's lower-left corner
+set column_pitch 18.2
+set column_height 37.9
+set switch_x 4.72
+set switch_y 17.7
+set switch_width 12.54
+set plate_x 5.39
+set tn_plate_y 0.3
+set tp_plate_y 26.4
+set plate_size 11.2
+
+load ophlo_bank_unit
+box values 0 0 0 0
+
+# bias resistors: one guard ring, left one from A, right one from C
+place sg13g2::rhigh xr 0 0 w 0.5 l 35 nx 2 bar 0 guard 1
+
+# switch: 24 fingers of 2 um, gates joined on the top edge
+place sg13g2::sg13_lv_nmos xs $switch_x $switch_y w 2 l 0.13 nf 24 guard 0 \
+    topc 1 botc 0 conn_gates 1
+
+# MIMs: TN side below the switch, TP side above
+place sg13g2::cap_cmim xc2 $plate_x $tn_plate_y w 10 l 10
+place sg13g2::cap_cmim xc1 $plate_x $tp_plate_y w 10 l 10
+
+# join the switch stripes into two metal3 bands
+set stripe_bottom [expr {$switch_y + 0.315}]
+set stripe_top [expr {$switch_y + 2.045}]
+set band_c_top [expr {$stripe_bottom + 0.73}]
+set band_a_bottom [expr {$stripe_top - 0.75}]
+for {set k 0} {$k <= 24} {incr k} {
+    set sx [expr {$switch_x + 0.05 + 0.51 * $k}]
+    if {$k % 2 == 0} {
+        rect via2 $sx [expr {$band_a_bottom + 0.06}] [expr {$sx + 0.2}] [expr {$stripe_top - 0.06}]
+    } else {
+        rect via2 $sx [expr {$stripe_bottom + 0.06}] [expr {$sx + 0.2}] [expr {$band_c_top - 0.06}]
+    }
+}
+set switch_right [expr {$switch_x + $switch_width}]
+rect m3 $switch_x $band_a_bottom $switch_right $stripe_top
+rect m3 $switch_x $stripe_bottom $switch_right $band_c_top
+
+# lift A to the TP plate and C to the TN plate
+rect m4 $switch_x $band_a_bottom $switch_right 22.6
+rect m4 $switch_x 14.4 $switch_right $band_c_top
+for {set k 0} {$k < 12} {incr k} {
+    set vx [expr {$switch_x + 0.32 + 1.0 * $k}]
+    rect via3 $vx [expr {$band_a_bottom + 0.1}] [expr {$vx + 0.5}] [expr {$stripe_top - 0.1}]
+    rect via3 $vx [expr {$stripe_bottom + 0.1}] [expr {$vx + 0.5}] [expr {$band_c_top - 0.1}]
+}
+set plate_right [expr {$plate_x + $plate_size}]
+rect m5 $plate_x 21.3 $plate_right $tp_plate_y
+rect via4 [expr {$plate_x + 0.3}] 21.5 [expr {$plate_right - 0.3}] 22.4
+rect m5 $plate_x [expr {$tn_plate_y + $plate_size}] $plate_right 15.7
+rect via4 [expr {$plate_x + 0.3}] 14.6 [expr {$plate_right - 0.3}] 15.5
+
+# bias A and C through the resistors' far ends (their heads carry via1)
+stack 1.27 36.69 2 5
+rect m5 1.0 36.2 $plate_x 37.6
+stack 2.25 1.21 2 5
+rect m5 1.95 0.3 $plate_x 1.7
+
+# bring B out at both ends and G up beside the switch
+rect m2 1.12 -0.6 1.42 1.36
+rect m2 2.1 36.54 2.4 38.4
+rect m2 3.9 19.955 [expr {$switch_x + 0.5}] 20.245
+rect m2 3.9 19.955 4.2 38.4
+
+# tie the guard ring to the VSS rail
+rect m1 0 -0.4 $column_pitch 0.6
+
+# land TopVia2 on both top plates
+set via_left [expr {$plate_x + 1.3}]
+set via_right [expr {$plate_right - 1.3}]
+rect via6 $via_left [expr {$tn_plate_y + 1.8}] $via_right [expr {$tn_plate_y + 9.4}]
+rect via6 $via_left [expr {$tp_plate_y + 1.8}] $via_right [expr {$tp_plate_y + 9.4}]
+
+# name the unit's nets
+box values 1.27um 36.69um 1.27um 36.69um
+label A c m5
+box values 2.25um 1.21um 2.25um 1.21um
+label C c m5
+box values 4.05um 30um 4.05um 30um
+label G c m2
+box values 1.27um -0.3um 1.27um -0.3um
+label B c m2
+box values 9um 0um 9um 0um
+label VSS c m1
+
+
+puts "ophlo_bank: placing the array"
+load ophlo_bank
+box values 0 0 0 0
+
+# bits about the centre: 8-4-2-1 mirrored, the LSB in the middle
+set pattern {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+set bus_g_y {39.0 40.0 41.0 42.0}
+set bus_bt_y {43.0 44.0 45.0 46.0}
+set bus_bb_y {-1.5 -2.5 -3.5 -4.5}
+array set count {0 0 1 0 2 0 3 0}
+for {set column 0} {$column < 15} {incr column} {
+    set bit [lindex $pattern $column]
+    set x [expr {$column * $column_pitch}]
+    box values ${x}um 0um ${x}um 0um
+    getcell ophlo_bank_unit child 0 0
+    identify XU$bit$count($bit)
+    incr count($bit)
+
+    # drop G and B onto their bit's buses
+    set yg [lindex $bus_g_y $bit]
+    set ybt [lindex $bus_bt_y $bit]
+    set ybb [lindex $bus_bb_y $bit]
+    rect m2 [expr {$x + 3.9}] 38.3 [expr {$x + 4.2}] [expr {$yg + 0.5}]
+    rect via2 [expr {$x + 3.9}] [expr {$yg + 0.05}] [expr {$x + 4.2}] [expr {$yg + 0.45}]
+    rect m2 [expr {$x + 2.1}] 38.3 [expr {$x + 2.4}] [expr {$ybt + 0.5}]
+    rect via2 [expr {$x + 2.1}] [expr {$ybt + 0.05}] [expr {$x + 2.4}] [expr {$ybt + 0.45}]
+    rect m2 [expr {$x + 1.12}] $ybb [expr {$x + 1.42}] -0.5
+    rect via2 [expr {$x + 1.12}] [expr {$ybb + 0.05}] [expr {$x + 1.42}] [expr {$ybb + 0.45}]
+}
+set array_right [expr {14 * $column_pitch + $switch_x + $switch_width}]
+
+puts "ophlo_bank: fixed capacitor"
+
+# fixed capacitor: TP plate on the left, TN plate on the right
+set cf_size 28.55
+set cf1_x -30.0
+set cf2_x [expr {$array_right + 1.44}]
+place sg13g2::cap_cmim XCF1 $cf1_x 8.4 w 27.35 l 27.35
+place sg13g2::cap_cmim XCF2 $cf2_x 0.95 w 27.35 l 27.35
+
+# reach each bottom plate from the other bus through TopVia1
+foreach {cx pad_y1 pad_y2 tv1_y1 tv1_y2 tv2_y1 tv2_y2 m5_y1 m5_y2} [list \
+        $cf1_x 2.0 7.4 2.6 4.4 4.9 7.4 1.6 8.4 \
+        $cf2_x 30.5 35.9 33.5 35.3 30.5 33.0 29.5 36.3] {
+    set cr [expr {$cx + $cf_size}]
+    rect m5 $cx $m5_y1 $cr $m5_y2
+    rect m6 [expr {$cx + 1.0}] $pad_y1 [expr {$cr - 1.0}] $pad_y2
+    rect via5 [expr {$cx + 1.6}] $tv1_y1 [expr {$cr - 1.6}] $tv1_y2
+    rect via6 [expr {$cx + 1.6}] $tv2_y1 [expr {$cr - 1.6}] $tv2_y2
+}
+
+# land the buses on the top plates
+rect via6 [expr {$cf1_x + 1.3}] 28.7 [expr {$cf1_x + $cf_size - 1.3}] 35.3
+rect via6 [expr {$cf2_x + 1.3}] 2.6 [expr {$cf2_x + $cf_size - 1.3}] 9.2
+
+puts "ophlo_bank: tank buses"
+
+# TP and TN on TopMetal2 along both MIM rows
+set bus_left $cf1_x
+set bus_right [expr {$cf2_x + $cf_size}]
+rect m7 $bus_left 28.2 $bus_right 35.8
+rect m7 $bus_left 2.1 $bus_right 9.7
+
+puts "ophlo_bank: bit drivers"
+
+# per bit: inverter b (G -> B) then inverter a (TRIM -> G), each an NMOS and a PMOS in rings
+set driver_x -60.0
+set channel_g_x -44.0
+set channel_b_x -39.0
+for {set bit 0} {$bit < 4} {incr bit} {
+    set y [expr {4.0 + 7.0 * $bit}]
+    set yg [lindex $bus_g_y $bit]
+    set ybt [lindex $bus_bt_y $bit]
+    set ybb [lindex $bus_bb_y $bit]
+    set xg [expr {$channel_g_x + 1.0 * $bit}]
+    set xb [expr {$channel_b_x + 1.0 * $bit}]
+    foreach {stage dx} {b 0.0 a 8.0} {
+        set xn [expr {$driver_x + $dx}]
+        set xp [expr {$xn + 3.2}]
+        place sg13g2::sg13_lv_nmos XN$stage$bit $xn $y w 0.5 l 0.13 nf 1 guard 1 \
+            viasrc 0 viadrn 0
+        place sg13g2::sg13_lv_pmos XP$stage$bit $xp $y w 1 l 0.13 nf 1 guard 1 \
+            viasrc 0 viadrn 0
+
+        # sources to their rings
+        rect m1 [expr {$xn + 1.33}] [expr {$y + 1.12}] [expr {$xn + 2.07}] [expr {$y + 1.48}]
+        rect m1 [expr {$xp + 1.35}] [expr {$y + 1.4}] [expr {$xp + 2.07}] [expr {$y + 1.7}]
+
+        # gates down to the input line
+        foreach xd [list $xn $xp] {
+            rect m2 [expr {$xd + 1.125}] [expr {$y + 0.2}] [expr {$xd + 1.325}] [expr {$y + 0.975}]
+            rect via2 [expr {$xd + 1.125}] [expr {$y + 0.73}] [expr {$xd + 1.325}] [expr {$y + 0.93}]
+            rect m3 [expr {$xd + 1.075}] [expr {$y - 1.2}] [expr {$xd + 1.375}] [expr {$y + 0.935}]
+        }
+
+        # drains up to the output line, clear of both gate pads
+        set top [expr {$stage eq "a" ? 3.7 : 4.6}]
+        foreach xd [list $xn $xp] drain_y [list 1.2 1.45] gate_top [list 1.625 2.125] {
+            set y1 [expr {$y + $drain_y}]
+            rect via1 [expr {$xd + 0.845}] $y1 [expr {$xd + 1.045}] [expr {$y1 + 0.2}]
+            rect m2 [expr {$xd + 0.4}] [expr {$y1 - 0.01}] [expr {$xd + 1.09}] [expr {$y1 + 0.215}]
+            rect via2 [expr {$xd + 0.845}] $y1 [expr {$xd + 1.045}] [expr {$y1 + 0.2}]
+            rect m3 [expr {$xd + 0.845}] [expr {$y1 - 0.05}] [expr {$xd + 1.045}] [expr {$y + $top}]
+            rect m2 [expr {$xd + 1.125}] [expr {$y + $gate_top}] [expr {$xd + 1.325}] [expr {$y + $gate_top + 0.775}]
+        }
+        foreach xd [list $xn $xp] {
+            rect via3 [expr {$xd + 0.845}] [expr {$y + $top - 0.25}] [expr {$xd + 1.045}] [expr {$y + $top - 0.05}]
+        }
+    }
+
+    # inverter a: TRIM in, G out
+    set xn [expr {$driver_x + 8.0}]
+    set xp [expr {$xn + 3.2}]
+    rect m3 [expr {$xn + 1.125}] [expr {$y - 1.2}] -34.0 [expr {$y - 0.9}]
+    box values -34.3um [expr {$y - 1.05}]um -34.3um [expr {$y - 1.05}]um
+    label TRIM$bit c m3
+    rect m4 [expr {$xn + 0.795}] [expr {$y + 3.4}] [expr {$xg + 0.5}] [expr {$y + 3.7}]
+
+    # inverter b: G in, B out
+    set xn $driver_x
+    set xp [expr {$xn + 3.2}]
+    rect m3 [expr {$xn + 1.125}] [expr {$y - 1.2}] [expr {$xp + 1.325}] [expr {$y - 0.9}]
+    rect via3 [expr {$xp + 1.125}] [expr {$y - 1.15}] [expr {$xp + 1.325}] [expr {$y - 0.95}]
+    rect m4 [expr {$xp + 1.075}] [expr {$y - 1.2}] [expr {$xg + 0.5}] [expr {$y - 0.9}]
+    rect m4 [expr {$xn + 0.795}] [expr {$y + 4.3}] [expr {$xb + 0.5}] [expr {$y + 4.6}]
+
+    # G channel from the drivers to its top bus
+    rect m5 $xg [expr {$y - 1.2}] [expr {$xg + 0.5}] [expr {$yg + 0.5}]
+    rect via4 $xg [expr {$y - 1.15}] [expr {$xg + 0.5}] [expr {$y - 0.95}]
+    rect via4 $xg [expr {$y + 3.45}] [expr {$xg + 0.5}] [expr {$y + 3.65}]
+    stack [expr {$xg + 0.25}] [expr {$yg + 0.25}] 3 5
+
+    # B channel from its bottom bus to its top bus
+    rect m5 $xb $ybb [expr {$xb + 0.5}] [expr {$ybt + 0.5}]
+    rect via4 $xb [expr {$y + 4.35}] [expr {$xb + 0.5}] [expr {$y + 4.55}]
+    stack [expr {$xb + 0.25}] [expr {$ybt + 0.25}] 3 5
+    stack [expr {$xb + 0.25}] [expr {$ybb + 0.25}] 3 5
+}
+
+# bit buses on metal3 from the channels to the last column
+set bus_x1 [expr {$channel_g_x - 0.2}]
+foreach yb [concat $bus_g_y $bus_bt_y $bus_bb_y] {
+    rect m3 $bus_x1 $yb $array_right [expr {$yb + 0.5}]
+}
+
+puts "ophlo_bank: rails"
+
+# VSS: the rail under the array, the NMOS rings
+rect m1 $driver_x -0.4 [expr {$array_right + 0.9}] 0.6
+foreach dx {0.0 8.0} {
+    set xr [expr {$driver_x + $dx}]
+    rect m1 [expr {$xr + 0.38}] -0.4 [expr {$xr + 0.62}] [expr {4.0 + 21.0 + 2.2}]
+}
+
+# VCT: the PMOS rings
+set vct_y [expr {4.0 + 21.0 + 3.6}]
+foreach dx {3.2 11.2} {
+    set xr [expr {$driver_x + $dx}]
+    rect m1 [expr {$xr + 1.83}] 4.4 [expr {$xr + 2.07}] [expr {$vct_y + 0.3}]
+}
+rect m1 [expr {$driver_x + 3.2 + 1.83}] $vct_y [expr {$driver_x + 11.2 + 2.07}] [expr {$vct_y + 0.3}]
+
+puts "ophlo_bank: ports"
+
+# label every port on metal
+box values [expr {($bus_left + $bus_right) / 2.0}]um 32um [expr {($bus_left + $bus_right) / 2.0}]um 32um
+label TP c m7
+box values [expr {($bus_left + $bus_right) / 2.0}]um 6um [expr {($bus_left + $bus_right) / 2.0}]um 6um
+label TN c m7
+box values [expr {$driver_x + 9.0}]um [expr {$vct_y + 0.15}]um [expr {$driver_x + 9.0}]um [expr {$vct_y + 0.15}]um
+label VCT c m1
+box values [expr {$driver_x + 2.0}]um 0.1um [expr {$driver_x + 2.0}]um 0.1um
+label VSS c m1
+foreach name {TP TN TRIM0 TRIM1 TRIM2 TRIM3 VCT VSS} index {1 2 3 4 5 6 7 8} {
+    port $name make $index
+}
+select top cell
+
+puts "ophlo_bank: writing GDS"
+gds write ophlo_bank.gds
+
+# add the nSD and EXTBlock that Magic leaves off rhigh (both 0.18 um round its poly)
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+puts [exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.cell("ophlo_bank")
+body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) + body
+resistors = poly.merged().interacting(body).sized(180)
+top.shapes(layout.layer(7, 0)).insert(resistors)
+top.shapes(layout.layer(111, 0)).insert(resistors.sized(160).sized(-160))
+layout.write(sys.argv[1])
+print("rhigh implants added over", resistors.count(), "resistors")
+} ophlo_bank.gds]
+
+puts "ophlo_bank: extracting capacitance"
+extract do capacitance
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o ophlo_bank.spice
+puts "ophlo_bank: done"
+quit -noprompt
