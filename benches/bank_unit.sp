@@ -28,10 +28,11 @@ Iac tn tp dc 0 ac 1
 X1 tp tn trim0 trim1 trim2 trim3 vct 0 ophlo_bank
 
 * reference: the unit's two MIMs in series, alone
-Xref1 rp rm cap_cmim w=10u l=10u
-Xref2 rn rm cap_cmim w=10u l=10u
+Xref1 rp rm cap_cmim w=10.5u l=10.5u
+Xref2 rn rm cap_cmim w=10.5u l=10.5u
 Rrm rm 0 10meg
 Rrn rn 0 10meg
+Rrp rp 0 10meg
 Iref rn rp dc 0 ac 1
 
 .control
@@ -49,11 +50,17 @@ ac lin 1 1.2g 1.2g
 let zon = v(tp) - v(tn)
 let step = 1/zon - 1/ac1.zoff
 
+* capacitance at the centre code 8
+alterparam tb3 = 1
+reset
+ac lin 1 1.2g 1.2g
+let c8 = imag(1/(v(tp) - v(tn))) / (2*pi*1.2e9) * 1e15
+
 * unit Q: the MIM pair's susceptance over one fifteenth of the all-on loss
 let omega = 2*pi*1.2e9
-let lsb = imag(step) / omega * 1e15
-let susceptance = imag(1/(v(rp) - v(rn)))
-let loss = real(1/zon) / 15
+let lsb = imag(ac2.step) / omega * 1e15
+let susceptance = imag(1/(ac2.rp - ac2.rn))
+let loss = real(1/ac2.zon) / 15
 if lsb > 0
   echo "lsb_ff = $&lsb"
 else
@@ -64,6 +71,11 @@ if loss > 0
   echo "q_unit = $&q"
 else
   echo "q_unit = none"
+end
+if c8 > 0
+  echo "c8_ff = $&c8"
+else
+  echo "c8_ff = none"
 end
 .endc
 .end

@@ -32,16 +32,20 @@ puts "ophlo_bank: drawing the unit cell"
 # start from nothing left by an earlier run
 file delete -force ophlo_bank.mag ophlo_bank_unit.mag
 
+# device sizes, as in cells/ophlo_bank.spice
+set unit_mim 10.5
+set fingers 26
+set fixed_mim 26.28
+
 # unit cell geometry, in microns from the column's lower-left corner
-set column_pitch 18.2
-set column_height 37.9
 set switch_x 4.72
 set switch_y 17.7
-set switch_width 12.54
-set plate_x 5.39
+set switch_width [expr {0.51 * $fingers + 0.3}]
+set column_pitch [expr {$switch_x + $switch_width + 0.94}]
+set plate_size [expr {$unit_mim + 1.2}]
+set plate_x [expr {$switch_x + ($switch_width - $plate_size) / 2.0}]
 set tn_plate_y 0.3
-set tp_plate_y 26.4
-set plate_size 11.2
+set tp_plate_y [expr {37.6 - $plate_size}]
 
 load ophlo_bank_unit
 box values 0 0 0 0
@@ -49,44 +53,40 @@ box values 0 0 0 0
 # bias resistors: one guard ring, left one from A, right one from C
 place sg13g2::rhigh xr 0 0 w 0.5 l 35 nx 2 bar 0 guard 1
 
-# switch: 24 fingers of 2 um, gates joined on the top edge
-place sg13g2::sg13_lv_nmos xs $switch_x $switch_y w 2 l 0.13 nf 24 guard 0 \
-    topc 1 botc 0 conn_gates 1
+# switch: fingers of 2 um, gates joined on the bottom edge, bare metal1 stripes
+place sg13g2::sg13_lv_nmos xs $switch_x $switch_y w 2 l 0.13 nf $fingers guard 0 \
+    topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
 
 # MIMs: TN side below the switch, TP side above
-place sg13g2::cap_cmim xc2 $plate_x $tn_plate_y w 10 l 10
-place sg13g2::cap_cmim xc1 $plate_x $tp_plate_y w 10 l 10
+place sg13g2::cap_cmim xc2 $plate_x $tn_plate_y w $unit_mim l $unit_mim
+place sg13g2::cap_cmim xc1 $plate_x $tp_plate_y w $unit_mim l $unit_mim
 
-# join the switch stripes into two metal3 bands
-set stripe_bottom [expr {$switch_y + 0.315}]
-set stripe_top [expr {$switch_y + 2.045}]
-set band_c_top [expr {$stripe_bottom + 0.73}]
-set band_a_bottom [expr {$stripe_top - 0.75}]
-for {set k 0} {$k <= 24} {incr k} {
-    set sx [expr {$switch_x + 0.05 + 0.51 * $k}]
+# collect A above the switch on metal1 and C below it on metal2
+# The two sides leave the fingers in opposite directions, so A and C share no metal but the
+# stripes themselves: every fF between them adds to Coff and takes from the LSB.
+set switch_right [expr {$switch_x + $switch_width}]
+set plate_right [expr {$plate_x + $plate_size}]
+set band_a_y [expr {$switch_y + 3.0}]
+set band_c_y [expr {$switch_y - 1.2}]
+for {set k 0} {$k <= $fingers} {incr k} {
+    set sx [expr {$switch_x + 0.02 + 0.51 * $k}]
     if {$k % 2 == 0} {
-        rect via2 $sx [expr {$band_a_bottom + 0.06}] [expr {$sx + 0.2}] [expr {$stripe_top - 0.06}]
+        rect m1 $sx [expr {$switch_y + 2.2}] [expr {$sx + 0.26}] [expr {$band_a_y + 0.1}]
     } else {
-        rect via2 $sx [expr {$stripe_bottom + 0.06}] [expr {$sx + 0.2}] [expr {$band_c_top - 0.06}]
+        rect via1 [expr {$sx + 0.03}] [expr {$switch_y + 0.5}] [expr {$sx + 0.23}] [expr {$switch_y + 1.15}]
+        rect m2 $sx [expr {$band_c_y + 0.1}] [expr {$sx + 0.26}] [expr {$switch_y + 1.2}]
     }
 }
-set switch_right [expr {$switch_x + $switch_width}]
-rect m3 $switch_x $band_a_bottom $switch_right $stripe_top
-rect m3 $switch_x $stripe_bottom $switch_right $band_c_top
-
-# lift A to the TP plate and C to the TN plate
-rect m4 $switch_x $band_a_bottom $switch_right 22.6
-rect m4 $switch_x 14.4 $switch_right $band_c_top
-for {set k 0} {$k < 12} {incr k} {
-    set vx [expr {$switch_x + 0.32 + 1.0 * $k}]
-    rect via3 $vx [expr {$band_a_bottom + 0.1}] [expr {$vx + 0.5}] [expr {$stripe_top - 0.1}]
-    rect via3 $vx [expr {$stripe_bottom + 0.1}] [expr {$vx + 0.5}] [expr {$band_c_top - 0.1}]
+rect m1 $switch_x $band_a_y $switch_right [expr {$band_a_y + 0.5}]
+foreach level {1 2 3 4} {
+    rect via$level [expr {$switch_x + 0.3}] [expr {$band_a_y + 0.05}] [expr {$switch_right - 0.3}] [expr {$band_a_y + 0.45}]
 }
-set plate_right [expr {$plate_x + $plate_size}]
-rect m5 $plate_x 21.3 $plate_right $tp_plate_y
-rect via4 [expr {$plate_x + 0.3}] 21.5 [expr {$plate_right - 0.3}] 22.4
-rect m5 $plate_x [expr {$tn_plate_y + $plate_size}] $plate_right 15.7
-rect via4 [expr {$plate_x + 0.3}] 14.6 [expr {$plate_right - 0.3}] 15.5
+rect m5 $plate_x $band_a_y $plate_right $tp_plate_y
+rect m2 $switch_x $band_c_y $switch_right [expr {$band_c_y + 0.6}]
+foreach level {2 3 4} {
+    rect via$level [expr {$switch_x + 0.3}] [expr {$band_c_y + 0.05}] [expr {$switch_right - 0.3}] [expr {$band_c_y + 0.55}]
+}
+rect m5 $plate_x [expr {$tn_plate_y + $plate_size}] $plate_right [expr {$band_c_y + 0.6}]
 
 # bias A and C through the resistors' far ends (their heads carry via1)
 stack 1.27 36.69 2 5
@@ -97,8 +97,10 @@ rect m5 1.95 0.3 $plate_x 1.7
 # bring B out at both ends and G up beside the switch
 rect m2 1.12 -0.6 1.42 1.36
 rect m2 2.1 36.54 2.4 38.4
-rect m2 3.9 19.955 [expr {$switch_x + 0.5}] 20.245
-rect m2 3.9 19.955 4.2 38.4
+rect m1 3.85 [expr {$switch_y + 0.07}] [expr {$switch_x + 0.3}] [expr {$switch_y + 0.23}]
+rect m1 3.85 [expr {$switch_y - 0.1}] 4.25 [expr {$switch_y + 0.3}]
+rect via1 3.95 [expr {$switch_y}] 4.15 [expr {$switch_y + 0.2}]
+rect m2 3.9 [expr {$switch_y - 0.05}] 4.2 38.4
 
 # tie the guard ring to the VSS rail
 rect m1 0 -0.4 $column_pitch 0.6
@@ -156,16 +158,18 @@ set array_right [expr {14 * $column_pitch + $switch_x + $switch_width}]
 puts "ophlo_bank: fixed capacitor"
 
 # fixed capacitor: TP plate on the left, TN plate on the right
-set cf_size 28.55
-set cf1_x -30.0
+set cf_size [expr {$fixed_mim + 1.2}]
+set cf1_x [expr {-1.45 - $cf_size}]
+set cf1_y [expr {36.95 - $cf_size}]
 set cf2_x [expr {$array_right + 1.44}]
-place sg13g2::cap_cmim XCF1 $cf1_x 8.4 w 27.35 l 27.35
-place sg13g2::cap_cmim XCF2 $cf2_x 0.95 w 27.35 l 27.35
+set cf2_y 0.95
+place sg13g2::cap_cmim XCF1 $cf1_x $cf1_y w $fixed_mim l $fixed_mim
+place sg13g2::cap_cmim XCF2 $cf2_x $cf2_y w $fixed_mim l $fixed_mim
 
 # reach each bottom plate from the other bus through TopVia1
 foreach {cx pad_y1 pad_y2 tv1_y1 tv1_y2 tv2_y1 tv2_y2 m5_y1 m5_y2} [list \
-        $cf1_x 2.0 7.4 2.6 4.4 4.9 7.4 1.6 8.4 \
-        $cf2_x 30.5 35.9 33.5 35.3 30.5 33.0 29.5 36.3] {
+        $cf1_x 2.0 7.4 2.6 4.4 4.9 7.4 1.6 $cf1_y \
+        $cf2_x 30.5 35.9 33.5 35.3 30.5 33.0 [expr {$cf2_y + $cf_size}] 36.3] {
     set cr [expr {$cx + $cf_size}]
     rect m5 $cx $m5_y1 $cr $m5_y2
     rect m6 [expr {$cx + 1.0}] $pad_y1 [expr {$cr - 1.0}] $pad_y2
