@@ -1,6 +1,6 @@
 # OPHLO capacitor bank layout
 
-# helpers: rectangles in microns
+# draw rectangles and place generated devices, in microns
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -15,7 +15,7 @@ proc place {gencell instance llx lly args} {
 }
 
 proc stack {x y bottom top} {
-    # one cut of each via from metal $bottom up to metal $top, centred on x y
+    # stack one cut of each via from metal $bottom up to metal $top, centred on x y
     set x1 [expr {$x - 0.1}]
     set y1 [expr {$y - 0.1}]
     set x2 [expr {$x + 0.1}]
@@ -122,7 +122,6 @@ box values 1.27um -0.3um 1.27um -0.3um
 label B c m2
 box values 9um 0um 9um 0um
 label VSS c m1
-
 
 puts "ophlo_bank: placing the array"
 load ophlo_bank
@@ -307,7 +306,9 @@ select top cell
 puts "ophlo_bank: writing GDS"
 gds write ophlo_bank.gds
 
-# add the nSD and EXTBlock that Magic leaves off rhigh (both 0.18 um round its poly)
+# add the nSD and EXTBlock that Magic leaves off rhigh
+# Both lie 0.18 um round the resistor's poly; EXTBlock is closed across each pair, whose
+# 0.12 um gap would break its 0.31 um spacing rule.
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 puts [exec $python -c {
 import sys
