@@ -102,6 +102,55 @@ sine through 50 ohm, CLK loaded by a buf_4 and 20 fF).
 - **Load drop near the 0.35 V limit** (0.33 V nominal, 0.354 V in mismatch with a 3.2 um rppd).
   Fix: 3.0 um: 0.29-0.31 V nominal, at most 0.335 V over the samples.
 
+## Layout (core, tail, bank)
+
+Each entry names the run that showed it: `make layout` and its Magic log, `signoff extract` on
+the block's configuration, or `signoff run --only drc,lvs` on it.
+
+- **Every via refused** ("Via2 width must be at least 0.2um", `make layout` log of the core).
+  Cause: the kit's via procedures read the box in internal units and were called in microns.
+  Fix: the scripts switch units around the call.
+- **TP, TN and TAIL shorted** (`signoff extract` on the core). Cause: the source-tie loop put
+  via2 on the drain columns. Fix: the TAIL columns (0, every odd one, the last) are tied instead.
+- **Substrate untied** (`signoff extract` on the core). Cause: the VSS label sat 0.01 um off the
+  ring's 0.16 um Metal1. Fix: the ring is covered with Metal1 over its whole width.
+- **Dummies counted as devices** (3 devices against 2). Cause: dummy gates on VSS with diffusion
+  on TAIL, which is no shorted dummy. Fix: each dummy's gate tied to its TAIL column.
+- **Metal1 area (M1.d) at two points of the core** (`--only drc`). Cause: the end drain vias fell
+  outside the gate bars. Fix: the bars extend over every drain via.
+- **VDD shorted to VSS through the substrate in the tail** (`signoff extract` on the tail).
+  Cause: the kit's guard-ring procedure paints a substrate marker over the whole inside of the
+  ring, which erased the n-well painted before it. Fix: the ring is drawn before the n-well.
+- **Tail Metal2/Metal3 area and Metal2 spacing** (M2.d, M3.d at lone via stacks, M2.b 0.17 um at
+  the NB risers). Fix: 0.4 um landing pads, and risers that start at their via.
+- **Fault 3 needs all the cross-coupling vias of one side.** With one via dropped, the other 23
+  still joined the gate bar to the drains and LVS matched. The planted fault drops the one via
+  command of the drain loop, so every via from TP's drains to B's gate bar goes; LVS then finds
+  TP missing a gate.
+- **rhigh without nSD and EXTBlock in Magic's GDS** (layer listing before the first bank DRC).
+  Fix: the bank script adds both layers with KLayout after writing the GDS.
+- **EXTBlock spacing (EXTB.b, 15 errors) in the bank.** Cause: the two resistors of a unit sit
+  0.12 um apart. Fix: EXTBlock closed across each pair.
+- **Bank driver Metal2 area and spacing (M2.d 48, M2.b 64), then pSD.i/pSD.j, then M2.c1/V2.c1.**
+  Cause: the generator's small Metal2 pads and implant with top contacts off. Fix: drivers drawn
+  without the generator's source/drain vias, with the project's own vias and larger pads.
+- **A second `make layout` wrote an empty bank GDS.** Cause: saved .mag files were reloaded
+  without their generated subcells. Fix: the script saves no .mag and removes its own first.
+- **Extracted LSB 51.2 fF against 64.2 fF on the schematic** (bank_unit bench, tt). Cause:
+  18.7 fF between the switch's two sides, A and C (12.8 fF of the generator's stacked Metal1 and
+  Metal2 stripes). Fix: bare Metal1 stripes with A and C leaving on opposite sides (8.0 fF),
+  unit MIMs 10.5 um and a 52 um switch: LSB 62.5 fF at tt, unit Q 67.9 (extracted).
+- **Extracted code-8 capacitance 106 fF high** (2987 fF against 2881 fF, bank_unit at tt).
+  Fix: fixed capacitor 26.28 um.
+- **Unit Q measure.** The Q of the code 1 to 0 step read 106/64/316 (the off unit's resistor loss
+  is subtracted) and the step susceptance over a fifteenth of the all-on conductance read
+  58.6/47.6/66.4 (the LSB is smaller than the on-unit capacitance). Fix: the susceptance of the
+  unit's two MIMs in series over a fifteenth of the all-on conductance.
+- **Code 8 fell to 1192.5 MHz with every drawn block extracted** (bank bench at tt, 1201.4 MHz
+  on the schematics). Cause: the core's extracted wiring (42.6 fF from each tank node to TAIL,
+  12.2 fF to VSS) is several times its old estimate of 4 fF. Not re-centred: the trim range
+  (1104.8-1289.2 MHz at tt) covers every corner, and the trim bench chooses the code.
+
 ## Benches
 
 - **Duplicate last sample.** At ss_cold ngspice wrote the stop time twice in the bufduty bench,
