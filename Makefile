@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window halfstep layout pictures crossings clean
+.PHONY: all sim test check signoff window halfstep layout netlists pictures crossings clean
 
 all: test
 
@@ -18,6 +18,15 @@ layout:
 	  echo "== layout $$c"; \
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$c.tcl < /dev/null > $$c.log 2>&1) \
 	    || { tail -n 30 build/layout/$$c.log; exit 1; }; \
+	done
+
+# The drawn blocks' netlists for the whole circuit: signoff's extraction of each layout with its
+# parallel fingers merged into one device, as the schematic draws it (tools/fingers.py).
+netlists: layout
+	@set -e; for c in $(LAYOUT_CELLS); do \
+	  signoff extract signoff/$$c.toml $$c > build/layout/$$c.extract.log 2>&1 \
+	    || { cat build/layout/$$c.extract.log; exit 1; }; \
+	  $(PYTHON) tools/fingers.py build/extracted/$$c.spice build/layout/$$c.ext.spice; \
 	done
 
 # Small PNGs of the drawn blocks into doc/, by KLayout's Python module.
@@ -38,7 +47,7 @@ test:
 # Tests, then `signoff run`, whole, on each configuration in signoff/.
 check: test signoff
 
-signoff: layout
+signoff: netlists
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The regulator's window at VDD 1.14, 1.2 and 1.32 V at every corner, into doc/window.md.
@@ -53,7 +62,7 @@ halfstep:
 	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
 
 # Each block's shortest bench at the corners' crossings, outside CI, into doc/crossings.md.
-crossings: layout
+crossings: netlists
 	$(PYTHON) tools/crossings.py
 
 clean:

@@ -9,7 +9,8 @@ Venc enc 0 dc 0
 Vpin vdd vdd_pin 0
 X1 vdd_pin 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
 
-.option method=gear reltol=1e-4
+* 1 Tohm from every node to ground lets the all-off operating point converge when cold (~1 pA a node)
+.option method=gear reltol=1e-4 rshunt=1e12
 .save i(vpin) v(x1.vct) v(x1.xd) v(clk)
 .control
 set noaskquit

@@ -1,24 +1,231 @@
-Second plan review: cases that held for the plan
-================================================
+OPHLO review table
+==================
 
-Read from the plan and the specification; each was checked by a simulation or a test of the
-project, as the review table (docs/review.md) says.
+Every finding of the reviews of OPHLO in one table: design review 1 (D1-D17, the plan), the
+second plan review (P1, P2), design review 2 (R1-R10, the first circuit) and the review of
+amendment A1 (A1-1 to A1-3). Severity S marks a serious finding, which needs a test or a run of
+the project. "CI" means the whole ``signoff run`` of each configuration in signoff/ in the CI run
+that the README's results table names; its figures are in that table. Other runs are named where
+they are cited.
 
-1. Pushing sampled at two supplies only
----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 5 22 22 23
 
-The plan's trim bench measured pushing at 1.14 V, the corner's VDD and 1.32 V. At ss_cold and
-ff_hot the corner's VDD is one of the ends, so only two supplies were seen, and a shift that peaks
-mid-range (the pass device leaving triode, M1 nearing triode) would be missed. The trim bench now
-runs the trimmed code at 1.14, 1.18, 1.23, 1.28 and 1.32 V and at the corner's VDD, and prints the
-highest minus the lowest frequency over all of them, in ppm of the frequency at the corner's VDD.
-
-2. VREF's source impedance
---------------------------
-
-VREF drives M1's gate directly, and the plan gave it no source impedance, so the benches used an
-ideal source. A real reference's impedance lets the gate follow VCT and VDD. Simulation showed the
-10 MHz rejection falling to 14 dB with 10 kohm at ss_cold; the phase margin did not fall (it is
-lowest with an ideal source). The regulator now holds a 1.35 pF MIM from VREF to VSS, the
-datasheet allows at most 1 kohm, every bench drives VREF through 1 kohm, and two rows of the
-project's own check hold the margin and the 10 MHz rejection at 1 ohm and at 1 kohm.
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - result
+   * - D1
+     - The loss budget left out the pair's own gds, so the amplitude could fall under 250 mV at
+       ss.
+     - S
+     - Rp planned at 280 ohm, tail 2.0-2.4 mA.
+     - osc bench amp_mv at every corner (row startup_amplitude); osc at the ss 85 C crossing
+       (``make crossings``, doc/crossings.md).
+     - Met in CI at every corner; the crossing's figure is in doc/crossings.md.
+   * - D2
+     - The plain FVF had no operating window over 1.14-1.32 V at every corner.
+     - S
+     - Replaced by amendment A1 (M1's drain fixed by a diode); the window tabulated.
+     - Window bench at 1.14, 1.2 and 1.32 V at every corner (``make window``, doc/window.md).
+     - Every loop device saturated at every corner and supply, but for the pass at ss_cold and
+       1.14 V (15 mV into triode, as planned).
+   * - D3
+     - 10 MHz rejection was credited to Cc; it comes from loop gain, and a decap on VCT would cost
+       stability.
+     - S
+     - No decap on VCT; Cc sized from the ff_hot crossover; crossover kept above 50 MHz at
+       ss_cold.
+     - psrr at_10mhz_db and loop phase_margin_deg at every corner (rows psrr_10mhz,
+       phase_margin and their supply-end and VREF-range rows).
+     - Met in CI. The ss_cold crossover is 135-198 MHz over the supply range (loop bench,
+       regulator designer's run).
+   * - D4
+     - DC rejection falls where the pass is in triode.
+     - S
+     - Amendment A1, cascoded sink and MN.
+     - psrr dc_db at every corner (row psrr_dc); fault 1 (M1's n-well on VDD) on psrr_dc.
+     - Met in CI; fault 1 caught on psrr_dc and psrr_10mhz.
+   * - D5
+     - The spur row had no budget.
+     - S
+     - Design number (1/f) df/dVCT <= 2 %/V and >= 20 dB at 10 MHz.
+     - The model bench's spur_dbc, with kct printed at each corner.
+     - Not built yet (pending: model).
+   * - D6
+     - The loop bench could not break the loop inside the regulator.
+     - S
+     - Ports XD and XG, tied in the top level; the loop bench splits them.
+     - tests/test_loop_wiring.py (the loop deck wires the blocks as the top level but for
+       XD/XG); tests/test_loop.py runs the probe on tests/cases/tian_known.sp (analytic
+       49.36 deg).
+     - Tests pass in CI.
+   * - D7
+     - The buffer's input pair leaves saturation at the crest at 1.14 V, so its input
+       capacitance moves with VDD.
+     - S
+     - Load drop <= 0.35 V; the buffer's share of pushing is 0.6 fF per tank node.
+     - bufcap bench: the large-signal input capacitance at the fundamental at 1.14 and 1.32 V,
+       every corner (own row buffer_cin_change); tests/test_bufcap.py on known capacitances.
+     - Met in CI (0.24-0.28 fF in this session's runs).
+   * - D8
+     - Buffer duty failed at typical.
+     - S
+     - Inverters AC-coupled and self-biased at their trip points; weak latch.
+     - osc duty_pct and swing_pct at every corner (rows clock_duty, clock_swing); bufduty
+       under mismatch (own row buffer_duty_mismatch).
+     - Met in CI.
+   * - D9
+     - The model's agreement passed by construction.
+     - S
+     - C0, kct, C2 from an .ac C-V of the whole tank; the transient as reference only.
+     - The model bench.
+     - Not built yet (pending: model).
+   * - D10
+     - Start-up at slow and hot; NB's settling.
+     - minor
+     - gm >= 1.5x critical at ss 85 C; NB settles <= 50 ns.
+     - osc t90_ns at the ss 85 C crossing (doc/crossings.md); tail bench nb settling; core
+       bench gneg_ratio (own row core_gm_ratio, extracted).
+     - Start-up at the crossing in doc/crossings.md. NB settles in 57.7 ns at ss_cold on the
+       tail's schematic (tail designer's run), over the 50 ns budget (pending: budgets); the
+       whole start-up stays far under 300 ns.
+   * - D11
+     - Disabled state and missing inputs.
+     - minor
+     - Start-up from the real EN-low state; the reference diode never leaves IBIAS.
+     - osc starts from EN low at every corner; off bench (own row idd_disabled).
+     - Met in CI.
+   * - D12
+     - The pushing bench must move EN, TRIM and IBIAS's source with VDD.
+     - minor
+     - benches/fixture.inc hangs them on the swept rail.
+     - trim bench.
+     - Built.
+   * - D13
+     - ppm resolution and CI time.
+     - minor
+     - Pushing as a difference at identical numerics; the step halved once.
+     - ``make halfstep`` (doc/attempts.md, "Time step").
+     - Recorded on the first circuit; not rerun on this one.
+   * - D14
+     - The pushing budget summed to exactly 600 ppm.
+     - S
+     - VCT 200, buffer 100, bank 60, bias 40, reserve 200 ppm.
+     - trim pushing_ppm at every corner (row pushing); ``make pushsplit`` (doc/pushing_split.md).
+     - Met in CI; the split in doc/pushing_split.md.
+   * - D15
+     - Block currents did not add up.
+     - minor
+     - Budgets restated (4.25 mA).
+     - osc idd_ma (row supply_current).
+     - Met in CI.
+   * - D16
+     - The coil's loss lowers resonance by 0.5 %.
+     - minor
+     - Fixed capacitor sized with the loss.
+     - osc fout_mhz at code 8 (row clock_typical).
+     - Met in CI.
+   * - D17
+     - TRIM, EN and VREF have no keepers.
+     - minor
+     - Not adopted: they are driven by the microcontroller; the README states it.
+     - README, "Using the IP".
+     - Stated.
+   * - P1
+     - Pushing was sampled at two supplies only.
+     - S
+     - The trim bench runs 1.14, 1.18, 1.23, 1.28, 1.32 V and the corner's VDD.
+     - trim bench; tests/test_trim.py (0, +700, +50 ppm gives 700).
+     - Fixed; tests pass in CI.
+   * - P2
+     - VREF's source impedance was not bounded.
+     - S
+     - 1.35 pF MIM on VREF; at most 1 kohm in the datasheet; benches drive VREF through 1 kohm.
+     - Own rows phase_margin_vref_range and psrr_10mhz_vref_range at 1 ohm and 1 kohm.
+     - Met in CI.
+   * - R1
+     - DC rejection was judged only at each corner's own supply; at 1.32 V it was 24.0 dB (tt).
+     - S
+     - Amendment A1; own rows at both supply ends.
+     - Rows psrr_dc_supply_ends, psrr_10mhz_supply_ends and phase_margin_supply_ends at VDD
+       1.14 and 1.32 V, every corner.
+     - Met in CI.
+   * - R2
+     - The plain FVF's window was not closed (M1 38 mV out of saturation at ff_hot, 1.32 V).
+     - S
+     - Amendment A1.
+     - Window bench (doc/window.md).
+     - M1 at least 255 mV above its saturation voltage everywhere.
+   * - R3
+     - The disabled state was never run; it drew 12.2 uA at tt.
+     - S
+     - Buffer stage 1 switched off with EN, its outputs parked (doc/notes.md, Buffer).
+     - off bench, own row idd_disabled (<= 1 uA at tt).
+     - Met in CI.
+   * - R4
+     - Mismatch was run only on the bank.
+     - S
+     - Own rows under 30 fixed-seed samples.
+     - Rows buffer_duty_mismatch (every corner) and psrr_dc_mismatch (every corner, both
+       supply ends).
+     - Met in CI.
+   * - R5
+     - Two review documents disagreed in form.
+     - minor
+     - This one table; docs/ folded into doc/.
+     - This file.
+     - Done.
+   * - R6
+     - Cells opened with port summaries and cited findings; size comments carried history.
+     - minor
+     - Cells and benches to the house style; history in doc/notes.md.
+     - Reading of cells/ and benches/.
+     - Done for every cell and the whole-circuit benches.
+   * - R7
+     - Frequency depends on the time step by 0.12 %.
+     - S
+     - The model is compared with the transistors at the trim bench's numerics.
+     - The model bench.
+     - Not built yet (pending: model).
+   * - R8
+     - Frequency drift with temperature at a fixed code is not reported.
+     - minor
+     - The coil's resistance gets the top metal's temperature coefficient; the datasheet plots
+       frequency against temperature.
+     - ``make tank`` and the datasheet.
+     - Not built yet (pending: coil, datasheet).
+   * - R9
+     - The 10 MHz spur at the tank is mostly amplitude modulation.
+     - S
+     - The model carries the amplitude path.
+     - The model bench and a ripple transient of the transistors.
+     - Not built yet (pending: model, ripple).
+   * - R10
+     - The transistor circuit's spur is 1.3 dB inside the limit at ss_cold.
+     - S
+     - Find why the amplitude follows VCT and cure it.
+     - A ripple bench with its own row spur_transistors.
+     - Not built yet (pending: ripple).
+   * - A1-1
+     - The plan named the wrong mechanism for DC rejection.
+     - S
+     - Sink and MN cascoded, gates referred to VSS; pass widened 4x (300 um).
+     - psrr_dc at both supply ends at every corner and under mismatch; the window table.
+     - Met in CI.
+   * - A1-2
+     - Two diode poles near the crossover would cost 22.6 degrees.
+     - S
+     - Cc 2.7 pF puts the ff_hot crossover at or under 236 MHz, MD's pole near 2.4 GHz.
+     - phase_margin at both supply ends and over VREF's source range at every corner.
+     - Met in CI. The diode stages take about 7 degrees at the ff_hot crossover (a split of the
+       loop deck in the regulator designer's run).
+   * - A1-3
+     - The current budgets contradicted each other.
+     - S
+     - Mirror branches at 0.28-0.38 of I(M1); regulator <= 1.0 mA.
+     - supply_current at tt; the regulator's current in the window table.
+     - Regulator 0.76-0.80 mA (doc/window.md); supply current met in CI.

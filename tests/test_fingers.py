@@ -1,0 +1,96 @@
+"""tools/fingers.py on small extracted netlists with known merges, and on broken ones."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import fingers  # noqa: E402
+
+# four fingers of one device, drain and source swapping place, the two end ones with larger
+# source areas; a device on another gate; a longer one; a shorted dummy; a capacitor
+EXTRACTED = """* cell, extracted
+.subckt cell D G G2 S B
+X0 D G S B sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
+X1 S G D B sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X2 D G S B sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X3 S G D B sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X4 D G2 S B sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X5 D G S B sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.26u pre_layout=0
+X6 B B B B sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+C0 D B 1.5f
+.ends cell
+"""
+
+
+def params(line):
+    return dict(word.split("=", 1) for word in line.split() if "=" in word)
+
+
+def devices(text):
+    return [line for line in text.splitlines() if line.startswith("X")]
+
+
+def test_fingers_merge_with_their_areas_per_net():
+    text, count, kept = fingers.merge(EXTRACTED)
+    assert (count, kept) == (7, 3)
+    merged = [line for line in devices(text) if " G " in line and "l=0.13u" in line]
+    assert len(merged) == 1
+    p = params(merged[0])
+    assert p["m"] == "4" and p["w"] == "2u"
+    # net D holds 4 x 0.38 um2 and 4 x 2.38 um; net S the two wide ends, 2 x 0.68 + 2 x 0.38 um2
+    # and 2 x 4.68 + 2 x 2.38 um
+    d, s = merged[0].split()[1], merged[0].split()[3]
+    assert {d, s} == {"D", "S"}
+    area = {d: fingers.number(p["ad"]), s: fingers.number(p["as"])}
+    assert area["D"] * 4 == pytest.approx(1.52e-12, rel=1e-6, abs=0)
+    assert area["S"] * 4 == pytest.approx(2.12e-12, rel=1e-6, abs=0)
+    perimeter = {d: fingers.number(p["pd"]), s: fingers.number(p["ps"])}
+    assert perimeter["D"] * 4 == pytest.approx(9.52e-6, rel=1e-6, abs=0)
+    assert perimeter["S"] * 4 == pytest.approx(14.12e-6, rel=1e-6, abs=0)
+
+
+def test_unequal_areas_stay_with_their_net():
+    # one finger's drain made 1 um2 wider: the extra area must land on D, not on S
+    text = EXTRACTED.replace("X0 D G S B sg13_lv_nmos ad=0.38p", "X0 D G S B sg13_lv_nmos ad=1.38p")
+    merged = [line for line in devices(fingers.merge(text)[0]) if " G " in line and "l=0.13u" in line]
+    words, p = merged[0].split(), params(merged[0])
+    area = {words[1]: fingers.number(p["ad"]), words[3]: fingers.number(p["as"])}
+    assert area["D"] * 4 == pytest.approx(2.52e-12, rel=1e-6, abs=0)
+    assert area["S"] * 4 == pytest.approx(2.12e-12, rel=1e-6, abs=0)
+
+
+def test_other_gate_and_length_stay_apart_and_dummy_goes():
+    text = fingers.merge(EXTRACTED)[0]
+    assert any(" G2 " in line for line in devices(text))
+    assert any("l=0.26u" in line for line in devices(text))
+    assert not any(line.split()[1:5] == ["B"] * 4 for line in devices(text))
+    assert "C0 D B 1.5f" in text
+
+
+def test_line_without_width_fails():
+    with pytest.raises(fingers.FingerError):
+        fingers.merge(EXTRACTED.replace(" w=2u l=0.26u", " l=0.26u"))
+
+
+def test_device_with_three_nets_fails():
+    with pytest.raises(fingers.FingerError):
+        fingers.merge(EXTRACTED.replace("X4 D G2 S B", "X4 D G2 S"))
+
+
+def test_command_writes_and_refuses_a_missing_file(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(EXTRACTED)
+    out = tmp_path / "out.spice"
+    tool = os.path.join(ROOT, "tools", "fingers.py")
+    done = subprocess.run([sys.executable, tool, str(source), str(out)], capture_output=True,
+                          text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert "7 fingers into 3 devices" in done.stdout
+    assert len(devices(out.read_text())) == 3
+    done = subprocess.run([sys.executable, tool, str(tmp_path / "none.spice"), str(out)],
+                          capture_output=True, text=True, check=False)
+    assert done.returncode != 0

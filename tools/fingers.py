@@ -1,0 +1,139 @@
+"""Merge the parallel fingers of an extracted netlist.
+
+An extraction gives each finger of a MOS device as a device of its own. The whole circuit's
+transients then carry several hundred PSP instances and run five to six times slower. This
+script joins the fingers that share model, gate, bulk, length, finger width and the pair of
+diffusion nets into one kit device with m the count. Each net keeps the junction areas and
+perimeters that the extraction gave it, shared out evenly over the m copies; the kit scales its
+mismatch by the whole area m w l. Fingers with all four terminals on one net are shorted
+dummies and are dropped. Every other line, the extracted capacitors included, is kept as it is.
+
+Usage: python3 tools/fingers.py EXTRACTED.spice OUT.spice
+"""
+
+import re
+import sys
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+GEOMETRY = ("as", "ad", "ps", "pd", "ng", "m")
+
+
+class FingerError(ValueError):
+    """A netlist line that cannot be read as the script expects."""
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix, in SI units."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise FingerError(f"not a number: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15, "a": 1e-18, None: 1.0}[m.group(2)]
+    return float(m.group(1)) * scale
+
+
+def joined_lines(text):
+    """Netlist lines with '+' continuations joined to the line they continue."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise FingerError("a continuation line with nothing to continue")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """(name, d, g, s, b, model, params) of a MOS instance line, or None for any other line."""
+    words = line.split()
+    if len(words) < 6 or not words[0].lower().startswith("x"):
+        return None
+    positional = [w for w in words[1:] if "=" not in w]
+    if not positional or positional[-1].lower() not in MOS_MODELS:
+        return None
+    if len(positional) != 5:
+        raise FingerError(f"a MOS device needs four nets and a model: {line!r}")
+    params = {}
+    for word in words[1 + len(positional):]:
+        if "=" not in word:
+            raise FingerError(f"parameters must follow the model: {line!r}")
+        key, value = word.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise FingerError(f"a MOS device without {key}: {line!r}")
+    d, g, s, b, model = positional
+    return words[0], d, g, s, b, model, params
+
+
+def merge(text):
+    """The netlist text with parallel fingers merged; returns (text, fingers in, devices out)."""
+    out, groups, order, fingers = [], {}, [], 0
+    for line in joined_lines(text):
+        device = parse_mos(line)
+        if device is None:
+            if line.lower().startswith(".ends"):
+                out.extend(merged_lines(groups, order))
+                groups, order = {}, []
+            out.append(line)
+            continue
+        name, d, g, s, b, model, params = device
+        fingers += int(round(number(params.get("m", "1")))) * int(round(number(params.get("ng", "1"))))
+        if d == g == s == b:
+            continue
+        if "ng" in params and number(params["ng"]) != 1:
+            raise FingerError(f"an extracted finger with ng: {line!r}")
+        rest = tuple(sorted((k, v) for k, v in params.items() if k not in GEOMETRY + ("w",)))
+        width = number(params["w"])
+        key = (model.lower(), g, b, tuple(sorted((d, s))), round(width * 1e9), rest)
+        if key not in groups:
+            groups[key] = {"line": (name, d, g, s, b, model), "rest": rest, "count": 0,
+                           "area": {d: 0.0, s: 0.0}, "perimeter": {d: 0.0, s: 0.0}}
+            order.append(key)
+        group, copies = groups[key], int(round(number(params.get("m", "1"))))
+        group["count"] += copies
+        group["area"][d] += copies * number(params.get("ad", "0"))
+        group["area"][s] += copies * number(params.get("as", "0"))
+        group["perimeter"][d] += copies * number(params.get("pd", "0"))
+        group["perimeter"][s] += copies * number(params.get("ps", "0"))
+    if groups:
+        raise FingerError("devices after the last .ends")
+    devices = sum(1 for line in out if parse_mos(line))
+    return "\n".join(out) + "\n", fingers, devices
+
+
+def merged_lines(groups, order):
+    lines = []
+    for key in order:
+        group = groups[key]
+        name, d, g, s, b, model = group["line"]
+        count, area, perimeter = group["count"], group["area"], group["perimeter"]
+        extra = "".join(f" {k}={v}" for k, v in group["rest"])
+        lines.append(f"{name} {d} {g} {s} {b} {model} w={key[4] / 1000:g}u"
+                     f" ad={area[d] / count * 1e12:.6g}p as={area[s] / count * 1e12:.6g}p"
+                     f" pd={perimeter[d] / count * 1e6:.6g}u ps={perimeter[s] / count * 1e6:.6g}u"
+                     f" m={count}{extra}")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise FingerError("usage: fingers.py EXTRACTED.spice OUT.spice")
+    with open(argv[1], encoding="utf-8") as handle:
+        text, fingers, devices = merge(handle.read())
+    if devices == 0:
+        raise FingerError(f"{argv[1]}: no MOS device found")
+    with open(argv[2], "w", encoding="utf-8") as handle:
+        handle.write(f"* {argv[2]}: written by tools/fingers.py from {argv[1]}\n" + text)
+    print(f"fingers: {argv[1]}: {fingers} fingers into {devices} devices, wrote {argv[2]}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (OSError, FingerError) as err:
+        print(f"fingers: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -2,7 +2,8 @@
 # Regulator window
 
 Operating point of the whole circuit (benches/window.sp, code 8, EN high, VREF through
-1 kohm). Node voltages are in V and currents in mA. I(reg) is the regulator's own
+1 kohm), from `make window` on commit 928b9b5, the regulator from its schematic,
+core, bank and tail extracted. Node voltages are in V and currents in mA. I(reg) is the regulator's own
 current from VDD (M1, the two mirror branches and the cascode bias), the pass's load
 current left out.
 
