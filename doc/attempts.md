@@ -1,8 +1,8 @@
 # Recorded attempts at rows not met
 
-Each row of the OPHLO specification that is still missed keeps its attempts here: what was tried,
-the figure it gave, and the run that gave it. A row stays on the pending list (signoff/pending)
-with its best figure until it is met.
+Each row of the OPHLO specification that was missed keeps its attempts here: what was tried, the
+figure it gave, and the run that gave it. A row stays on the pending list (signoff/pending) with
+its best figure until it is met. No row is missed now; the record of psrr_dc is kept.
 
 ## psrr_dc: rejection from VDD to VCT at DC, at least 30 dB at every corner (R3)
 
@@ -21,7 +21,9 @@ voltage of only 1.6-3.7 V at Vds 0.2-0.4 V for L = 1, 2 or 4 um, so a longer sin
 | 2 | sizing sweep of about 110 points: M1 W 192-768 um and L 0.13-1 um, sink 6-12 units, pass 60-160 um; best: M1 384/0.25 um, sink 9 units, pass 70 um, Cc 1.35 pF, VREF cap 1.35 pF | 27.5 / 21.7 / 21.5 | psrr bench of the whole circuit at tt; regulator block bench at ss_cold and ff_hot |
 | 3 | (a) a wide, long sink (180 um/2 um, 720 um/4 um) on a local bias with a lower Vds,sat, pass 40-70 um: 18 + 16 points, best 23.7 / 20.3 / 21.7; (b) feed-forward injectors from VDD into XD with ground-referenced gates (4 um/1 um on VSS, 16 um/1 um on NB), sink 12 units, pass 75 um: best of about 40 points | 29.5 / 29.2 / 31.3 | psrr bench of the whole circuit, each corner |
 
-Attempt 3 (b) is the design now. Its costs, from the window bench: rejection at the other end of
+| 4 | amendment A1: the current-mirror FVF (M1 into a diode, mirrored to XD), sink and MN cascoded, pass 300 um, Cc 2.7 pF | 54.5 / 48.7 / 50.6, the worst of 1.14, 1.2 and 1.32 V at each corner | psrr bench at each corner with `--at vdd=1.14,1.32`, regulator designer's runs; met in CI |
+
+Attempt 4 is the design now. Attempt 3 (b) was the design before it; its costs, from the window bench: rejection at the other end of
 the supply range is lower (24.0 dB at tt and 25.2 dB at ss_cold at 1.32 V, against 27.7 and 28.5
 for attempt 2), M1 is 38 mV out of saturation at ff_hot and 1.32 V (attempt 2: at its edge), and
 M1's current there is 0.335 mA (budget 0.4-0.6 mA). Pushing, which the rejection serves, is far

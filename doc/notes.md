@@ -21,6 +21,29 @@ one corner with `signoff sim` while designing (not part of CI).
 
 ## Regulator (ophlo_fvf)
 
+The regulator is now the current-mirror FVF of amendment A1. The entries under "First circuit"
+below are the plain FVF's, kept for their causes.
+
+- **Mirror ratio wrong by a factor of two.** MN had one finger against MD's eight, so I(M1) was
+  1.16 mA, VCT 0.963 V and the regulator drew 1.46 mA (window bench, tt, 1.2 V). Cause: fingers
+  not counted against MD's. Fix: 3:8.
+- **Short-channel mirror error.** At 0.13 um, MN at 0.15-0.35 V against MD at 0.46-0.64 V gave
+  I(MN)/I(M1) of only 0.17-0.22 (window bench, every corner, 1.14 and 1.32 V). Cause: the drain
+  voltage's pull on the current (DIBL). Fix: MD and MN at 0.2 um, a wider MNC to lift MN's drain:
+  0.28-0.38.
+- **Phase margin 43.5 deg** with Cc at 0.6 pF (loop bench, ff_hot, 1.32 V, VREF through 1 ohm;
+  crossover 581 MHz). Cause: the diode poles only ~5x above the crossover. Fix: Cc 2.7 pF
+  (two 30 um MIMs): crossover at most 236 MHz, margin at least 66.7 deg on the schematics.
+- **DC rejection limited by the cascode bias.** VC moved ~0.1 V/V with VDD and reached MN through
+  DIBL: worst 40.5 dB (ff_hot, 1.14 V). Holding VC ideal in a scratch copy of the psrr deck cut
+  dVCT/dVDD from 0.0046 to 0.0008 (tt) and from 0.0095 to 0.0012 (ff_hot). Fix: MPB and MPC at
+  20 um/1 um, MD and MN at 0.2 um: worst 48.7 dB (ss_cold, 1.14 V).
+- **Without the VREF capacitor** the phase margin is 44.2 deg (ff_hot, 1.32 V, 1 kohm): kept.
+- **Disabled leakage.** The 300 um pass leaks ~0.9 uA at ff_hot with EN low (off bench: 1.28 uA
+  for the whole circuit at ff_hot, 0.02 uA at tt). There is no DC path; the row is at typical.
+
+### First circuit (plain FVF)
+
 - **First cut starved.** M1 48 um/0.3 um and a 60 um pass gave VCT = 1.07 V at tt, the sink in
   triode and 3.5 dB of DC rejection (block bench). Cause: the PMOS needs far more Vsg at 0.4 mA
   than planned. Fix: a wide M1 in moderate inversion (384 um/0.25 um) and the pass sized from a
