@@ -1,5 +1,4 @@
-"""Step figures of the bank bench (benches/bank.sp) from the f_codeN lines of its run.log.
-Prints max_step_pct, min_step_pct and range_pct; exits non-zero when a code is missing."""
+"""Step figures of the bank bench from its run log."""
 
 import os
 import sys

@@ -1,6 +1,4 @@
-"""Figures of the bufduty bench (benches/bufduty.sp): duty_pct and swing_pct of CLK over the
-last 30 ns of its saved waveform. Exits non-zero when the waveform is missing or garbled or
-CLK does not toggle."""
+"""Figures of the bufduty bench from its saved waveform."""
 
 import os
 import sys

@@ -1,6 +1,4 @@
-"""Figures of a Tian-probe deck (benches/loop.sp, tests/cases/tian_known.sp) from its saved
-probe vectors: phase_margin_deg, ugf_mhz, dc_gain_db, peak_above_2ugf_db. Exits non-zero when
-the vectors are missing or garbled or the loop has no unity crossing."""
+"""Figures of a Tian-probe deck from its saved probe vectors."""
 
 import os
 import sys

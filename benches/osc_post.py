@@ -1,9 +1,4 @@
-"""Figures of the osc bench (benches/osc.sp) from its saved waveforms.
-
-Reads $SIGNOFF_DIR/osc_wave.txt and $SIGNOFF_VDD, prints t90_ns amp_mv fout_mhz duty_pct
-swing_pct idd_ma as "name = number". Exits non-zero when the waveform is missing or garbled or
-a figure cannot be measured, so that no figure is printed from a failed run.
-"""
+"""Figures of the osc bench from its saved waveforms."""
 
 import os
 import sys

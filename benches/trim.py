@@ -1,21 +1,4 @@
-"""OPHLO trim bench (command bench): the code chosen at this corner, its frequency error, and the
-supply pushing at that code (the OPHLO specification, section 3, R1 and R2).
-
-1. The bank bench's deck (an .ac run of the whole `ophlo` at its DC point) predicts the tank
-   resonance of all 16 codes at this corner.
-2. A transient at the predicted code gives the ratio of the running frequency to the
-   prediction; the code is chosen again with that ratio, and the transient repeated at a new code,
-   until the choice holds (at most three transients).
-3. At the chosen code, transients at VDD = 1.14, 1.18, 1.23, 1.28 and 1.32 V and at the corner's
-   VDD (the step-2 transient of that code, not run again), with EN, TRIM and IBIAS's source on
-   the swept rail (D12). Each starts near its settled
-   state (a 1 ns differential current kick of 1 mA into the tank), runs 120 ns, and its
-   frequency is the mean over the whole cycles of v(tp)-v(tn) from 30 to 120 ns (~108 cycles),
-   at the same numerics (largest step 4 ps) at every supply (D13).
-Prints code, freq_error_pct (at the corner's VDD), pushing_ppm (highest minus lowest frequency
-over all supply points) and f_<vdd>_mhz for each point. Exits non-zero when a simulation or a
-measurement fails. Runs in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-"""
+"""OPHLO trim bench: code choice and supply pushing."""
 
 import os
 import subprocess
@@ -126,6 +109,7 @@ def transient(run_dir, name, vdd, code):
 
 
 def main():
+    # predict every code by .ac, then choose by transients (at most three)
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd_corner = float(os.environ["SIGNOFF_VDD"])
     spiceinit(run_dir)
@@ -144,6 +128,8 @@ def main():
         code = new
     # Of the codes run, the one whose measured frequency lies nearest the target.
     code = min(tried, key=lambda k: (trim.freq_error_pct(tried[k]), k))
+    # pushing: the chosen code at five supplies and the corner's VDD, EN, TRIM and IBIAS's
+    # source on the swept rail
     points = sorted(set(PUSH_VDDS) | {vdd_corner})
     # The chosen code's transient at the corner's VDD is already run (the same deck); the other
     # supplies run one at a time: signoff already runs the corners side by side, and more at

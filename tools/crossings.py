@@ -1,9 +1,4 @@
-"""OPHLO crossings: each block's shortest bench at the corners' crossings, into doc/crossings.md.
-
-Runs `signoff sim` once for each crossing and configuration (mismatch rows left out), then copies
-the rows of the table that signoff leaves in spec/table.md of each run into one document. Not part of
-CI: `make crossings`. Exits non-zero when a run gives no figures.
-"""
+"""OPHLO crossings: each block's shortest bench at the corners' crossings."""
 
 import datetime
 import os

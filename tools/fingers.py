@@ -1,15 +1,4 @@
-"""Merge the parallel fingers of an extracted netlist.
-
-An extraction gives each finger of a MOS device as a device of its own. The whole circuit's
-transients then carry several hundred PSP instances and run five to six times slower. This
-script joins the fingers that share model, gate, bulk, length, finger width and the pair of
-diffusion nets into one kit device with m the count. Each net keeps the junction areas and
-perimeters that the extraction gave it, shared out evenly over the m copies; the kit scales its
-mismatch by the whole area m w l. Fingers with all four terminals on one net are shorted
-dummies and are dropped. Every other line, the extracted capacitors included, is kept as it is.
-
-Usage: python3 tools/fingers.py EXTRACTED.spice OUT.spice
-"""
+"""Merge the parallel fingers of an extracted netlist."""
 
 import re
 import sys
@@ -70,7 +59,15 @@ def parse_mos(line):
 
 
 def merge(text):
-    """The netlist text with parallel fingers merged; returns (text, fingers in, devices out)."""
+    """The netlist text with parallel fingers merged; returns (text, fingers in, devices out).
+
+    Fingers that share model, gate, bulk, length, width and their two diffusion nets become one
+    kit device with m the count, so that a transient of the whole circuit carries tens of PSP
+    instances instead of hundreds. Each net keeps the junction areas and perimeters that the
+    extraction gave it, shared out over the m copies; the kit scales its mismatch by m w l.
+    Merging into ng fingers instead lets the kit compute the junctions itself, which gave the
+    core pair's drain 30 % less capacitance than its extraction. Shorted dummies are dropped.
+    """
     out, groups, order, fingers = [], {}, [], 0
     for line in joined_lines(text):
         device = parse_mos(line)
