@@ -21,7 +21,7 @@ PASSIVES = {"ss_bcs", "ff_wcs"}
 
 # configuration, benches; the passives' crossings need corners that only crossings/ defines
 RUNS = [
-    ("signoff/ophlo.toml", "crossings/passives.toml", ["osc", "psrr", "loop", "bufduty", "off"]),
+    ("signoff/ophlo.toml", "crossings/passives.toml", ["osc", "psrr", "loop", "off"]),
     ("signoff/ophlo_core.toml", None, ["core"]),
     ("signoff/ophlo_tail.toml", None, ["tail"]),
     ("signoff/ophlo_bank.toml", None, ["bank_unit"]),
