@@ -52,6 +52,15 @@ window:
 halfstep:
 	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
 
+# Pushing of each path alone and of all together at one corner, outside CI, into
+# doc/pushing_split.md.
+.PHONY: pushsplit
+PUSHSPLIT_SIM = signoff sim signoff/ophlo.toml pushsplit --corner $(CORNER) -j 1
+pushsplit: layout
+	$(PUSHSPLIT_SIM) --out build/pushsplit/$(CORNER)
+	$(PYTHON) benches/pushsplit.py --table build/pushsplit/$(CORNER) --corner $(CORNER) \
+	  --command "$(PUSHSPLIT_SIM)" --out doc/pushing_split.md
+
 # Each block's shortest bench at the corners' crossings, outside CI, into doc/crossings.md.
 crossings: layout
 	$(PYTHON) tools/crossings.py
