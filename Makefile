@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window halfstep layout netlists pictures crossings clean
+.PHONY: all sim test check signoff window halfstep pushsplit layout netlists pictures crossings clean
 
 all: test
 
@@ -63,9 +63,8 @@ halfstep:
 
 # Pushing of each path alone and of all together at one corner, outside CI, into
 # doc/pushing_split.md.
-.PHONY: pushsplit
 PUSHSPLIT_SIM = signoff sim signoff/ophlo.toml pushsplit --corner $(CORNER) -j 1
-pushsplit: layout
+pushsplit: netlists
 	$(PUSHSPLIT_SIM) --out build/pushsplit/$(CORNER)
 	$(PYTHON) benches/pushsplit.py --table build/pushsplit/$(CORNER) --corner $(CORNER) \
 	  --command "$(PUSHSPLIT_SIM)" --out doc/pushing_split.md

@@ -19,12 +19,13 @@ CROSSINGS = [
 ]
 PASSIVES = {"ss_bcs", "ff_wcs"}
 
-# configuration, benches; the passives' crossings need corners that only crossings/ defines
+# configuration, its passives' crossings (corners that only crossings/ defines), benches, and
+# whether they read VDD (the core has no supply pin, so a supply crossing is its own corner)
 RUNS = [
-    ("signoff/ophlo.toml", "crossings/passives.toml", ["osc", "psrr", "loop", "off"]),
-    ("signoff/ophlo_core.toml", None, ["core"]),
-    ("signoff/ophlo_tail.toml", None, ["tail"]),
-    ("signoff/ophlo_bank.toml", None, ["bank_unit"]),
+    ("signoff/ophlo.toml", "crossings/passives.toml", ["osc", "psrr", "loop", "off"], True),
+    ("signoff/ophlo_core.toml", None, ["core"], False),
+    ("signoff/ophlo_tail.toml", None, ["tail"], True),
+    ("signoff/ophlo_bank.toml", None, ["bank_unit"], True),
 ]
 
 
@@ -60,7 +61,8 @@ def main():
         "mismatch rows left out. The rows, limits and status are signoff's own table of each run "
         "(spec/table.md); the drawn blocks run extracted, the others from their schematics. The "
         "passives' crossings need corners that only crossings/passives.toml defines, so the drawn "
-        "blocks' own benches are not run there.",
+        "blocks' own benches are not run there; the core has no supply pin, so it is not run at "
+        "the supply crossings either (they are its own corners).",
         "",
         "| crossing | what |",
         "|---|---|",
@@ -71,11 +73,13 @@ def main():
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for name, what, corner, at in CROSSINGS:
-        for config, passives, benches in RUNS:
+        for config, passives, benches, reads_vdd in RUNS:
             if name in PASSIVES:
                 if passives is None:
                     continue
                 config = passives
+            if at.startswith("vdd=") and not reads_vdd:
+                continue
             tag = os.path.splitext(os.path.basename(config))[0]
             rows = run(config, benches, corner, at, os.path.join(OUT, f"{name}_{tag}"))
             for row in rows:
