@@ -48,7 +48,7 @@ they are cited.
      - S
      - Amendment A1, cascoded sink and MN.
      - psrr dc_db at every corner (row psrr_dc); fault 1 (M1's n-well on VDD) on psrr_dc.
-     - Met in CI; fault 1 caught on psrr_dc and psrr_10mhz.
+     - Met in CI (48.7 dB worst, ss_cold); fault 1 caught on psrr_dc and psrr_10mhz.
    * - D5
      - The spur row had no budget.
      - S
@@ -70,7 +70,7 @@ they are cited.
      - Load drop <= 0.35 V; the buffer's share of pushing is 0.6 fF per tank node.
      - bufcap bench: the large-signal input capacitance at the fundamental at 1.14 and 1.32 V,
        every corner (own row buffer_cin_change); tests/test_bufcap.py on known capacitances.
-     - Met in CI (0.24-0.28 fF in this session's runs).
+     - Met in CI: 0.24-0.28 fF.
    * - D8
      - Buffer duty failed at typical.
      - S
@@ -90,9 +90,10 @@ they are cited.
      - gm >= 1.5x critical at ss 85 C; NB settles <= 50 ns.
      - osc t90_ns at the ss 85 C crossing (doc/crossings.md); tail bench nb settling; core
        bench gneg_ratio (own row core_gm_ratio, extracted).
-     - Start-up at the crossing in doc/crossings.md. NB settles in 57.7 ns at ss_cold on the
-       tail's schematic (tail designer's run), over the 50 ns budget (pending: budgets); the
-       whole start-up stays far under 300 ns.
+     - Start-up at ss 85 C: 76.0 ns to 564 mV (doc/crossings.md); core_gm_ratio 1.65 there.
+       NB settles in 39.4 ns at ss 85 C but 57.7 ns at ss_cold on the tail's schematic (tail
+       designer's run), over the 50 ns budget (pending: budgets); the whole start-up stays under
+       83 ns at every corner in CI.
    * - D11
      - Disabled state and missing inputs.
      - minor
@@ -116,7 +117,8 @@ they are cited.
      - S
      - VCT 200, buffer 100, bank 60, bias 40, reserve 200 ppm.
      - trim pushing_ppm at every corner (row pushing); ``make pushsplit`` (doc/pushing_split.md).
-     - Met in CI; the split in doc/pushing_split.md.
+     - Met in CI (32.6-105.0 ppm). Split at tt: VCT +19.4, buffer +22.6, bank +2.1, bias
+       -1.2 ppm, all +47.5 ppm (doc/pushing_split.md).
    * - D15
      - Block currents did not add up.
      - minor

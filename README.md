@@ -2,24 +2,19 @@
 
 OPHLO is a 1.2 GHz LC clock oscillator IP for a crystal-less microcontroller on IHP SG13G2. A
 tail-biased cross-coupled NMOS pair drives a 5.76 nH, Q = 10 coil and a 4-bit MIM trim bank. The
-coil's centre tap is fed by a local flipped-voltage-follower (FVF) regulator, not by VDD. This
-keeps logic noise on the 1.14-1.32 V digital rail out of the tank: the OPHLO specification allows
-the rail to move the frequency by at most 600 ppm (goal 200 ppm). A differential-to-CMOS buffer
-on the raw rail gives the CMOS clock CLK.
-
-## Status
-
-First cut, every block as transistors, simulated from hand-written schematics; nothing is drawn
-yet. Sign-off: **SIGNOFF OPEN** (results below; open items in `signoff/pending`).
+coil's centre tap VCT is fed by a local flipped-voltage-follower (FVF) regulator instead of VDD,
+so that logic noise on the 1.14-1.32 V digital rail stays out of the tank: the OPHLO
+specification allows the rail to move the frequency by at most 600 ppm (goal 200 ppm). A
+differential-to-CMOS buffer on the raw rail gives the clock CLK.
 
 ## Block diagram
 
 ```
- VDD (raw) ---+----------------------------------+----------------------------------+
-              |                                  |                                  |
- VREF 0.45 -->[ ophlo_fvf  M1, pass, Cc, VREF cap]|                          [ ophlo_buf ]--> CLK
- EN --------->[  XD = XG, feed-forward injectors ]-- VCT --> coil CT       pair, AC-coupled,
-              | NB                               TP --- ophlo_coil --- TN  self-biased inverters
+ VDD (raw) ---+-------------------------------------+--------------------------------+
+              |                                     |                                |
+ VREF 0.45 -->[ ophlo_fvf  M1 -> MD => MN -> MPD => ]|                        [ ophlo_buf ]--> CLK
+ EN --------->[  MPO -> XD = XG -> pass, Cc to VDD  ]-- VCT --> coil CT     pair, AC-coupled,
+              | NB      (sink and MN cascoded)        TP --- ophlo_coil --- TN  self-biased inverters
  IBIAS ------>[ ophlo_tail ]--NB--> fvf sink, buf tail  |  2 x 2.88 nH  |
  EN --------->[ ref diode, EN switch, mirror ]          +-[ ophlo_bank ]-+ <-- TRIM[3:0]
               | TAIL                                    |                |
@@ -27,80 +22,138 @@ yet. Sign-off: **SIGNOFF OPEN** (results below; open items in `signoff/pending`)
                                     cross-coupled NMOS
 ```
 
-| block | file | job |
-|---|---|---|
-| ophlo_fvf | cells/ophlo_fvf.spice | FVF regulator: VCT = VREF + Vsg(M1) ~ 0.9 V; Cc to VDD; 1.35 pF on VREF |
-| ophlo_core | cells/ophlo_core.spice | cross-coupled sg13_lv NMOS pair, 96 um/0.13 um |
-| ophlo_bank | cells/ophlo_bank.spice | fixed MIM plus 15 MIM-switch-MIM units (8-4-2-1), switches biased from VCT |
-| ophlo_tail | cells/ophlo_tail.spice | reference diode on IBIAS, EN switch, 48:1 tail mirror (2.27 mA), NB bus |
-| ophlo_buf | cells/ophlo_buf.spice | NMOS pair, AC-coupled self-biased inverters, latch, CLK gated by EN |
-| ophlo_coil | cells/ophlo_coil.spice | lumped coil: two 2.88 nH halves with their loss (Q = 10 at 1.2 GHz) |
-| ophlo | cells/ophlo.spice | top level |
+The regulator is the current-mirror FVF: M1 (gate on VREF, source and n-well on VCT) drains into
+the diode MD, so its drain no longer moves with VDD; MN mirrors MD into the PMOS diode MPD, and MPO
+mirrors that into XD, against a cascoded sink on NB. XD drives the pass device's gate. VCT then
+sits at VREF + Vsg(M1), about 0.9 V, whatever VDD does. XD and XG are one net in the top level and
+are split only by the loop bench, which places Tian's probe between them.
+
+| block | file | job | drawn |
+|---|---|---|---|
+| ophlo_fvf | cells/ophlo_fvf.spice | current-mirror FVF: VCT ~ 0.9 V, regulator 0.76-0.80 mA, Cc 2.7 pF to VDD, 1.35 pF on VREF | no (schematic) |
+| ophlo_core | cells/ophlo_core.spice | cross-coupled sg13_lv NMOS pair, 96 um/0.13 um each | layout/ophlo_core.tcl |
+| ophlo_bank | cells/ophlo_bank.spice | fixed MIM and 15 MIM-switch-MIM units (8-4-2-1), drivers on VCT | layout/ophlo_bank.tcl |
+| ophlo_tail | cells/ophlo_tail.spice | reference diode on IBIAS, EN switch, 48:1 tail mirror, NB bus | layout/ophlo_tail.tcl |
+| ophlo_buf | cells/ophlo_buf.spice | NMOS pair, AC-coupled self-biased inverters (off with EN), latch, CLK gated by EN | no (schematic) |
+| ophlo_coil | cells/ophlo_coil.spice | lumped coil: two 2.88 nH halves with their loss (Q = 10 at 1.2 GHz) | outside the core |
+| ophlo | cells/ophlo.spice | top level | |
+
+## Status
+
+Every block is transistors; the core, the bank and the tail are drawn and extracted, and the
+whole circuit simulates them from their extracted layouts (parallel fingers merged by
+`make netlists`), the regulator, the buffer and the coil from their netlists. Sign-off of the
+whole circuit: **SIGNOFF OPEN** (the model's two rows are not built yet; `signoff/pending` lists
+every open item). The three drawn blocks: **SIGNOFF PASS** each (DRC with the kit's whole
+KLayout deck, LVS, extraction and their own row).
 
 ## Results
 
-All figures below are from one run: `.ci/run` on a clean clone of commit fd53f5a
-(2026-12-25, `signoff run signoff/ophlo.toml`, 377 s on 8 cores, no transient over 67 s; the
-earlier runs of commits 216fe2f and b0d81b7 gave the same figures), every block as transistors on
-its schematic (no layout yet), at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, wcs,
-1.14 V, -40 C) and ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench.
+All figures in this table are from one run: `.ci/run` on a clean clone of commit 5fb43dc
+(2026-12-25, 483 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
+Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C).
+VREF through 1 kohm in every bench. Where a row is judged at both supply ends, the two figures
+are given as 1.14 V / 1.32 V.
 
-| row (the OPHLO specification) | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| clock_typical: CLK at code 8 | 1140-1260 MHz | 1205.1 | - | - | met |
-| clock_duty | 40-60 % | 50.6 | 51.1 | 50.1 | met |
-| clock_swing | >= 90 % of VDD | 94.6 | 94.0 | 95.2 | met |
-| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 41.5 | 71.7 | 40.0 | met |
-| startup_amplitude (R5): differential peak | >= 250 mV | 630 | 575 | 680 | met |
-| supply_current (R6), buffer and bias included | <= 5 mA | 3.47 | - | - | met |
-| freq_trim (R1): error at the chosen code | <= 1 % | 0.52 (code 7) | 0.39 (code 11) | 0.26 (code 3) | met (schematic; R1 asks extracted) |
-| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 27.9 | 15.2 | 42.8 | met (schematic; R2 asks extracted) |
-| pushing_goal (S2, stretch) | <= 200 ppm | 27.9 | 15.2 | 42.8 | met |
-| bank_step: largest step, 30 mismatch samples | <= 2 % | 1.212-1.286 over the 90 runs, worst at ss_cold | | | met |
-| psrr_dc (R3) | >= 30 dB | 29.5 | 29.2 | 31.3 | **missed** (pending, three attempts) |
-| psrr_10mhz (R3) | >= 20 dB | 27.9 | 21.9 | 25.2 | met |
-| phase_margin (R4) | >= 50 deg | 73.5 | 93.9 | 71.9 | met |
-| phase_margin_vref_range (own row), VREF at 1 ohm / 1 kohm | >= 50 deg | 67.7 / 73.5 | 87.8 / 93.9 | 63.5 / 71.9 | met |
-| psrr_10mhz_vref_range (own row), VREF at 1 ohm / 1 kohm | >= 20 dB | 29.9 / 27.9 | 22.7 / 21.9 | 26.6 / 25.2 | met |
-| spur (R7), model | <= -40 dBc | not built yet | | | pending |
-| model_agreement, model | <= 0.5 % | not built yet | | | pending |
-| phase_noise (S1, stretch) | <= -95 dBc/Hz | not built yet | | | - |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| clock_typical: CLK at code 8 | 1140-1260 MHz | 1199.0 | - | - |
+| clock_duty | 40-60 % | 50.6 | 50.9 | 50.1 |
+| clock_swing | >= 90 % of VDD | 94.6 | 94.0 | 95.2 |
+| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 62.3 | 82.3 | 42.6 |
+| startup_amplitude (R5): differential peak | >= 250 mV | 635 | 585 | 679 |
+| supply_current (R6), buffer and bias included | <= 5 mA | 3.67 | - | - |
+| freq_trim (R1): error at the chosen code | <= 1 % | 0.04 (code 8) | 0.40 (code 12) | 0.25 (code 3) |
+| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 49.8 | 105.0 | 32.6 |
+| pushing_goal (S2, stretch) | <= 200 ppm | 49.8 | 105.0 | 32.6 |
+| bank_step: largest step, 30 mismatch samples a corner | <= 2 % | 1.14-1.25 over the 90 runs, worst at ss_cold | | |
+| psrr_dc (R3) | >= 30 dB | 55.1 | 48.7 | 52.4 |
+| psrr_dc_supply_ends (own) | >= 30 dB | 59.5 / 54.5 | 48.7 / 64.1 | 50.6 / 52.4 |
+| psrr_dc_mismatch (own), 30 samples, both supply ends | >= 30 dB | 46.9 worst of the 180 runs (ss_cold, 1.14 V) | | |
+| psrr_10mhz (R3) | >= 20 dB | 38.5 | 32.1 | 40.6 |
+| psrr_10mhz_supply_ends (own) | >= 20 dB | 36.8 / 40.2 | 32.1 / 39.7 | 38.8 / 40.6 |
+| psrr_10mhz_vref_range (own), VREF at 1 ohm / 1 kohm | >= 20 dB | 38.6 / 38.5 | 32.2 / 32.1 | 40.6 / 40.6 |
+| phase_margin (R4) | >= 50 deg | 67.4 | 74.4 | 63.7 |
+| phase_margin_supply_ends (own) | >= 50 deg | 68.9 / 65.8 | 74.4 / 68.9 | 65.2 / 63.7 |
+| phase_margin_vref_range (own), VREF at 1 ohm / 1 kohm | >= 50 deg | 70.2 / 67.4 | 78.7 / 74.4 | 66.5 / 63.7 |
+| buffer_duty_mismatch (own), 30 samples | 40-60 % | 48.4-54.3 over the 90 runs, worst at ss_cold | | |
+| buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.24 | 0.28 | 0.26 |
+| idd_disabled (own): EN low, IBIAS's 50 uA not counted | <= 1 uA | 0.018 | - | - |
+| spur (R7), model | <= -40 dBc | not built yet | | |
+| model_agreement, model | <= 0.5 % | not built yet | | |
+| phase_noise (S1, stretch) | <= -95 dBc/Hz | not built yet | | |
+| core_gm_ratio (own, extracted core) | >= 1.5 x critical | 1.74 | 1.96 | 1.60 |
+| tail_current (own, extracted tail) | 2.0-2.4 mA | 2.27 | 2.22 | 2.29 |
+| unit_q (own, extracted bank): one unit's Q at 1.2 GHz | >= 50 | 67.9 | 54.4 | 78.0 |
 
-Fault 1 (M1's n-well on VDD) is caught on psrr_10mhz in that run; its entry on psrr_dc waits
-for that row to be met. The time step of the trim bench, halved once (`make halfstep` at tt, run on
-the same circuit files): the frequency at the chosen code moved by 0.025 % (1194.0 against 1193.7 MHz)
-and pushing from 27.9 to 24.3 ppm.
+The last three rows are the drawn blocks' own configurations, in the same CI run. The specification
+asks for freq_trim and pushing on the extracted layout: the bank, core and tail are extracted in
+those runs, while the regulator and the buffer, which the plan does not draw, stay schematics.
+Fault 1 (M1's n-well on VDD) is caught on psrr_dc and on psrr_10mhz, and fault 3 (a dropped
+cross-coupling via in the core's layout script) on LVS, in that run.
+
+Outside CI:
+
+- The regulator's window (`make window`, doc/window.md): every loop device saturated at every
+  corner and at 1.14, 1.2 and 1.32 V, but for the pass at ss_cold and 1.14 V, 15 mV into triode
+  as planned; the regulator draws 0.76-0.80 mA.
+- The crossings (`make crossings` on commit 49db56a, doc/crossings.md): every row of the whole
+  circuit and of the drawn blocks is met at ss 85 C, ff -40 C, ff 85 C at 1.14 V, ss -40 C at
+  1.32 V and with the passives' corner against the transistors' (ss with bcs, ff with wcs),
+  but for the disabled current, which is a typical-only row: 1.14 uA at ff 85 C and 1.14 V and
+  1.28 uA at ff with wcs (leakage of the 300 um pass, no DC path). Start-up at ss 85 C is
+  76.0 ns with 564 mV. Two of its entries read "not measured": the disabled current at ss -40 C
+  and 1.32 V (0.00036 uA) and at ss with bcs (0.00022 uA) was refused by signoff as too small
+  for its unit until the off bench got `as_printed` in a later commit.
+- Pushing split by path (`make pushsplit CORNER=tt` on commit 99e98d7, doc/pushing_split.md, core
+  and tail extracted, bank from its schematic): VCT +19.4, buffer +22.6, bank +2.1, bias
+  -1.2 ppm, all together +47.5 ppm, against budgets of 200, 100, 60 and 40 ppm.
 
 ## Using the IP
 
-- Pins: VDD (1.14-1.32 V), VSS, EN, VREF, IBIAS, TRIM0..TRIM3 (TRIM3 the MSB), CLK.
-- VREF: 0.45 V from a source of at most 1 kohm (a 1.35 pF MIM inside holds it at high
-  frequency). IBIAS: 50 uA into the pin. Both must be valid before EN rises. Without VREF the
-  centre tap sits at M1's Vsg alone and the core is starved: CLK stays low.
-- EN, TRIM: logic at the VDD level; they must be driven (no keepers: design review, D17). EN low:
-  the tail and regulator are off, CLK is low.
-- TRIM: a higher code gives a higher frequency (about 1.1 % a step); code 8 is the centre at tt.
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD | supply | 1.14-1.32 V | the digital rail; OPHLO draws about 3.7 mA running |
+| VSS | supply | 0 V | |
+| VREF | input | 0.45 V | reference for the regulator, from a source of at most 1 kohm |
+| IBIAS | input | 50 uA into the pin | bias current; the reference diode holds it even while disabled |
+| EN | input | logic at VDD | high runs the oscillator; low parks it (CLK low, under 1 uA at typical besides IBIAS) |
+| TRIM0..TRIM3 | input | logic at VDD | static frequency trim, TRIM3 the MSB; a higher code gives a higher frequency, about 1.1 % a step |
+| CLK | output | CMOS at VDD | the clock, specified into a sg13g2_buf_4 and 20 fF of wire |
+
+VREF and IBIAS must be valid before EN rises, and EN and TRIM must be driven: they have no keepers.
+Without VREF the centre tap sits at M1's Vsg alone and the core is starved, so CLK stays low.
+From EN the tank reaches 90 % of its amplitude within 83 ns at every corner (82.3 ns at ss_cold in
+CI); CLK follows once the buffer's self-biased inverters have settled (up to ~20 ns at ss_cold,
+inside that time).
+Choose the trim code once per part and temperature range with a frequency measurement; the trim
+bench shows the code that each corner needs.
 
 ## Tools and commands
 
-Required: `signoff`, the project's sign-off command, whose last line is the verdict: only
-**SIGNOFF PASS** is signed off (SIGNOFF OPEN means every failure is on the pending list). Also
-ngspice 45, the ihp-sg13g2 kit under `$PDK_ROOT`, make, python3 with numpy and pytest
-(`requirements.txt`).
+Required: `signoff`, the project's sign-off command. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failure is on the pending list
+(`signoff/pending`). Also ngspice 45, Magic, KLayout and netgen, the ihp-sg13g2 kit under
+`$PDK_ROOT`, make, and python3 with numpy and pytest (`requirements.txt`).
 
-- `make test`: the project's own tests (measurement code, the loop bench's wiring, Tian's probe
-  on a loop with a known phase margin).
-- `make check`: the tests, then `signoff run` on each configuration in `signoff/`. This is the
-  test command that CI (`.ci/run`) calls, after installing what it needs.
-- `make sim CORNER=ss_cold`: the whole oscillator from enable at one corner (osc bench).
-- `make window`: the regulator's operating window at both supply ends, into docs/window.md.
-- `make halfstep CORNER=tt`: the trim bench with its time step halved (D13).
+| command | what it does |
+|---|---|
+| `make check` | the project's tests, then `signoff run` on each configuration in `signoff/`; the test command that CI (`.ci/run`) calls |
+| `make test` | the project's own tests (measurements, the finger merge, the loop bench's wiring, Tian's probe on a known loop) |
+| `make layout` | draws the core, bank and tail with Magic from the kit's generators into `build/layout/`, and extracts them (C only) |
+| `make netlists` | signoff's extraction of each drawn block with its parallel fingers merged, for the whole circuit's benches |
+| `make sim CORNER=ss_cold` | the whole oscillator from enable at one corner (osc bench) |
+| `make window` | the regulator's operating window at 1.14, 1.2 and 1.32 V, into `doc/window.md` |
+| `make crossings` | each block's shortest bench at the corners' crossings, into `doc/crossings.md` (not in CI) |
+| `make pictures` | the layout pictures in `doc/` |
+| `make halfstep CORNER=tt` | the trim bench with its time step halved |
 
-Benches (`benches/`): osc (start-up, amplitude, frequency, duty, swing, supply current), psrr,
-loop (Tian's probe between XD and XG), bank (16 codes), trim (code choice and pushing over five
-supplies), window. All run the whole circuit through `benches/fixture.inc`. Measurements written
-for the project are in `ophlo/` with tests in `tests/`.
+Configurations: `signoff/ophlo.toml` (kind models: the whole circuit and every row of the
+specification, with the project's own rows), and `signoff/ophlo_core.toml`,
+`signoff/ophlo_bank.toml`, `signoff/ophlo_tail.toml` (kind analog: DRC, LVS and extraction of
+each drawn block, with one row on it). Benches are in `benches/`, measurement code in `ophlo/`
+and `tools/`, tests in `tests/`.
 
-Docs: `docs/review.md` (the review table), `docs/notes.md` (design failures), `docs/attempts.md`
-(recorded attempts at unmet rows), `docs/window.md` (regulator window), `doc/design_review.rst`
-(cases of the second plan review).
+Documents: `doc/design_review.rst` (the review table), `doc/notes.md` (design failures, their
+causes and fixes), `doc/attempts.md` (attempts at rows once missed), `doc/window.md`,
+`doc/crossings.md`, and the layout pictures `doc/layout_*.png`.
