@@ -41,8 +41,8 @@ they are cited.
        ss_cold.
      - psrr at_10mhz_db and loop phase_margin_deg at every corner (rows psrr_10mhz,
        phase_margin and their supply-end and VREF-range rows).
-     - Met in CI. The ss_cold crossover is 135-198 MHz over the supply range (loop bench,
-       regulator designer's run).
+     - Met in CI. The crossover at ss_cold is 132 MHz at 1.14 V and 191 MHz at 1.32 V (loop
+       bench ugf_mhz in that run).
    * - D4
      - DC rejection falls where the pass is in triode.
      - S

@@ -169,12 +169,29 @@ the block's configuration, or `signoff run --only drc,lvs` on it.
   is subtracted) and the step susceptance over a fifteenth of the all-on conductance read
   58.6/47.6/66.4 (the LSB is smaller than the on-unit capacitance). Fix: the susceptance of the
   unit's two MIMs in series over a fifteenth of the all-on conductance.
+- **Trim on the extracted blocks.** The trim bench in the CI run of 5fb43dc (core, bank and tail
+  extracted, the new regulator and buffer) chose code 8 at tt (0.04 %), 12 at ss_cold (0.40 %)
+  and 3 at ff_hot (0.25 %), with pushing of 49.8, 105.0 and 32.6 ppm. The first circuit's CI run
+  (schematics, plain FVF, 4 um buffer pair) chose codes 7, 11 and 3 with 0.52, 0.39 and 0.26 %
+  and pushing of 27.9, 15.2 and 42.8 ppm. The layout alone moved code 8 from 1201.4 to
+  1192.5 MHz (bank bench at tt, below). Pushing rose at tt and ss_cold although the rejection
+  rose from 29 to 49-55 dB: the split at tt (doc/pushing_split.md) puts most of it on the buffer
+  (+22.6 ppm, its pair now twice as wide) and on VCT (+19.4 ppm); not traced further at ss_cold.
 - **Code 8 fell to 1192.5 MHz with every drawn block extracted** (bank bench at tt, 1201.4 MHz
   on the schematics). Cause: the core's extracted wiring (42.6 fF from each tank node to TAIL,
   12.2 fF to VSS) is several times its old estimate of 4 fF. Not re-centred: the trim range
   (1104.8-1289.2 MHz at tt) covers every corner, and the trim bench chooses the code.
 
 ## Benches
+
+- **Transients five to six times slower on the extracted blocks.** A trim transient took 2-5 min
+  instead of ~50 s (trim bench at tt, blocks from signoff's own extraction). Cause: the extraction
+  gives every finger as a device, about 600 PSP instances against about 100. Fix: `make netlists`
+  merges the parallel fingers into kit devices with m (tools/fingers.py), keeping each net's
+  extracted junctions and every extracted capacitor: the same code-8 frequency to 0.1 MHz (bank
+  bench at tt) and ~60 s a transient. Merging into ng fingers instead was tried first and moved
+  code 8 to 1206.5 MHz: the kit then computes the junctions itself, and the core pair's drain
+  read 44.4 fF against 63.3 fF for its extracted fingers (a scratch .ac of one device at tt).
 
 - **Duplicate last sample.** At ss_cold ngspice wrote the stop time twice in the bufduty bench,
   and the measurement refused the waveform (time not increasing). Cause: a breakpoint at the stop
