@@ -9,7 +9,7 @@ XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ long channel: low gds, goo
 XMT TAIL NB VSS VSS sg13_lv_nmos w=192u l=1u ng=48 $ 4 um units stay saturated at 2.3 mA
 
 * pass IBIAS to NB while EN is high
-XSN IBIAS EN NB VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ few kohm against the mirror gates: NB settles in ns
+XSN IBIAS EN NB VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ a few kohm: small against the IBIAS path into the mirror gates
 XSP IBIAS ENB NB VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ twice XSN's width for the hole mobility
 
 * ground NB while EN is low
