@@ -21,7 +21,7 @@ layout:
 	done
 
 # The drawn blocks' netlists for the whole circuit: signoff's extraction of each layout with its
-# parallel fingers merged into one device, as the schematic draws it (tools/fingers.py).
+# parallel fingers merged into one kit device with m (tools/fingers.py).
 netlists: layout
 	@set -e; for c in $(LAYOUT_CELLS); do \
 	  signoff extract signoff/$$c.toml $$c > build/layout/$$c.extract.log 2>&1 \

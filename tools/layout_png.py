@@ -19,6 +19,14 @@ LAYERS = [
     (30, 0, 0xFDD835),  # Metal3
     (49, 0, 0x6D4C41),  # Via3
     (50, 0, 0x00ACC1),  # Metal4
+    (66, 0, 0x263238),  # Via4
+    (67, 0, 0x7CB342),  # Metal5
+    (36, 0, 0xF06292),  # MIM
+    (129, 0, 0x880E4F), # Vmim
+    (125, 0, 0x37474F), # TopVia1
+    (126, 0, 0xFF7043), # TopMetal1
+    (133, 0, 0x455A64), # TopVia2
+    (134, 0, 0xBCAAA4), # TopMetal2
 ]
 WIDTH = 1200
 
@@ -49,7 +57,7 @@ def main():
         node.source = f"{layer}/{datatype}@1"
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 5 if layer in (30, 50, 31) else 1
+        node.dither_pattern = 5 if layer in (30, 50, 31, 67, 126, 134) else 1
         node.transparent = True
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
