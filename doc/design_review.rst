@@ -186,7 +186,9 @@ they are cited.
      - minor
      - Cells and benches to the house style; history in doc/notes.md.
      - Reading of cells/ and benches/.
-     - Done for every cell and the whole-circuit benches.
+     - Every cell rewritten to the style; the whole-circuit decks rewritten, and every deck opens
+       with its title line. The drawn blocks' own bench bodies were not read line by line for
+       style.
    * - R7
      - Frequency depends on the time step by 0.12 %.
      - S

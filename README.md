@@ -51,8 +51,9 @@ KLayout deck, LVS, extraction and their own row).
 
 All figures in this table are from one run: `.ci/run` on a clean clone of commit 5fb43dc
 (2026-12-25, 483 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
-A second `.ci/run` on a clean clone of commit 4a4fe1b (514 s), after the off bench's
-`as_printed` key and comment edits, gave every row the same figure.
+Two more `.ci/run` passes on clean clones, of commit 4a4fe1b (514 s, after the off bench's
+`as_printed` key and comment edits) and of commit 93e26c6 (534 s, after the picture script and
+comment edits), gave every row the same figure.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C).
 VREF through 1 kohm in every bench. Where a row is judged at both supply ends, the two figures
 are given as 1.14 V / 1.32 V.
