@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window halfstep pushsplit layout netlists pictures crossings clean
+.PHONY: all sim test check signoff window headroom halfstep pushsplit layout netlists pictures crossings clean
 
 all: test
 
@@ -68,6 +68,17 @@ pushsplit: netlists
 	$(PUSHSPLIT_SIM) --out build/pushsplit/$(CORNER)
 	$(PYTHON) benches/pushsplit.py --table build/pushsplit/$(CORNER) --corner $(CORNER) \
 	  --command "$(PUSHSPLIT_SIM)" --out doc/pushing_split.md
+
+# The tail's and the pair's headroom over one cycle (tt; ss_cold at -40 and 85 C; schematics), the
+# tank's loss against VCT at every corner and the ripple bench at the ss 85 C crossing, outside
+# CI, into doc/headroom.md.
+headroom: netlists
+	signoff sim signoff/ophlo.toml headroom --schematic --corner tt --out build/headroom/tt
+	signoff sim signoff/ophlo.toml headroom --schematic --corner ss_cold --at temp=-40,85 -j 2 \
+	  --out build/headroom/ss
+	signoff sim signoff/ophlo.toml tankloss --corner tt,ss_cold,ff_hot -j 3 --out build/headroom/tankloss
+	signoff sim signoff/ophlo.toml ripple --corner ss_cold --at temp=85 --out build/headroom/ripple_ss85
+	$(PYTHON) tools/headroom_table.py build/headroom > doc/headroom.md
 
 # Each block's shortest bench at the corners' crossings, outside CI, into doc/crossings.md.
 crossings: netlists
