@@ -14,6 +14,7 @@ Iac tn2 tp2 dc 0 ac 1
 
 .control
 set noaskquit
+set numdgt=9
 op
 let v0 = v(x1.vct)
 echo "vct_v = $&v0"
@@ -33,8 +34,8 @@ while k < 2
   if fres > 0
     let rp = 1/gres
     echo "rp_$kk = $&rp"
-    let fmhz = fres/1e6
-    echo "f_$kk = $&fmhz"
+    let f_$kk = fres/1e6
+    print f_$kk
   end
   destroy
   let k = k + 1

@@ -182,6 +182,38 @@ the block's configuration, or `signoff run --only drc,lvs` on it.
   12.2 fF to VSS) is several times its old estimate of 4 fF. Not re-centred: the trim range
   (1104.8-1289.2 MHz at tt) covers every corner, and the trim bench chooses the code.
 
+## Spur from VDD ripple (whole circuit)
+
+Runs named "ripple bench" are benches/ripple.sp (20 mV at 10 MHz in series with VDD, code 8,
+eight ripple periods) run with `signoff sim` while designing; CI's figures are in the README.
+
+- **The first circuit's spur came through the tail's gate, not through VCT.** The ripple bench at
+  ss_cold on the first circuit (commit 216fe2f, schematics, 8 ps fixed step) gave -41.5 dBc:
+  envelope 1.66 %, VCT ripple 1.78 mV and NB ripple 1.85 mV. The amplitude seemed to follow VCT
+  by 5.3 mV per mV, but neither suspect carries it. The headroom bench on the same circuit at
+  ss_cold keeps the tail saturated over the whole cycle (least margin over its Vds,sat 108 mV),
+  with an output conductance of 1.56 mS, which turns the TAIL ripple into less than 0.1 % of tail
+  current; the pair never enters triode. The tank-loss bench (the present bank) moves Rp by 0.07 %
+  per 10 mV of VCT. Cause: NB, the tail's gate, was shared with the plain FVF's sink XMS (48 um/1
+  um, drain on XD, which follows VDD) and its injector XMI1 (16 um/1 um PMOS, source on VDD);
+  their gate capacitances put the ripple on NB, and the tail carried it into the amplitude. VCT
+  moved with the same supply at the same phase, so the two only looked linked. Check: the same
+  run with the regulator's NB pin fed from NB through a unity VCVS, so that the regulator sees NB
+  but cannot drive it: NB ripple 0.08 mV, envelope 0.07 %, spur -68.5 dBc, while VCT still moved
+  1.16 mV. Fix: already in the design with amendment A1 (no injectors; the sink's drain behind the
+  cascode MSC). The ripple bench at ss_cold on the present circuit: NB ripple 0.07 mV, envelope
+  0.056 %, spur -56.7 dBc, now mostly frequency modulation (26.6 kHz). No decap on VCT (D3) and
+  no other change. What drives the 26.6 kHz at ss_cold (VCT ripple 0.52 mV, so about 43 ppm per
+  mV if VCT carried it all, against the plan's 20) is not split further here; the model issue
+  measures kct and the direct VDD term.
+- **A transient's step control makes frequency modulation of its own.** With the truncation-error
+  step control on, the ripple bench at tt read 47 kHz of deviation (reltol 1e-4, 10 ps largest
+  step) or 10 kHz (default reltol): spur -52.6 and -64.9 dBc. Cause: the steps follow the ripple,
+  and the transient's frequency error (0.12 % between 10 and 4 ps) moves with them. Fix: a fixed
+  step (trtol=1e6 turns the control off): 6.7 kHz and -68.1 dBc at 10, 8 and 4 ps with gear and
+  at 8 ps with trap, and -56.7 and -56.65 dBc at ss_cold at 8 and 10 ps. The bench runs at 10 ps,
+  4-5 min a corner.
+
 ## Benches
 
 - **Transients five to six times slower on the extracted blocks.** A trim transient took 2-5 min
