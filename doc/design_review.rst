@@ -205,15 +205,25 @@ they are cited.
    * - R9
      - The 10 MHz spur at the tank is mostly amplitude modulation.
      - S
-     - The model carries the amplitude path.
-     - The model bench and a ripple transient of the transistors.
-     - Not built yet (pending: model, ripple).
+     - The path that carried VDD into the amplitude was found (doc/notes.md, "Spur from VDD
+       ripple") and the A1 regulator had already removed it. The model carries the amplitude
+       path.
+     - Ripple bench at every corner (benches/ripple.sp, am_dbc and fm_dbc apart); the first
+       circuit's ripple and headroom runs named in doc/notes.md; ``make headroom``
+       (doc/headroom.md). The model bench for the model's part.
+     - The envelope moves 0.031/0.056/0.024 % (tt/ss_cold/ff_hot, CI), against 1.66 % at ss_cold
+       on the first circuit, so the spur is now mostly frequency modulation. The model's part is
+       not built yet (pending: model).
    * - R10
      - The transistor circuit's spur is 1.3 dB inside the limit at ss_cold.
      - S
-     - Find why the amplitude follows VCT and cure it.
-     - A ripple bench with its own row spur_transistors.
-     - Not built yet (pending: ripple).
+     - The cause was NB, not VCT. The plain FVF's sink and injector had their gates on NB and
+       put the ripple on the tail's gate. The A1 regulator (no injectors, the sink behind a
+       cascode) removed it, and no decap was put on VCT.
+     - Ripple bench with its own row spur_transistors (at most -46 dBc) at every corner; the
+       ss 85 C crossing in ``make headroom`` (doc/headroom.md).
+     - Met in CI: -68.1/-56.6/-73.1 dBc (tt/ss_cold/ff_hot); -62.4 dBc at the ss 85 C
+       crossing.
    * - A1-1
      - The plan named the wrong mechanism for DC rejection.
      - S

@@ -49,11 +49,10 @@ KLayout deck, LVS, extraction and their own row).
 
 ## Results
 
-All figures in this table are from one run: `.ci/run` on a clean clone of commit 5fb43dc
-(2026-12-25, 483 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
-Two more `.ci/run` passes on clean clones, of commit 4a4fe1b (514 s, after the off bench's
-`as_printed` key and comment edits) and of commit 93e26c6 (534 s, after the picture script and
-comment edits), gave every row the same figure.
+All figures in this table are from one run: `.ci/run` on a clean clone of commit 317f069
+(2026-12-25, 603 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
+The earlier CI runs of commits 5fb43dc, 4a4fe1b and 93e26c6 (483-534 s, before the ripple bench)
+gave every row that they share the same figure.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C).
 VREF through 1 kohm in every bench. Where a row is judged at both supply ends, the two figures
 are given as 1.14 V / 1.32 V.
@@ -82,6 +81,7 @@ are given as 1.14 V / 1.32 V.
 | buffer_duty_mismatch (own), 30 samples | 40-60 % | 48.4-54.3 over the 90 runs, worst at ss_cold | | |
 | buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.24 | 0.28 | 0.26 |
 | idd_disabled (own): EN low, IBIAS's 50 uA not counted | <= 1 uA | 0.018 | - | - |
+| spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -68.1 | -56.6 | -73.1 |
 | spur (R7), model | <= -40 dBc | not built yet | | |
 | model_agreement, model | <= 0.5 % | not built yet | | |
 | phase_noise (S1, stretch) | <= -95 dBc/Hz | not built yet | | |
@@ -108,6 +108,12 @@ Outside CI:
   76.0 ns with 564 mV. Two of its entries read "not measured": the disabled current at ss -40 C
   and 1.32 V (0.00036 uA) and at ss with bcs (0.00022 uA) was refused by signoff as too small
   for its unit until the off bench got `as_printed` in a later commit.
+- The tail's and the pair's headroom over one cycle, the tank's loss against VCT and the
+  ripple bench at the ss 85 C crossing (`make headroom` on commit 57f945b, doc/headroom.md):
+  the tail stays saturated over the whole cycle at every run (least margin 22 mV at ss 85 C),
+  Rp moves by under 0.09 % per 10 mV of VCT, and the spur at ss 85 C is -62.4 dBc. Why the
+  first circuit's amplitude followed the supply, and what removed it, is in doc/notes.md
+  ("Spur from VDD ripple").
 - Pushing split by path (`make pushsplit CORNER=tt` on commit 99e98d7, doc/pushing_split.md, core
   and tail extracted, bank from its schematic): VCT +19.4, buffer +22.6, bank +2.1, bias
   -1.2 ppm, all together +47.5 ppm, against budgets of 200, 100, 60 and 40 ppm.
@@ -147,6 +153,7 @@ Required: `signoff`, the project's sign-off command. Its last line is the verdic
 | `make netlists` | signoff's extraction of each drawn block with its parallel fingers merged, for the whole circuit's benches |
 | `make sim CORNER=ss_cold` | the whole oscillator from enable at one corner (osc bench) |
 | `make window` | the regulator's operating window at 1.14, 1.2 and 1.32 V, into `doc/window.md` |
+| `make headroom` | the tail's and the pair's headroom over one cycle, the tank's loss against VCT and the ripple bench at ss 85 C, into `doc/headroom.md` (not in CI) |
 | `make crossings` | each block's shortest bench at the corners' crossings, into `doc/crossings.md` (not in CI) |
 | `make pictures` | the layout pictures in `doc/` |
 | `make halfstep CORNER=tt` | the trim bench with its time step halved |
@@ -159,4 +166,4 @@ and `tools/`, tests in `tests/`.
 
 Documents: `doc/design_review.rst` (the review table), `doc/notes.md` (design failures, their
 causes and fixes), `doc/attempts.md` (attempts at rows once missed), `doc/window.md`,
-`doc/crossings.md`, and the layout pictures `doc/layout_*.png`.
+`doc/crossings.md`, `doc/headroom.md`, and the layout pictures `doc/layout_*.png`.

@@ -32,6 +32,18 @@ attempt 3. A mismatch check of attempt 3 at tt (5 samples, regulator block bench
 dB. What is left to try is outside the plan's allowed means: gain at XD (a cascode on M1 or an
 added stage), which the D2 window has no room for at ff_hot and 1.32 V.
 
+## spur_transistors: the transistor circuit's spur at most -46 dBc at every corner (R10)
+
+Met at its first run on the design as it stood (amendment A1), so no attempt was made. The
+record of the way there, all from the ripple bench (fixed step, code 8):
+
+| run | circuit | spur (dBc) | envelope | NB ripple |
+|---|---|---|---|---|
+| designer's run, ss_cold, 8 ps | first circuit (commit 216fe2f, plain FVF) | -41.5 | 1.66 % | 1.85 mV |
+| designer's run, ss_cold, 8 ps | first circuit, the regulator's NB pin fed from NB through a unity VCVS (a diagnosis, not a design) | -68.5 | 0.07 % | 0.08 mV |
+| CI of commit 317f069, 10 ps | the design (amendment A1) | -68.1 / -56.6 / -73.1 (tt / ss_cold / ff_hot) | 0.031 / 0.056 / 0.024 % | 0.04 / 0.07 / 0.04 mV |
+| `make headroom` on commit 57f945b, 10 ps | the design, ss 85 C crossing | -62.4 | 0.046 % | 0.06 mV |
+
 ## Time step of the trim bench (D13)
 
 Not a missed row: the record of the one run with the largest time step halved. `make halfstep
