@@ -18,11 +18,11 @@ NAMES = ["v(x1.tp)", "v(x1.tn)", "v(x1.tail)", "v(x1.vct)", "v(x1.nb)", f"{TAIL}
 
 def last_cycle(t, vd):
     """Sample indices of the last whole cycle, between two rising zero crossings of vd."""
-    d = np.asarray(vd)
-    idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
-    if idx.size < 2:
+    rises = measure.crossings(t, vd, 0.0, "rise")
+    if rises.size < 2:
         raise measure.MeasureError("fewer than two rising zero crossings")
-    return idx[-2] + 1, idx[-1] + 1
+    a, b = np.searchsorted(t, rises[-2:])
+    return int(a), int(b)
 
 
 def figures(data):

@@ -28,9 +28,11 @@ XMSC XD VC SS VSS sg13_lv_nmos w=20u l=0.25u ng=4
 XMB PB NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * wide and long: low vdss, stiff with VDD - VC >= 0.3 V
 XMPB PB PB VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+* 1:1 to MPB: VC's branch carries MB's current
 XMPC VC PB VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 * cascode Vgs on top of a triode drop: VC near 0.8 V
 XMC1 VC VC SC VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* long and narrow: the triode drop under MC1
 XMC2 SC VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
 * pass device
@@ -44,6 +46,7 @@ XMU XD EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * compensate the loop
 * 2.7 pF: ff_hot crossover <= 240 MHz, a tenth of MD's pole
 XCC1 XG VDD cap_cmim w=30u l=30u
+* second half: the generator stops at 30 um
 XCC2 XG VDD cap_cmim w=30u l=30u
 
 * decouple VREF

@@ -2,8 +2,9 @@
 
 import os
 import re
-import subprocess
 import sys
+
+from window_table import commit
 
 SUMMARY = ["amp_mv", "vct_v", "nb_v", "tail_vds_min_v", "tail_vds_max_v", "tail_vdss_max_v",
            "tail_margin_min_v", "tail_i_min_ma", "tail_i_max_ma", "tail_gds_ms", "m1_on_pct",
@@ -42,13 +43,6 @@ def read_figures(path, needed):
     if missing:
         raise SystemExit(f"{path}: no {', '.join(missing)}")
     return found
-
-
-def commit():
-    """The short hash of the checkout the runs were made from."""
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                          text=True, check=False)
-    return done.stdout.strip() or "unknown"
 
 
 def main(folder):
