@@ -52,7 +52,8 @@ KLayout deck, LVS, extraction and their own row).
 All figures in this table are from one run: `.ci/run` on a clean clone of commit 317f069
 (2026-12-25, 603 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
 The earlier CI runs of commits 5fb43dc, 4a4fe1b and 93e26c6 (483-534 s, before the ripple bench)
-gave every row that they share the same figure.
+gave every row that they share the same figure, and so did a `.ci/run` of commit c7cc2b9 (642 s,
+after comment and review edits) for every row.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C).
 VREF through 1 kohm in every bench. Where a row is judged at both supply ends, the two figures
 are given as 1.14 V / 1.32 V.
