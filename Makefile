@@ -4,7 +4,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window headroom halfstep pushsplit layout netlists pictures crossings clean
+MODEL_OSDI := build/model/ophlo_osc.osdi
+
+.PHONY: all sim test check signoff model spurcheck window headroom halfstep pushsplit layout netlists pictures crossings clean
 
 all: test
 
@@ -36,18 +38,24 @@ pictures: layout
 	  $(PYTHON_EXE) tools/layout_png.py build/layout/$$c.gds doc/layout_$$c.png; \
 	done
 
+# The oscillator's Verilog-A model, compiled by OpenVAF for the model bench.
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/ophlo_osc.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # The whole oscillator from enable at one corner (osc bench): make sim CORNER=ss_cold
 sim:
 	signoff sim signoff/ophlo.toml osc --corner $(CORNER)
 
 # The project's own tests (measurement code, bench wiring, Tian's probe on a known loop).
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 # Tests, then `signoff run`, whole, on each configuration in signoff/.
 check: test signoff
 
-signoff: netlists
+signoff: netlists model
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The regulator's window at VDD 1.14, 1.2 and 1.32 V at every corner, into doc/window.md.
@@ -79,6 +87,13 @@ headroom: netlists
 	signoff sim signoff/ophlo.toml tankloss --corner tt,ss_cold,ff_hot -j 3 --out build/headroom/tankloss
 	signoff sim signoff/ophlo.toml ripple --corner ss_cold --at temp=85 --out build/headroom/ripple_ss85
 	$(PYTHON) tools/headroom_table.py build/headroom > doc/headroom.md
+
+# The model's spur against a transistor transient of the whole circuit under the same ripple, at
+# one corner, outside CI (recorded in doc/notes.md).
+spurcheck: netlists model
+	signoff sim signoff/ophlo.toml model --corner $(CORNER) --out build/spurcheck/$(CORNER)/model
+	signoff sim signoff/ophlo.toml ripple --corner $(CORNER) --out build/spurcheck/$(CORNER)/ripple
+	$(PYTHON) tools/spurcheck.py build/spurcheck/$(CORNER) $(CORNER)
 
 # Each block's shortest bench at the corners' crossings, outside CI, into doc/crossings.md.
 crossings: netlists

@@ -126,18 +126,8 @@ def chosen_code(run_dir, vdd_corner):
 
     # repeat the trim bench's choice
     predicted = bench.predict(run_dir, vdd_corner)
-    code = trim.choose_code(predicted)
-    tried = {}
-    for _ in range(3):
-        print(f"pushsplit: trim transient at code {code}", file=sys.stderr, flush=True)
-        freq, _ = bench.transient(run_dir, f"code{code}", vdd_corner, code)
-        tried[code] = freq
-        new = trim.choose_code(predicted, scale=freq / predicted[code])
-        if new == code or new in tried:
-            break
-        code = new
-    code = min(tried, key=lambda k: (trim.freq_error_pct(tried[k]), k))
-    return code, tried[code]
+    code, tried = bench.trimmed_code(run_dir, vdd_corner, predicted)
+    return code, tried[code][0]
 
 
 def main():

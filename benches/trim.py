@@ -108,6 +108,24 @@ def transient(run_dir, name, vdd, code):
     return freq, amp
 
 
+def trimmed_code(run_dir, vdd, predicted):
+    """The code chosen from the .ac prediction and at most three transients, and the frequency
+    and amplitude of each code's transient."""
+    code = trim.choose_code(predicted)
+    tried = {}
+    for attempt in range(3):
+        print(f"trim: transient at code {code}", file=sys.stderr, flush=True)
+        tried[code] = transient(run_dir, f"code{code}", vdd, code)
+        scale = tried[code][0] / predicted[code]
+        new = trim.choose_code(predicted, scale=scale)
+        if new == code or new in tried:
+            break
+        code = new
+    # Of the codes run, the one whose measured frequency lies nearest the target.
+    code = min(tried, key=lambda k: (trim.freq_error_pct(tried[k][0]), k))
+    return code, tried
+
+
 def main():
     # predict every code by .ac, then choose by transients (at most three)
     run_dir = os.environ["SIGNOFF_DIR"]
@@ -116,25 +134,14 @@ def main():
     predicted = predict(run_dir, vdd_corner)
     for code, f in enumerate(predicted):
         print(f"f_ac_code{code}_mhz = {f * 1e-6:.4f}")
-    code = trim.choose_code(predicted)
-    tried = {}
-    for attempt in range(3):
-        freq, _ = transient(run_dir, f"code{code}", vdd_corner, code)
-        tried[code] = freq
-        scale = freq / predicted[code]
-        new = trim.choose_code(predicted, scale=scale)
-        if new == code or new in tried:
-            break
-        code = new
-    # Of the codes run, the one whose measured frequency lies nearest the target.
-    code = min(tried, key=lambda k: (trim.freq_error_pct(tried[k]), k))
+    code, tried = trimmed_code(run_dir, vdd_corner, predicted)
     # pushing: the chosen code at five supplies and the corner's VDD, EN, TRIM and IBIAS's
     # source on the swept rail
     points = sorted(set(PUSH_VDDS) | {vdd_corner})
     # The chosen code's transient at the corner's VDD is already run (the same deck); the other
     # supplies run one at a time: signoff already runs the corners side by side, and more at
     # once overloads the cores (three at a time took up to 127 s a transient in CI).
-    freqs = {vdd_corner: tried[code]}
+    freqs = {vdd_corner: tried[code][0]}
     for v in points:
         if v != vdd_corner:
             freqs[v] = transient(run_dir, f"push_{v:.2f}", v, code)[0]

@@ -1,0 +1,106 @@
+"""Tests of the Verilog-A model on known answers"""
+
+import math
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from ophlo import measure, spur, wave
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OSDI = os.path.join(ROOT, "build", "model", "ophlo_osc.osdi")
+
+# a parallel tank: its loss all in gp, the core 8x critical
+BASE = {"c0": 3e-12, "c2": 0.0, "kct": 0.0, "kdd": 0.0, "gp": 2.5e-3, "l": 5.76e-9, "rs": 0.0,
+        "tc1": 0.0, "imax": 1.2e-3, "gm": 20e-3, "imax_dd": 0.0, "imax_ct": 0.0, "gm_dd": 0.0,
+        "gm_ct": 0.0, "vdd0": 1.2, "vct0": 0.9, "h0": 0.0, "fz": 1e6, "fp": 1e6}
+
+
+def run_model(tmp_path, vdd=1.2, ripple=None, stop=150e-9, temp=27, **params):
+    """Frequency, amplitude and waveform of the model alone from the bench's kick."""
+    p = dict(BASE, **params)
+    card = " ".join(f"{k}={v:.9g}" for k, v in p.items())
+    source = f"Vdd vdd 0 dc {vdd}"
+    if ripple:
+        source += f" sin({vdd} {ripple[0]} {ripple[1]} 20n)"
+    deck = "\n".join([
+        "* model test",
+        f".temp {temp}",
+        source,
+        "N1 tp tn vdd osc",
+        f".model osc ophlo_osc {card}",
+        "Rref tn 0 1g",
+        "Ikick tp tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)",
+        ".option method=gear reltol=1e-4" + (" trtol=1e6" if ripple else ""),
+        ".control",
+        f"pre_osdi {OSDI}",
+        f"tran 2p {stop * 1e9:g}n 0 2p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "let vd = v(tp) - v(tn)",
+        "wrdata wave.txt vd",
+        ".endc", ".end", ""])
+    (tmp_path / "model.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120, check=False)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = wave.read_wrdata(str(tmp_path / "wave.txt"), ["vd"])
+    t, vd = np.asarray(data["scale"]), np.asarray(data["vd"])
+    return measure.frequency(t, vd, 0.0, t_from=40e-9), measure.final_amplitude(t, vd, 20e-9), t, vd
+
+
+@pytest.fixture(autouse=True)
+def need_model():
+    if not os.path.isfile(OSDI):
+        pytest.fail("build/model/ophlo_osc.osdi is missing: run make model")
+
+
+def test_frequency_of_parallel_tank(tmp_path):
+    f, _, _, _ = run_model(tmp_path)
+    f_lc = 1 / (2 * math.pi * math.sqrt(5.76e-9 * 3e-12))
+    assert f == pytest.approx(f_lc, rel=2e-3)
+
+
+def test_amplitude_follows_current_limit(tmp_path):
+    # current-limited: V = (4/pi) Imax / G, with the loss all in gp
+    _, a1, _, _ = run_model(tmp_path)
+    _, a2, _, _ = run_model(tmp_path, imax=0.6e-3)
+    assert a1 == pytest.approx(4 / math.pi * 1.2e-3 / 2.5e-3, rel=0.05)
+    assert a2 == pytest.approx(a1 / 2, rel=0.05)
+
+
+def test_coil_loss_and_its_temperature(tmp_path):
+    # series R of 4.34 ohm is Rp = (wL)^2 / R = 434 ohm; tc1 doubles R at 27 + 1/tc1
+    _, a27, _, _ = run_model(tmp_path, rs=4.343, gp=0.0)
+    _, a_hot, _, _ = run_model(tmp_path, rs=4.343, gp=0.0, tc1=1 / 60, temp=87)
+    assert a27 == pytest.approx(4 / math.pi * 1.2e-3 * 434, rel=0.06)
+    assert a_hot == pytest.approx(a27 / 2, rel=0.06)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_centre_tap_moves_capacitance(tmp_path, sign):
+    # VDD 0.1 V above vdd0 with h0 = 0.1 puts VCT 10 mV up; kct = 1 /V raises C by 1 %
+    f0, _, _, _ = run_model(tmp_path, vdd=1.3, h0=0.1)
+    f1, _, _, _ = run_model(tmp_path, vdd=1.3, h0=0.1, kct=sign * 1.0)
+    assert (f1 - f0) / f0 == pytest.approx(-sign * 0.005, rel=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_supply_moves_capacitance(tmp_path, sign):
+    f0, _, _, _ = run_model(tmp_path, vdd=1.3)
+    f1, _, _, _ = run_model(tmp_path, vdd=1.3, kdd=sign * 0.1)
+    assert (f1 - f0) / f0 == pytest.approx(-sign * 0.005, rel=0.05)
+
+
+def test_zero_sets_ripple_at_high_frequency(tmp_path):
+    # h0 (1 + s/wz)/(1 + s/wp) with fz = 1 MHz, fp = 1 GHz is ~10 h0 at 10 MHz: the frequency
+    # deviation under ripple follows kct x |H|
+    args = dict(kct=1.0, fp=1e9, stop=920e-9)
+    _, _, t, vd = run_model(tmp_path, ripple=(0.02, 1e7), h0=0.01, fz=1e6, **args)
+    _, dev, _, f_mean = spur.am_fm(t, vd, 1e7, 100e-9, 8)
+    h = abs(0.01 * (1 + 1j * 10) / (1 + 1j * 0.01))
+    assert dev == pytest.approx(f_mean * 0.5 * 1.0 * h * 0.02, rel=0.1)
