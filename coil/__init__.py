@@ -1,0 +1,1 @@
+"""OPHLO coil package."""
