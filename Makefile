@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window headroom halfstep pushsplit layout netlists pictures crossings clean
+.PHONY: all sim test check signoff window headroom halfstep pushsplit layout netlists pictures crossings coil tank clean
 
 all: test
 
@@ -47,7 +47,7 @@ test:
 # Tests, then `signoff run`, whole, on each configuration in signoff/.
 check: test signoff
 
-signoff: netlists
+signoff: netlists build/tank/ophlo_coil.spice
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The regulator's window at VDD 1.14, 1.2 and 1.32 V at every corner, into doc/window.md.
@@ -83,6 +83,20 @@ headroom: netlists
 # Each block's shortest bench at the corners' crossings, outside CI, into doc/crossings.md.
 crossings: netlists
 	$(PYTHON) tools/crossings.py
+
+# One spiral's inner diameter, fill ratio and inductance by both expressions:
+# make coil SHAPE=square DOUT=321 N=3.75 W=16.5 S=1.9
+coil:
+	$(PYTHON) -m coil "$(SHAPE)" --dout "$(DOUT)" --turns "$(N)" --width "$(W)" --spacing "$(S)"
+
+# The tank's coil as the lumped subcircuit, built into build/tank/ and copied to cells/ (signoff
+# compares the two).
+TANK_COIL = square --dout 321 --turns 3.75 --width 16.5 --spacing 1.9
+build/tank/ophlo_coil.spice: $(wildcard coil/*.py) Makefile
+	$(PYTHON) -m coil $(TANK_COIL) --made-by "make tank" --spice $@
+
+tank: build/tank/ophlo_coil.spice
+	cp build/tank/ophlo_coil.spice cells/ophlo_coil.spice
 
 clean:
 	rm -rf build
