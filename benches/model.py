@@ -22,8 +22,8 @@ CV_FREQ = 1.2e9
 CORE_STEP = 0.01
 CORE_SPAN = 0.8
 STEP_V = 0.01
-# the regulator's transfer: fitted up to a decade above the ripple
-H_FIT_MAX = 100e6
+# the regulator's transfer: fitted up to three times the ripple frequency
+H_FIT_MAX = 30e6
 
 # ripple on VDD, analysed over whole periods as the ripple bench does
 F_RIPPLE = 10e6
@@ -85,8 +85,8 @@ def spice_number(text):
     """A SPICE number with its scale suffix."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
              "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*",
-                         text.strip().lower())
+    number = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?"
+    found = re.fullmatch(rf"({number})(meg|[fpnumkg])?[a-z]*", text.strip().lower())
     if not found:
         raise BenchError(f"not a SPICE number: {text!r}")
     return float(found.group(1)) * scale.get(found.group(2), 1.0)

@@ -83,16 +83,19 @@ def relative_slope(low, high, step, middle):
     return float((high - low) / (2 * step) / middle)
 
 
-def pole_zero_fit(f, h, f_max):
+def pole_zero_fit(f, h, f_max, poles=600):
     """h0, fz, fp of H(s) = h0 (1 + s/wz) / (1 + s/wp) from a complex transfer h at frequencies
-    f up to f_max, by Levy's linearised least squares weighted by 1/|h| (each point's relative
-    error counts alike). The pole must lie in the left half-plane; the zero may lie in either,
-    and a negative fz is a zero in the right half-plane. Returns also the fitted curve's worst
-    error in dB over the points."""
+    f up to f_max. For each pole on a log grid from f_max/100 to 1000 f_max, h0 and h0/wz
+    follow by linear least squares of h (1 + s/wp) = h0 + (h0/wz) s, weighted by 1/|h| so that
+    each point's relative error counts alike; the pole with the least error is kept, so it always
+    lies in the left half-plane. The zero may lie in either half-plane: a negative fz is a zero in
+    the right half-plane. Returns also the fitted curve's worst error in dB over the points."""
     f = _finite(f, "transfer frequency", 4)
     h = np.asarray(h, dtype=complex)
     if h.shape != f.shape or not np.all(np.isfinite(h)):
         raise FitError("transfer: values are not finite or differ in length from the frequencies")
+    if not np.all(f > 0):
+        raise FitError("transfer: frequencies must be positive")
     sel = f <= f_max
     if np.count_nonzero(sel) < 4:
         raise FitError(f"transfer: fewer than four points up to {f_max:g} Hz")
@@ -100,16 +103,26 @@ def pole_zero_fit(f, h, f_max):
     y = h[sel]
     if np.any(np.abs(y) == 0):
         raise FitError("transfer: zero response")
-    # h (1 + a s) = h0 + b s, with a = 1/wp and b = h0/wz; unknowns h0, b, a
     w = 1 / np.abs(y)
-    rows = np.column_stack([np.ones_like(s), s, -s * y]) * w[:, None]
-    rhs = y * w
-    a_mat = np.vstack([rows.real, rows.imag])
-    b_vec = np.concatenate([rhs.real, rhs.imag])
-    (h0, b, a), *_ = np.linalg.lstsq(a_mat, b_vec, rcond=None)
-    if h0 == 0 or not a > 0 or b == 0:
-        raise FitError("transfer: the fit has no zero, or no pole in the left half-plane")
-    fp = 1 / (2 * np.pi * a)
+    basis = np.column_stack([np.ones_like(s), s]) * w[:, None]
+    a_mat = np.vstack([basis.real, basis.imag])
+
+    def solve(fp):
+        target = y * (1 + s / (2 * np.pi * fp)) * w
+        (h0, b), *_ = np.linalg.lstsq(a_mat, np.concatenate([target.real, target.imag]),
+                                      rcond=None)
+        model = (h0 + b * s) / (1 + s / (2 * np.pi * fp))
+        return float(np.sum(np.abs((model - y) * w) ** 2)), h0, b
+
+    grid = np.logspace(np.log10(f_max / 100), np.log10(f_max * 1000), poles)
+    errors = [solve(fp)[0] for fp in grid]
+    k = int(np.argmin(errors))
+    fine = np.logspace(np.log10(grid[max(k - 1, 0)]), np.log10(grid[min(k + 1, poles - 1)]),
+                       poles)
+    fp = fine[int(np.argmin([solve(x)[0] for x in fine]))]
+    _, h0, b = solve(fp)
+    if h0 == 0 or b == 0:
+        raise FitError("transfer: the fit has no zero")
     fz = h0 / (2 * np.pi * b)
     model = h0 * (1 + s / (2 * np.pi * fz)) / (1 + s / (2 * np.pi * fp))
     worst_db = float(np.max(np.abs(20 * np.log10(np.abs(model) / np.abs(y)))))

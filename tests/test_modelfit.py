@@ -83,15 +83,26 @@ def regulator(h0, fz, fp):
     return f, modelfit.transfer(h0, fz, fp, f)
 
 
-@pytest.mark.parametrize("h0,fz,fp", [(-1.75e-3, -1.4e6, 1.6e9), (2e-2, 3e6, 300e6),
-                                      (1e-2, 300e6, 3e6)])
-def test_pole_zero_fit_recovers_transfer(h0, fz, fp):
+@pytest.mark.parametrize("h0,fz,fp,f_max", [(-1.75e-3, -1.4e6, 1.6e9, 1e9),
+                                            (2e-2, 3e6, 300e6, 1e9),
+                                            (1e-2, 300e6, 3e6, 1e8)])
+def test_pole_zero_fit_recovers_transfer(h0, fz, fp, f_max):
     f, h = regulator(h0, fz, fp)
-    got = modelfit.pole_zero_fit(f, h, 1e9)
-    assert got[0] == pytest.approx(h0, rel=1e-6)
-    assert got[1] == pytest.approx(fz, rel=1e-6)
-    assert got[2] == pytest.approx(fp, rel=1e-6)
-    assert got[3] < 1e-6
+    got = modelfit.pole_zero_fit(f, h, f_max)
+    assert got[0] == pytest.approx(h0, rel=1e-3)
+    assert got[1] == pytest.approx(fz, rel=1e-3)
+    assert got[2] == pytest.approx(fp, rel=1e-3)
+    assert got[3] < 0.01
+
+
+def test_pole_zero_fit_without_pole_in_band():
+    # a zero alone up to f_max: the pole goes far above the band and the fit stays exact
+    f, h = regulator(-1.75e-3, -1.4e6, 1e15)
+    h0, fz, fp, worst = modelfit.pole_zero_fit(f, h, 3e7)
+    assert h0 == pytest.approx(-1.75e-3, rel=1e-3)
+    assert fz == pytest.approx(-1.4e6, rel=1e-2)
+    assert fp > 100 * 3e7
+    assert worst < 0.05
 
 
 def test_pole_zero_fit_zero_side():
