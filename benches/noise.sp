@@ -53,7 +53,7 @@ alter vvct2 dc = $&v0
 * sqrnoise gives powers, so a negative generator shows as negative rather than as nan
 set sqrnoise
 set filetype=ascii
-noise v(x1.tp,x1.tn) iin lin 21 1.1g 1.3g 1
+noise v(x1.tp,x1.tn) iin lin 21 1.0g 1.4g 1
 setplot noise1
 write noise.raw all
 destroy all

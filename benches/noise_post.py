@@ -130,9 +130,9 @@ def check_resistors(totals):
     coil = [d for d in resistors if block(d) == "coil"]
     if len(coil) != 2:
         raise NoiseError(f"{len(coil)} coil resistors in the noise list, not 2")
-    for name in ("bank", "buf"):
+    for name, words in (("bank", "bank"), ("buf", "buffer")):
         if not any(block(d) == name and d.endswith(".nr1") for d in resistors):
-            raise NoiseError(f"no kit resistor of the {name} in the noise list")
+            raise NoiseError(f"no kit resistor of the {words} in the noise list")
     return len(resistors)
 
 
