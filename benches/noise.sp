@@ -23,7 +23,8 @@ Ec2 c2 0 vdd 0 {tb2}
 Ec1 c1 0 vdd 0 {tb1}
 Ec0 c0 0 vdd 0 {tb0}
 
-.option method=gear reltol=1e-4
+* sparse, never KLU: KLU breaks .noise
+.option method=gear reltol=1e-4 sparse
 .control
 set noaskquit
 set wr_singlescale
