@@ -214,6 +214,84 @@ eight ripple periods) run with `signoff sim` while designing; CI's figures are i
   at 8 ps with trap, and -56.7 and -56.65 dBc at ss_cold at 8 and 10 ps. The bench runs at 10 ps,
   4-5 min a corner.
 
+## Model (model/ophlo_osc.va) and its bench
+
+Runs named "model bench" are `signoff sim signoff/ophlo.toml model --corner C` while designing;
+CI's figures are in the README.
+
+- **The regulator's transfer has a zero in the right half-plane.** The first fit of VCT/VDD
+  (Levy's least squares up to 100 MHz, pole and zero both in the left half-plane) refused the tt
+  data of the psrr circuit: -55.1 dB at DC with a phase of 180 degrees that falls to 98.6 degrees
+  at 10 MHz while the magnitude rises to -38.5 dB. Cause: at tt and ff_hot VCT falls as VDD rises
+  at DC (h0 < 0) and the pass device's feed-through takes over above the zero, so the zero lies
+  in the right half-plane (fz -1.45 MHz at tt); at ss_cold h0 is positive and the zero lies in
+  the left half-plane (1.44 MHz). Then at ff_hot the same fit put the pole in the right
+  half-plane: the phase passes 90 degrees near 100 MHz as the higher poles set in. Fix: the zero
+  may lie on either side (a negative fz), the pole is searched on a grid in the left half-plane,
+  and the fit stops at 30 MHz, three times the ripple. The fit's error at 10 MHz fell from 0.3 dB
+  to 0.03 dB at tt (-38.51 dB against -38.54 dB) and is 0.004 dB at ff_hot (model bench runs).
+- **The .ac prediction alone chose another code than the trim bench.** The first model bench at
+  tt took code 9 from the .ac prediction (1213.2 MHz on transistors), while the trim bench's
+  transients choose code 8. Fix: the model bench repeats the trim bench's choice
+  (benches/trim.py, trimmed_code), and its reference transient is the trim bench's transient of
+  the chosen code at 4 ps. The model then read 1200.8 MHz against 1200.5 MHz at tt (0.028 %).
+- **A vector dies with its plot.** In the first tank deck, `alter vd dc = $&vk` worked once and
+  then printed "&vk: no such variable" after each `ac` and `destroy`. Cause: `let` makes a vector
+  in the current plot, and every analysis makes a new one. Fix: the deck keeps VCT's values in
+  `set` variables, which outlive the plots, and the C-V points are written out one by one.
+- **The model's spur against the transistors' (`make spurcheck CORNER=tt`, commit 686069f).**
+  The model reads -69.9 dBc, the ripple bench -68.1 dBc (both at code 8), 1.8 dB apart, within
+  the 3 dB asked. The parts differ more:
+  - Amplitude: -88.1 dBc in the model, -76.1 dBc on transistors (0.031 % envelope). The path is
+    NB, the tail's gate. The ripple bench puts 0.0375 mV of 10 MHz ripple on NB
+    (-54.5 dB from VDD). With a gm/I near 10 /V in the tail mirror (an estimate, not measured
+    here) that is about 0.04 % of the tail current, close to the envelope's 0.031 %. Single-supply
+    .ac runs of the pushing-split circuit at tt (a scratch deck, code 8) give NB's ripple per
+    volt on each supply at 10 MHz: 6.2e-4 from the regulator's supply, 6.7e-4 from IBIAS's source
+    and the tail block, 6.3e-4 from EN and 1.2e-4 from the buffer's supply. At DC the same
+    coupling is far weaker: the core and tail sweeps give Imax 0.19 %/V against VDD. The model
+    takes its amplitude slopes from DC sweeps, so it leaves this capacitive path out.
+  - Frequency: -70.7 dBc in the model, -69.5 dBc on transistors (5.8 and 6.7 kHz of deviation).
+    In the model nearly all of it is kdd, the tank's C-V against VDD at v = 0 with VCT held
+    (-0.050 %/V at tt, 5.0 ppm for 20 mV). On transistors the pushing split (doc/pushing_split.md,
+    an earlier commit) gives 2.5 ppm for 20 mV through the buffer and 2.2 ppm through the
+    regulator's supply. The
+    regulator's part does not come through VCT's level. A scratch pair of transients (tt, code 8,
+    the regulator's supply alone at 1.14 and 1.32 V) moved the frequency by 21.9 ppm while the
+    mean of VCT moved by only -0.34 mV (0.5 ppm through kct). The small-signal C-V counts the
+    buffer's direct term about twice as large as the large-signal transients do, which happens
+    to cover the regulator's part that the model leaves out.
+- **Fault 2 (Cc to VSS) moves the model's spur but not past its limit.** With the patch applied
+  to a copy, the psrr bench gives 20.7 / 19.7 / 21.0 dB at 10 MHz (tt / ss_cold / ff_hot,
+  against 38.5 / 32.1 / 40.6 dB), which fails psrr_10mhz at ss_cold. The model bench at tt gives
+  -66.7 dBc against -69.9 dBc, with 1.84 mV of VCT ripple. The limit of -40 dBc is far off, so
+  the fault's entries are on psrr_10mhz and its supply-end and VREF-range rows only.
+
+## Coil (coil/, make tank)
+
+- **The coil had no temperature coefficient, so the drift over temperature was understated.**
+  With TopMetal2's 3800 ppm/K (the kit's process specification, section 2.13) the osc bench at tt
+  drifts -5.47 MHz from -40 to 85 C (-4560 ppm) against -1.73 MHz (-1443 ppm) without it; the
+  amplitude at ff_hot falls from 679 to 557 mV and rises at ss_cold from 585 to 796 mV (osc bench
+  runs of the coil's designer, code 8). Cause: Q moves from 13.4 at -40 C to 8.2 at 85 C, and the
+  series loss pulls the resonance down by about 1/(2 Q^2). Fix: `make tank` writes the coil with
+  its tc1.
+- **An instance tc1 follows `.option tnom`.** In a scratch ngspice check, `.option tnom=50` moved
+  an instance-tc1 resistor's 27 C value to 1.98 ohm, while a local `.model` with tnom=27 kept
+  2.1715 ohm. Fix: the generated coil puts tnom=27 in its own `.model`.
+- **The worksheet's resistance estimate counts one turn.** It takes pi d_avg / w squares and so
+  ignores the number of turns (its own example gives 0.921 ohm that way). The package prints it
+  for ranking coils only; the tank's R comes from Q = 10.
+
+## Noise bench
+
+- **The .noise analysis did not run.** ngspice stopped with "no data saved for Noise analysis".
+  Cause: the deck's `.save` list also applied to .noise and left out its vectors. Fix: `save`
+  inside `.control` before the transient, and `save all` before .noise.
+- **The bench was over its time budget.** The transient took 115 s of a 119 s run at a 4 ps step
+  over 120 ns. Fix: a 10 ps step over 100 ns, as the osc bench runs; the amplitude settles 30 ns
+  after the kick and is read over the last 50 ns (52-83 s a corner).
+
 ## Benches
 
 - **Transients five to six times slower on the extracted blocks.** A trim transient took 2-5 min
