@@ -60,7 +60,7 @@ foreach {column gate} [list 0 0.5 $last_column [expr {$last_column - 0.5}]] {
 # Run the sources down to a VSS plate on the ring
 set ring_x 2.0
 set ring_low -4.0
-set ring_high 17.0
+set ring_high 21.0
 foreach k $source_columns {
     set x [expr {$k * $p}]
     rect m1 [expr {$x - 0.15}] [expr {-$half_w - 0.2}] [expr {$x + 0.15}] [expr {-$half_w + 0.1}]
@@ -137,15 +137,17 @@ small sg13_lv_pmos 1.12 34.0 ENB VDD EN
 small sg13_lv_nmos 1.0 23.0 NB VSS ENB
 
 # Pass IBIAS to NB while EN is high
-small sg13_lv_nmos 2.0 26.0 IBIAS NB EN
-small sg13_lv_pmos 4.0 31.0 IBIAS NB ENB
+small sg13_lv_nmos 4.0 26.0 IBIAS NB EN
+small sg13_lv_nmos 4.0 27.5 IBIAS NB EN
+small sg13_lv_pmos 8.0 31.0 IBIAS NB ENB
+small sg13_lv_pmos 8.0 32.5 IBIAS NB ENB
 
 # Surround the block with a substrate tie ring
 # The kit's ring marks its inside as substrate, so it goes in before the n-well.
 tie_ring ptap -$ring_x $ring_low [expr {$right + $ring_x}] $ring_high 0.6
 
 # Well and well tie of the PMOS pair
-rect nwell 29.0 9.2 36.8 15.6
+rect nwell 29.0 9.2 36.8 19.6
 rect nsd 35.55 10.05 36.05 13.95
 rect nsc 35.65 10.15 35.95 13.85
 rect m1 35.65 9.35 35.95 13.9

@@ -11,6 +11,15 @@ one corner with `signoff sim` while designing (not part of CI).
   an output conductance of 1.9 mS. Cause: too little W for the current at the pair's common-source
   level. Fix: 4 um/1 um units, 48 in the mirror: 2.27 mA, TAIL 0.32 V, 0.86 mS (same run).
 
+- **NB settled in 57.7 ns at ss_cold, over the plan's 50 ns.** Tail bench at ss_cold on the
+  schematic, EN switches XSN 2 um and XSP 4 um. Cause: the switches' resistance, a few kohm
+  between IBIAS and NB, in series with the mirror gates that NB charges. Two scratch variants of
+  the schematic at ss_cold: switches four times wider, 20.6 ns with the same tail current
+  (2.229 mA); mirror units at half the length and width, 21.1 ns but 2.163 mA and NB 61 mV
+  higher. Fix: the first, drawn as two fingers each (XSN 2 x 4 um, XSP 2 x 8 um): NB settles in
+  21.0 / 23.8 / 24.3 ns at tt / ss_cold / ff_hot on the extracted tail (tail bench), and the own
+  row nb_settling holds it.
+
 ## Core (ophlo_core)
 
 - **Pair gm below the planned 3x critical.** At 1.1 mA a device, 60 um/0.13 um gave 11 mS
