@@ -2,7 +2,8 @@
 
 Each row of the OPHLO specification that was missed keeps its attempts here: what was tried, the
 figure it gave, and the run that gave it. A row stays on the pending list (signoff/pending) with
-its best figure until it is met. No row is missed now; the record of psrr_dc is kept.
+its best figure until it is met. No row is missed now; the record of psrr_dc is kept, and so is
+the record of the one plan budget still missed (the pair's gm).
 
 ## psrr_dc: rejection from VDD to VCT at DC, at least 30 dB at every corner (R3)
 
@@ -56,3 +57,27 @@ CORNER=tt` (2 ps) against the trim bench of the CI runs of commits 216fe2f and b
 
 The absolute frequency moves by 0.025 % (the integration error of the larger step), inside the
 1 % trim row by far; pushing, a difference at identical numerics, moves by 3.6 ppm.
+
+## Plan budget: the pair's gm at least 3x critical at tt (not a row of the specification)
+
+The architecture budgets the core's gm at 3x critical at tt and 1.5x at ss 85 C, critical being
+2/Rp with the plan's Rp of 280 ohm. Only the 1.5x has a row (core_gm_ratio, extracted core); it
+is met. The 3x is missed and stays on the pending list under "budgets".
+
+Analysis. 3x is 21.4 mS a device at 1.1 mA, a gm/Id of 19.5 /V: weak inversion, where gm grows
+with the width far more slowly than the gate capacitance on the tank does. The runs below show
+the ratio growing as about W^0.3. Reaching 3x would take a pair well over 500 um a side, adding
+more than half a picofarad to a tank of about 3 pF whose trim range is +-0.5 pF. Against the
+tank's own loss (Rp 441 ohm for bank and coil at tt, tank-loss bench in CI) the pair's -6.25 mS
+(model bench, tt) is already 2.8x.
+
+| attempt | pair (each device) | gneg_ratio at tt | run |
+|---|---|---|---|
+| 1 | 60 um / 0.13 um | 1.6 | the core designer's operating point at 1.1 mA (doc/notes.md, Core) |
+| 2 (the design) | 96 um / 0.13 um, 48 fingers | 1.74 | core bench, schematic, and CI (extracted) |
+| 3 | 144 um / 0.13 um, 72 fingers | 1.95 | core bench, schematic, a scratch copy of commit 686069f |
+| 4 | 192 um / 0.13 um, 96 fingers | 2.12 | the same scratch copy |
+
+Best figure: 2.12x on the scratch 192 um pair, which is not adopted, since it doubles the pair's
+capacitance for 0.4x of ratio that no row needs. The design keeps 1.74x. Start-up (t90 under 90 ns
+at every corner, 300 ns allowed) and core_gm_ratio at ss 85 C (1.65x) are met with it.
