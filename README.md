@@ -139,12 +139,54 @@ inside that time).
 Choose the trim code once per part and temperature range with a frequency measurement; the trim
 bench shows the code that each corner needs.
 
+## Using the model
+
+`model/ophlo_osc.va` is a Verilog-A model of the oscillator for system runs that are too long for
+the transistors (long spectra, supply noise, calibration loops). `make model` compiles it with
+OpenVAF into `build/model/ophlo_osc.osdi`; load it in ngspice with `pre_osdi` (or an `osdi` line
+in `.spiceinit`) and place it as `N1 tp tn vdd ophlo_model` with a `.model ophlo_model ophlo_osc`
+card. It describes the tank as a charge q(v) = C0 (1 + kct (VCT - VCT0) + kdd (VDD - VDD0)) v +
+C2 v^3 / 3, the coil as L with a series R and its temperature coefficient, the core as
+-Imax tanh(Gm v / Imax) with Imax and Gm moving with VDD and VCT, and the regulator as
+VCT = VCT0 + H(s) (VDD - VDD0) with one pole and one zero. It has no events, so it runs in any
+transient. The model is differential: TP and TN float, so give one of them a high resistance to
+ground.
+
+The model bench (`benches/model.py`) takes every parameter from block simulations of the same
+corner: an .ac C-V of the tank's blocks at the trimmed code (C0, C2, kct, kdd and the loss gp),
+DC sweeps of the core with its tail (Gm, Imax and their slopes), the psrr circuit's .ac (H) and
+the coil's subcircuit (L, R, tc1). It prints them all, so
+`signoff sim signoff/ophlo.toml model --corner tt` gives you a parameter set for your corner. It
+then compares the model with the trim bench's transistor transient (4 ps step) and runs the model
+under 20 mV at 10 MHz on VDD for the spur. The model carries the supply's direct and regulated
+paths into the frequency, but not the capacitive coupling of VDD into the tail's gate at 10 MHz,
+so its amplitude modulation reads about 12 dB low; see doc/notes.md ("Model").
+
+## Using the coil package
+
+`coil/` computes square spirals by the modified Wheeler and current-sheet expressions of Mohan
+et al., "Simple Accurate Expressions for Planar Spiral Inductances" (IEEE Journal of Solid-State
+Circuits, October 1999):
+
+```
+make coil SHAPE=square DOUT=321 N=3.75 W=16.5 S=1.9
+```
+
+prints the inner diameter (177.6 um), the fill ratio (0.288), 5.76 nH by modified Wheeler and
+5.70 nH by current sheet, and whether the two agree within 3 %. It refuses an outer diameter
+outside 100-480 um, another shape, a missing, non-numeric or non-positive value and a geometry
+with no inner diameter, and warns outside the expressions' other fit ranges (the tank's own coil
+has s = 1.9 um, under the 2 um of the fit). `make tank` writes the chosen coil into
+`cells/ophlo_coil.spice` as two halves and the centre tap, each half with the series R for Q = 10
+at 1.2 GHz and 27 C and TopMetal2's temperature coefficient (3800 ppm/K, from the kit's process
+specification); signoff checks that the committed file equals a fresh build.
+
 ## Tools and commands
 
 Required: `signoff`, the project's sign-off command. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failure is on the pending list
 (`signoff/pending`). Also ngspice 45, Magic, KLayout and netgen, the ihp-sg13g2 kit under
-`$PDK_ROOT`, make, and python3 with numpy and pytest (`requirements.txt`).
+`$PDK_ROOT`, make, OpenVAF, and python3 with numpy, pytest and matplotlib (`requirements.txt`).
 
 | command | what it does |
 |---|---|
@@ -158,6 +200,11 @@ Required: `signoff`, the project's sign-off command. Its last line is the verdic
 | `make crossings` | each block's shortest bench at the corners' crossings, into `doc/crossings.md` (not in CI) |
 | `make pictures` | the layout pictures in `doc/` |
 | `make halfstep CORNER=tt` | the trim bench with its time step halved |
+| `make model` | compiles the Verilog-A model with OpenVAF |
+| `make spurcheck CORNER=tt` | the model's spur against the ripple bench's transistors at one corner (not in CI) |
+| `make coil ...` | a square spiral's inductance by both expressions |
+| `make tank` | writes the tank's coil subcircuit from the coil package |
+| `make datasheet` | writes `doc/datasheet.md` and its curves from the last `signoff run` |
 
 Configurations: `signoff/ophlo.toml` (kind models: the whole circuit and every row of the
 specification, with the project's own rows), and `signoff/ophlo_core.toml`,
