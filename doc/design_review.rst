@@ -53,8 +53,10 @@ they are cited.
      - The spur row had no budget.
      - S
      - Design number (1/f) df/dVCT <= 2 %/V and >= 20 dB at 10 MHz.
-     - The model bench's spur_dbc, with kct printed at each corner.
-     - Not built yet (pending: model).
+     - The model bench's spur_dbc (row spur), with kct and kdd printed at each corner.
+     - Met in CI: -69.9/-66.1/-73.3 dBc (tt/ss_cold/ff_hot). The tank's (1/C) dC/dVCT is
+       -0.25/-0.42/-0.03 %/V, so (1/f) df/dVCT is 0.02-0.21 %/V against the 2 %/V design
+       number; rejection at 10 MHz 37.9/31.8/39.8 dB.
    * - D6
      - The loop bench could not break the loop inside the regulator.
      - S
@@ -82,18 +84,22 @@ they are cited.
      - The model's agreement passed by construction.
      - S
      - C0, kct, C2 from an .ac C-V of the whole tank; the transient as reference only.
-     - The model bench.
-     - Not built yet (pending: model).
+     - The model bench (benches/model.py): C0, C2, kct, kdd and the loss from an .ac C-V of the
+       core, bank, tail and buffer on a held VCT at the trimmed code; Gm, Imax and their slopes
+       from DC sweeps of the core with its tail; H from the psrr circuit's .ac; L, R and tc1
+       from the coil's subcircuit. The trim bench's transient is the reference only; no
+       parameter is read from it. tests/test_modelfit.py and tests/test_model_va.py.
+     - Met in CI: model_agreement 0.031/0.201/0.114 % (tt/ss_cold/ff_hot).
    * - D10
      - Start-up at slow and hot; NB's settling.
      - minor
      - gm >= 1.5x critical at ss 85 C; NB settles <= 50 ns.
      - osc t90_ns at the ss 85 C crossing (doc/crossings.md); tail bench nb settling; core
        bench gneg_ratio (own row core_gm_ratio, extracted).
-     - Start-up at ss 85 C: 76.0 ns to 564 mV (doc/crossings.md); core_gm_ratio 1.65 there.
-       NB settles in 39.4 ns at ss 85 C but 57.7 ns at ss_cold on the tail's schematic (tail
-       designer's run), over the 50 ns budget (pending: budgets); the whole start-up stays under
-       83 ns at every corner in CI.
+     - Start-up at ss 85 C and core_gm_ratio there are in doc/crossings.md. NB settled in 57.7 ns
+       at ss_cold on the first tail; with the EN switches four times wider it settles in
+       21.0/23.8/24.3 ns (tt/ss_cold/ff_hot, extracted tail, own row nb_settling, met in CI).
+       The whole start-up stays under 87 ns at every corner in CI.
    * - D11
      - Disabled state and missing inputs.
      - minor
@@ -193,15 +199,21 @@ they are cited.
      - Frequency depends on the time step by 0.12 %.
      - S
      - The model is compared with the transistors at the trim bench's numerics.
-     - The model bench.
-     - Not built yet (pending: model).
+     - The model bench: its reference is the trim bench's transient of the trimmed code (4 ps
+       largest step), and the model runs at the same step; the datasheet states the step's
+       effect (``make halfstep``, doc/attempts.md).
+     - Met in CI: 0.031/0.201/0.114 % (tt/ss_cold/ff_hot), against 0.5 %.
    * - R8
      - Frequency drift with temperature at a fixed code is not reported.
      - minor
      - The coil's resistance gets the top metal's temperature coefficient; the datasheet plots
        frequency against temperature.
-     - ``make tank`` and the datasheet.
-     - Not built yet (pending: coil, datasheet).
+     - ``make tank`` (cells/ophlo_coil.spice, generated, with TopMetal2's 3800 ppm/K; signoff's
+       rebuilt check), tests/test_tank.py, and the datasheet's curve of frequency against
+       temperature at the code trimmed at 27 C.
+     - Met: the coil carries its temperature coefficient (rebuilt check passes in CI). The drift
+       at a fixed code is in the datasheet; doc/notes.md ("Coil") gives -4560 ppm at tt from
+       -40 to 85 C at code 8 (osc bench).
    * - R9
      - The 10 MHz spur at the tank is mostly amplitude modulation.
      - S
@@ -210,10 +222,14 @@ they are cited.
        path.
      - Ripple bench at every corner (benches/ripple.sp, am_dbc and fm_dbc apart); the first
        circuit's ripple and headroom runs named in doc/notes.md; ``make headroom``
-       (doc/headroom.md). The model bench for the model's part.
-     - The envelope moves 0.031/0.056/0.024 % (tt/ss_cold/ff_hot, CI), against 1.66 % at ss_cold
-       on the first circuit, so the spur is now mostly frequency modulation. The model's part is
-       not built yet (pending: model).
+       (doc/headroom.md). The model bench for the model's part (Imax and Gm with their VDD and
+       VCT slopes), and ``make spurcheck CORNER=tt`` (doc/notes.md, "Model").
+     - The envelope moves 0.068/0.087/0.064 % (tt/ss_cold/ff_hot, CI), against 1.66 % at
+       ss_cold on the first circuit. ``make spurcheck CORNER=tt`` (commit 731d8e9): the model's
+       spur -69.9 dBc against the transistors' -66.2 dBc, 3.6 dB apart, outside the 3 dB aimed
+       at. The frequency parts agree within 1.3 dB; the model's amplitude part reads 18 dB low,
+       since the remaining path is NB's capacitive coupling to VDD and EN at 10 MHz, which the
+       model's DC sweeps do not see (doc/notes.md, "Model").
    * - R10
      - The transistor circuit's spur is 1.3 dB inside the limit at ss_cold.
      - S
@@ -222,8 +238,10 @@ they are cited.
        cascode) removed it, and no decap was put on VCT.
      - Ripple bench with its own row spur_transistors (at most -46 dBc) at every corner; the
        ss 85 C crossing in ``make headroom`` (doc/headroom.md).
-     - Met in CI: -68.1/-56.6/-73.1 dBc (tt/ss_cold/ff_hot); -62.4 dBc at the ss 85 C
-       crossing.
+     - Met in CI: -66.2/-55.6/-67.8 dBc (tt/ss_cold/ff_hot). Before the tail's EN switches were
+       widened for NB's settling (D10) the same bench gave -68.1/-56.6/-73.1 dBc (CI of commit
+       317f069): the wider switches couple more of EN's ripple into NB. -62.4 dBc at the ss 85 C
+       crossing (``make headroom`` on commit 57f945b, before that change).
    * - A1-1
      - The plan named the wrong mechanism for DC rejection.
      - S

@@ -60,37 +60,38 @@ are given as 1.14 V / 1.32 V.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| clock_typical: CLK at code 8 | 1140-1260 MHz | 1199.0 | - | - |
-| clock_duty | 40-60 % | 50.6 | 50.9 | 50.1 |
+| clock_typical: CLK at code 8 | 1140-1260 MHz | 1199.1 | - | - |
+| clock_duty | 40-60 % | 50.6 | 51.5 | 50.0 |
 | clock_swing | >= 90 % of VDD | 94.6 | 94.0 | 95.2 |
-| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 62.3 | 82.3 | 42.6 |
-| startup_amplitude (R5): differential peak | >= 250 mV | 635 | 585 | 679 |
+| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 63.3 | 86.1 | 43.5 |
+| startup_amplitude (R5): differential peak | >= 250 mV | 635 | 794 | 556 |
 | supply_current (R6), buffer and bias included | <= 5 mA | 3.67 | - | - |
-| freq_trim (R1): error at the chosen code | <= 1 % | 0.04 (code 8) | 0.40 (code 12) | 0.25 (code 3) |
-| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 49.8 | 105.0 | 32.6 |
-| pushing_goal (S2, stretch) | <= 200 ppm | 49.8 | 105.0 | 32.6 |
-| bank_step: largest step, 30 mismatch samples a corner | <= 2 % | 1.14-1.25 over the 90 runs, worst at ss_cold | | |
+| freq_trim (R1): error at the chosen code | <= 1 % | 0.04 (code 8) | 0.48 (code 12) | 0.46 (code 3) |
+| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 47.6 | 137.4 | 33.8 |
+| pushing_goal (S2, stretch) | <= 200 ppm | 47.6 | 137.4 | 33.8 |
+| bank_step: largest step, 30 mismatch samples a corner | <= 2 % | 1.15-1.24 over the 90 runs, worst at ss_cold | | |
 | psrr_dc (R3) | >= 30 dB | 55.1 | 48.7 | 52.4 |
-| psrr_dc_supply_ends (own) | >= 30 dB | 59.5 / 54.5 | 48.7 / 64.1 | 50.6 / 52.4 |
+| psrr_dc_supply_ends (own) | >= 30 dB | 59.4 / 54.5 | 48.7 / 64.1 | 50.5 / 52.4 |
 | psrr_dc_mismatch (own), 30 samples, both supply ends | >= 30 dB | 46.9 worst of the 180 runs (ss_cold, 1.14 V) | | |
-| psrr_10mhz (R3) | >= 20 dB | 38.5 | 32.1 | 40.6 |
-| psrr_10mhz_supply_ends (own) | >= 20 dB | 36.8 / 40.2 | 32.1 / 39.7 | 38.8 / 40.6 |
-| psrr_10mhz_vref_range (own), VREF at 1 ohm / 1 kohm | >= 20 dB | 38.6 / 38.5 | 32.2 / 32.1 | 40.6 / 40.6 |
-| phase_margin (R4) | >= 50 deg | 67.4 | 74.4 | 63.7 |
-| phase_margin_supply_ends (own) | >= 50 deg | 68.9 / 65.8 | 74.4 / 68.9 | 65.2 / 63.7 |
-| phase_margin_vref_range (own), VREF at 1 ohm / 1 kohm | >= 50 deg | 70.2 / 67.4 | 78.7 / 74.4 | 66.5 / 63.7 |
-| buffer_duty_mismatch (own), 30 samples | 40-60 % | 48.4-54.3 over the 90 runs, worst at ss_cold | | |
-| buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.24 | 0.28 | 0.26 |
+| psrr_10mhz (R3) | >= 20 dB | 37.9 | 31.8 | 39.8 |
+| psrr_10mhz_supply_ends (own) | >= 20 dB | 36.3 / 39.5 | 31.8 / 39.1 | 38.1 / 39.8 |
+| psrr_10mhz_vref_range (own), VREF at 1 ohm / 1 kohm | >= 20 dB | 38.0 / 37.9 | 31.8 / 31.8 | 39.8 / 39.8 |
+| phase_margin (R4) | >= 50 deg | 67.0 | 74.0 | 63.6 |
+| phase_margin_supply_ends (own) | >= 50 deg | 68.5 / 65.6 | 74.0 / 68.6 | 65.0 / 63.6 |
+| phase_margin_vref_range (own), VREF at 1 ohm / 1 kohm | >= 50 deg | 70.0 / 67.0 | 78.4 / 74.0 | 66.4 / 63.6 |
+| buffer_duty_mismatch (own), 30 samples | 40-60 % | 48.5-52.0 over the 90 runs | | |
+| buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.24 | 0.27 | 0.26 |
 | idd_disabled (own): EN low, IBIAS's 50 uA not counted | <= 1 uA | 0.018 | - | - |
-| spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -68.1 | -56.6 | -73.1 |
-| spur (R7), model | <= -40 dBc | not built yet | | |
-| model_agreement, model | <= 0.5 % | not built yet | | |
-| phase_noise (S1, stretch) | <= -95 dBc/Hz | not built yet | | |
+| spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -66.2 | -55.6 | -67.8 |
+| spur (R7), model at the trimmed code | <= -40 dBc | -69.9 | -66.1 | -73.3 |
+| model_agreement: model against transistors at the trimmed code, 4 ps | <= 0.5 % | 0.031 | 0.201 | 0.114 |
+| phase_noise (S1, stretch), Leeson estimate at code 8 | <= -95 dBc/Hz | -126.1 | -130.0 | -123.4 |
 | core_gm_ratio (own, extracted core) | >= 1.5 x critical | 1.74 | 1.96 | 1.60 |
-| tail_current (own, extracted tail) | 2.0-2.4 mA | 2.27 | 2.22 | 2.29 |
+| tail_current (own, extracted tail) | 2.0-2.4 mA | 2.27 | 2.23 | 2.29 |
+| nb_settling (own, extracted tail): NB after EN | <= 50 ns | 21.0 | 23.8 | 24.3 |
 | unit_q (own, extracted bank): one unit's Q at 1.2 GHz | >= 50 | 67.9 | 54.4 | 78.0 |
 
-The last three rows are the drawn blocks' own configurations, in the same CI run. The specification
+The last four rows are the drawn blocks' own configurations, in the same CI run. The specification
 asks for freq_trim and pushing on the extracted layout: the bank, core and tail are extracted in
 those runs, while the regulator and the buffer, which the plan does not draw, stay schematics.
 Fault 1 (M1's n-well on VDD) is caught on psrr_dc and on psrr_10mhz, and fault 3 (a dropped
@@ -159,8 +160,9 @@ the coil's subcircuit (L, R, tc1). It prints them all, so
 `signoff sim signoff/ophlo.toml model --corner tt` gives you a parameter set for your corner. It
 then compares the model with the trim bench's transistor transient (4 ps step) and runs the model
 under 20 mV at 10 MHz on VDD for the spur. The model carries the supply's direct and regulated
-paths into the frequency, but not the capacitive coupling of VDD into the tail's gate at 10 MHz,
-so its amplitude modulation reads about 12 dB low; see doc/notes.md ("Model").
+paths into the frequency, but not the capacitive coupling of VDD and EN into the tail's gate at
+10 MHz, so at tt its amplitude modulation reads 18 dB low and its spur 3.6 dB under the
+transistors' (`make spurcheck CORNER=tt`); see doc/notes.md ("Model").
 
 ## Using the coil package
 

@@ -18,7 +18,11 @@ one corner with `signoff sim` while designing (not part of CI).
   (2.229 mA); mirror units at half the length and width, 21.1 ns but 2.163 mA and NB 61 mV
   higher. Fix: the first, drawn as two fingers each (XSN 2 x 4 um, XSP 2 x 8 um): NB settles in
   21.0 / 23.8 / 24.3 ns at tt / ss_cold / ff_hot on the extracted tail (tail bench), and the own
-  row nb_settling holds it.
+  row nb_settling holds it. The cost is on the spur: the wider XSN couples more of EN's ripple
+  (EN is logic at VDD) into NB. In the ripple bench NB's 10 MHz ripple at tt rose from 0.038 to
+  0.089 mV and the amplitude part from -76.1 to -69.4 dBc, so spur_transistors went from
+  -68.1 / -56.6 / -73.1 to -66.2 / -55.6 / -67.8 dBc (CI of commit 317f069 against the local
+  `make check` of commit e1408bd), still 9.6 dB inside its -46 dBc at the worst corner.
 
 ## Core (ophlo_core)
 
@@ -248,28 +252,34 @@ CI's figures are in the README.
   then printed "&vk: no such variable" after each `ac` and `destroy`. Cause: `let` makes a vector
   in the current plot, and every analysis makes a new one. Fix: the deck keeps VCT's values in
   `set` variables, which outlive the plots, and the C-V points are written out one by one.
-- **The model's spur against the transistors' (`make spurcheck CORNER=tt`, commit 686069f).**
-  The model reads -69.9 dBc, the ripple bench -68.1 dBc (both at code 8), 1.8 dB apart, within
-  the 3 dB asked. The parts differ more:
-  - Amplitude: -88.1 dBc in the model, -76.1 dBc on transistors (0.031 % envelope). The path is
-    NB, the tail's gate. The ripple bench puts 0.0375 mV of 10 MHz ripple on NB
-    (-54.5 dB from VDD). With a gm/I near 10 /V in the tail mirror (an estimate, not measured
-    here) that is about 0.04 % of the tail current, close to the envelope's 0.031 %. Single-supply
-    .ac runs of the pushing-split circuit at tt (a scratch deck, code 8) give NB's ripple per
-    volt on each supply at 10 MHz: 6.2e-4 from the regulator's supply, 6.7e-4 from IBIAS's source
-    and the tail block, 6.3e-4 from EN and 1.2e-4 from the buffer's supply. At DC the same
-    coupling is far weaker: the core and tail sweeps give Imax 0.19 %/V against VDD. The model
-    takes its amplitude slopes from DC sweeps, so it leaves this capacitive path out.
-  - Frequency: -70.7 dBc in the model, -69.5 dBc on transistors (5.8 and 6.7 kHz of deviation).
-    In the model nearly all of it is kdd, the tank's C-V against VDD at v = 0 with VCT held
-    (-0.050 %/V at tt, 5.0 ppm for 20 mV). On transistors the pushing split (doc/pushing_split.md,
-    an earlier commit) gives 2.5 ppm for 20 mV through the buffer and 2.2 ppm through the
-    regulator's supply. The
-    regulator's part does not come through VCT's level. A scratch pair of transients (tt, code 8,
-    the regulator's supply alone at 1.14 and 1.32 V) moved the frequency by 21.9 ppm while the
-    mean of VCT moved by only -0.34 mV (0.5 ppm through kct). The small-signal C-V counts the
-    buffer's direct term about twice as large as the large-signal transients do, which happens
-    to cover the regulator's part that the model leaves out.
+- **The model's spur lies 3.6 dB under the transistors' at tt.** `make spurcheck CORNER=tt` on
+  commit 731d8e9 (the design as it stands) gives -69.9 dBc for the model and -66.2 dBc for the
+  ripple bench, both at code 8: outside the 3 dB asked. The frequency parts agree (-70.7 and
+  -69.4 dBc, 5.8 and 6.8 kHz of deviation); the amplitude parts do not (-87.6 and -69.4 dBc).
+  The same command on commit 686069f, before the tail's EN switches were widened, gave -69.9
+  against -68.1 dBc (1.8 dB, amplitude parts -88.1 and -76.1 dBc), so the gap is the amplitude
+  path, and it grew with the switches.
+  - Amplitude. The path is NB, the tail's gate. The ripple bench puts 0.089 mV of 10 MHz ripple
+    on NB at tt (0.038 mV before the switches were widened, -54.5 dB from VDD then). With a gm/I
+    near 10 /V in the tail mirror (an estimate, not measured here) that is about 0.09 % of the
+    tail current, near the envelope's 0.068 %. Single-supply .ac runs of the pushing-split
+    circuit at tt on commit 686069f (a scratch deck, code 8) gave NB's ripple per volt on each
+    supply at 10 MHz: 6.2e-4 from the regulator's supply, 6.7e-4 from IBIAS's source and the
+    tail block, 6.3e-4 from EN and 1.2e-4 from the buffer's supply. EN reaches NB through the
+    channel of the switch XSN, which is why the wider switch added to it. At DC the coupling is
+    far weaker: the core and tail sweeps give Imax 0.19 %/V against VDD. The model takes its
+    amplitude slopes from DC sweeps, so it leaves this capacitive path out and reads the
+    amplitude part 18 dB low. A model that must hold the spur within 3 dB would need Imax's
+    slope against VDD at the ripple frequency (an .ac of the tail current), not at DC.
+  - Frequency. In the model nearly all of it is kdd, the tank's C-V against VDD at v = 0 with
+    VCT held (-0.050 %/V at tt, 5.0 ppm for 20 mV). On transistors the pushing split
+    (doc/pushing_split.md, an earlier commit) gives 2.5 ppm for 20 mV through the buffer and
+    2.2 ppm through the regulator's supply. The regulator's part does not come through VCT's
+    level. A scratch pair of transients (tt, code 8, the regulator's supply alone at 1.14 and
+    1.32 V, commit 686069f) moved the frequency by 21.9 ppm while the mean of VCT moved by only
+    -0.34 mV (0.5 ppm through kct). The small-signal C-V counts the buffer's direct term about
+    twice as large as the large-signal transients do, which happens to cover the regulator's
+    part that the model leaves out.
 - **Fault 2 (Cc to VSS) moves the model's spur but not past its limit.** With the patch applied
   to a copy, the psrr bench gives 20.7 / 19.7 / 21.0 dB at 10 MHz (tt / ss_cold / ff_hot,
   against 38.5 / 32.1 / 40.6 dB), which fails psrr_10mhz at ss_cold. The model bench at tt gives
