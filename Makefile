@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff window headroom halfstep pushsplit layout netlists pictures crossings clean
+.PHONY: all sim test check signoff window headroom halfstep pushsplit layout netlists pictures crossings tempdrift datasheet clean
 
 all: test
 
@@ -60,6 +60,24 @@ window:
 # The trim bench with its largest time step halved (D13): compare with a normal run.
 halfstep:
 	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
+
+# Frequency against temperature at the code trimmed at 27 C, at each corner's process and supply,
+# outside CI (tempdrift bench).
+TEMPDRIFT_SIM = signoff sim signoff/ophlo.toml tempdrift --corner tt,ss_cold,ff_hot -j 2
+tempdrift: netlists
+	$(TEMPDRIFT_SIM) --out build/datasheet/tempdrift
+
+# The datasheet, doc/datasheet.md and its curves, from a sign-off run that you name:
+# make datasheet RUN="signoff run of commit abc1234" [SIGNOFF_RUN=build/signoff/ophlo]
+# It runs the tempdrift bench and the trim bench with its step halved first, outside CI.
+SIGNOFF_RUN ?= build/signoff/ophlo
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet: name the sign-off run, e.g. RUN="signoff run of commit abc1234"'; exit 1; }
+	@test -f "$(SIGNOFF_RUN)/spec/table.md" || { echo "make datasheet: no sign-off run in $(SIGNOFF_RUN) (signoff run signoff/ophlo.toml)"; exit 1; }
+	$(MAKE) tempdrift
+	$(MAKE) halfstep CORNER=tt
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --signoff "$(SIGNOFF_RUN)" \
+	  --tempdrift build/datasheet/tempdrift --halfstep build/halfstep/tt
 
 # Pushing of each path alone and of all together at one corner, outside CI, into
 # doc/pushing_split.md.

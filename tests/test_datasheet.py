@@ -1,0 +1,261 @@
+"""Datasheet generator and temperature drift bench"""
+
+import importlib.util
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
+RUN = os.path.join(CASE, "run")
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+datasheet = load("datasheet", "tools/datasheet.py")
+tempdrift = load("tempdrift", "benches/tempdrift.py")
+
+
+def known_records():
+    """The records of the small known run, by row name."""
+    _, rows = datasheet.config_rows(os.path.join(CASE, "config.toml"), "ophlo")
+    table = datasheet.read_table(os.path.join(RUN, "spec", "table.md"))
+    values = datasheet.read_values(os.path.join(RUN, "spec", "values.csv"))
+    pending, _ = datasheet.read_pending(os.path.join(CASE, "pending"))
+    records = datasheet.result_rows("ophlo", rows, table, values, pending)
+    return {record["name"]: record for record in records}, records
+
+
+# ---- the results table
+
+def test_rows_follow_the_configuration_and_the_locked_rows_name_their_item():
+    print("datasheet: rows and items of the known run")
+    by_name, records = known_records()
+    names = [record["name"] for record in records]
+    assert names[:7] == ["psrr_dc", "clock_swing", "phase_noise", "supply_current", "psrr_ends",
+                         "duty_mismatch", "model_row"]
+    assert by_name["psrr_dc"]["item"] == "R3"
+    assert by_name["clock_swing"]["item"] == "function"
+    assert by_name["phase_noise"]["item"] == "S1"
+    assert by_name["psrr_ends"]["item"] == "own"
+
+
+def test_a_missed_row_is_shown_missed_whether_its_failing_corner_comes_first_or_last():
+    print("datasheet: failing corner first (psrr_dc) and last (clock_swing)")
+    by_name, _ = known_records()
+    first = by_name["psrr_dc"]
+    assert first["cells"] == {"tt": "41.25", "ss_cold": "25.50", "ff_hot": "35.50"}
+    assert first["status"] == "**missed**"
+    last = by_name["clock_swing"]
+    assert last["cells"] == {"tt": "95.50", "ss_cold": "94.25", "ff_hot": "88.50"}
+    assert last["status"] == "**missed**"
+    assert by_name["supply_current"]["status"] == "met"
+
+
+def test_a_pending_row_and_a_row_not_in_the_run_are_said_plainly():
+    print("datasheet: pending and absent rows")
+    by_name, _ = known_records()
+    noise = by_name["phase_noise"]
+    assert noise["status"] == ("not measured in this run (stretch); pending: not built yet: "
+                               "the noise bench")
+    assert set(noise["cells"].values()) == {"not measured"}
+    absent = by_name["model_row"]
+    assert absent["status"] == "not in this run"
+    assert set(absent["cells"].values()) == {"not in this run"}
+    for record in by_name.values():
+        for cell in [*record["cells"].values(), record["status"]]:
+            assert cell.strip() not in ("", "0")
+
+
+def test_supply_ends_are_given_low_then_high_and_samples_as_a_range():
+    print("datasheet: supply ends and samples")
+    by_name, _ = known_records()
+    # values.csv holds tt's 1.32 V figure before its 1.14 V one
+    assert by_name["psrr_ends"]["cells"]["tt"] == "59.50 / 54.50"
+    assert by_name["psrr_ends"]["cells"]["ss_cold"] == "31.50 / 64.25"
+    duty = by_name["duty_mismatch"]["cells"]
+    assert duty["tt"] == "49.25 to 50.50 (2 runs)"
+    assert duty["ss_cold"] == "48.50 to 54.25 (2 runs)"
+    assert duty["ff_hot"] == "(tt, ss_cold only)"
+    assert by_name["supply_current"]["cells"]["ss_cold"] == "(tt only)"
+
+
+def test_a_row_that_only_the_run_has_is_kept_with_its_bar():
+    print("datasheet: a row of the run outside the configuration")
+    _, records = known_records()
+    extra = [record for record in records if record["about"] == "a | row that only the run has"]
+    assert len(extra) == 1
+    assert extra[0]["status"].startswith("met")
+    markdown = datasheet.results_markdown(records)
+    assert "a \\| row that only the run has" in markdown
+
+
+def test_limits_carry_their_unit():
+    by_name, _ = known_records()
+    assert by_name["duty_mismatch"]["limit"] == "at least 40, at most 60 %"
+    assert by_name["model_row"]["limit"] == "at most 0.5 %"
+
+
+def test_figures_keep_four_digits_without_exponents():
+    assert datasheet.fmt(1199.0471) == "1199"
+    assert datasheet.fmt(0.0181526) == "0.01815"
+    assert datasheet.fmt(-56.6496) == "-56.65"
+    assert datasheet.fmt(12345.6) == "12346"
+
+
+# ---- garbled inputs
+
+def test_an_unknown_status_fails(tmp_path):
+    print("datasheet: unknown status")
+    text = open(os.path.join(RUN, "spec", "table.md"), encoding="utf-8").read()
+    path = tmp_path / "table.md"
+    path.write_text(text.replace("met on the schematic |\n| rejection at DC at",
+                                 "passed |\n| rejection at DC at"), encoding="utf-8")
+    with pytest.raises(datasheet.DatasheetError, match="unknown status"):
+        datasheet.read_table(str(path))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("psrr_dc,tt,high,dB,schematic", "not a number"),
+    ("psrr_dc,tt,nan,dB,schematic", "not finite"),
+    ("psrr_dc,tt,41.25,dB", "4 fields"),
+])
+def test_a_garbled_value_fails(tmp_path, line, message):
+    print(f"datasheet: garbled value {line!r}")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + line + "\n", encoding="utf-8")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(str(path))
+
+
+def test_a_table_with_other_columns_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit |\n|---|---|\n| a | b |\n", encoding="utf-8")
+    with pytest.raises(datasheet.DatasheetError, match="no table with the columns"):
+        datasheet.read_table(str(path))
+
+
+def make_outputs(tmp_path):
+    figures = tmp_path / "doc"
+    figures.mkdir()
+    for cell in datasheet.LAYOUT_CELLS:
+        (figures / f"layout_{cell}.png").write_bytes(b"png")
+    return figures, tmp_path / "doc" / "datasheet.md"
+
+
+def run_generator(tmp_path, run_dir, extra=()):
+    figures, out = make_outputs(tmp_path)
+    code = datasheet.main(["--run", "signoff run of a test", "--signoff", str(run_dir),
+                           "--tempdrift", str(tmp_path / "no_tempdrift"),
+                           "--figures", str(figures), "--out", str(out),
+                           "--work", str(tmp_path / "work"), *extra])
+    written = sorted(p.name for p in figures.iterdir() if not p.name.startswith("layout_"))
+    return code, written
+
+
+@pytest.mark.parametrize("missing", ["spec/table.md", "spec/values.csv", "report.json"])
+def test_a_missing_input_fails_and_writes_nothing(tmp_path, capsys, missing):
+    print(f"datasheet: run without {missing}")
+    run_dir = tmp_path / "run"
+    shutil.copytree(RUN, run_dir)
+    os.remove(run_dir / missing)
+    code, written = run_generator(tmp_path, run_dir)
+    assert code == 1
+    assert written == []
+    assert os.path.basename(missing) in capsys.readouterr().err
+
+
+def test_a_run_without_its_bench_logs_fails_and_writes_nothing(tmp_path, capsys):
+    print("datasheet: run without the trim bench's logs")
+    code, written = run_generator(tmp_path, RUN)
+    assert code == 1
+    assert written == []
+    assert "command.log" in capsys.readouterr().err
+
+
+def test_an_unnamed_run_fails(tmp_path, capsys):
+    code, written = run_generator(tmp_path, RUN, ["--run", " "])
+    assert code == 1
+    assert written == []
+    assert "name the sign-off run" in capsys.readouterr().err
+
+
+def test_a_path_of_this_machine_is_refused():
+    with pytest.raises(datasheet.DatasheetError, match="path of this machine"):
+        datasheet.check_paths("from /tmp/run/spec/table.md", "the datasheet")
+    datasheet.check_paths("from spec/trim/tt/command.log", "the datasheet")
+
+
+# ---- CLK from enable
+
+def square(t, t_start, period, high_before):
+    """A 0/1.2 V clock: held high or low from 0 to t_start, then a square wave."""
+    phase = ((t - t_start) / period) % 1.0
+    running = np.where(phase < 0.5, 1.2, 0.0)
+    return np.where(t < t_start, 1.2 if high_before else 0.0, running)
+
+
+def test_clock_start_finds_a_long_first_high_phase():
+    print("datasheet: CLK held high, then a 1 ns clock from 30 ns")
+    t = np.arange(0, 200e-9, 5e-12)
+    clk = square(t, 30e-9, 1e-9, True)
+    clk[t < 10e-9] = 0.0
+    start = datasheet.clock_start(t, clk, 1.2, 10e-9)
+    assert start["high_at_enable"]
+    assert start["first_fall_ns"] == pytest.approx(20.5, abs=0.02)
+    assert start["regular_ns"] == pytest.approx(21.0, abs=0.02)
+
+
+def test_clock_start_with_clk_low_until_the_tank_grows():
+    print("datasheet: CLK low, then a 2 ns clock from 40 ns")
+    t = np.arange(0, 300e-9, 5e-12)
+    clk = square(t, 40e-9, 2e-9, False)
+    start = datasheet.clock_start(t, clk, 1.2, 10e-9)
+    assert not start["high_at_enable"]
+    assert start["regular_ns"] == pytest.approx(30.0, abs=0.02)
+    assert start["first_fall_ns"] == pytest.approx(31.0, abs=0.02)
+
+
+def test_clock_start_without_edges_fails():
+    t = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(datasheet.DatasheetError, match="fewer than ten edges"):
+        datasheet.clock_start(t, np.full_like(t, 1.2), 1.2, 10e-9)
+
+
+# ---- temperature drift bench
+
+HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"
+
+
+def test_drift_header_sets_the_temperature_alone():
+    print("tempdrift: header at -40 C")
+    text = tempdrift.header_at(HEADER, -40)
+    assert text == HEADER.replace(".temp 27", ".temp -40")
+
+
+@pytest.mark.parametrize("header", [HEADER.replace(".temp 27\n", ""),
+                                    HEADER + ".temp 85\n"])
+def test_drift_header_needs_exactly_one_temp_line(header):
+    with pytest.raises(tempdrift.DriftError, match="temp lines"):
+        tempdrift.header_at(header, 85)
+
+
+def test_drift_is_the_spread_over_the_trim_temperatures_frequency():
+    print("tempdrift: highest cold, then highest hot")
+    cold_high = {-40: 1201.2e6, 27: 1200.0e6, 85: 1199.4e6}
+    hot_high = {-40: 1199.4e6, 27: 1200.0e6, 85: 1201.2e6}
+    assert tempdrift.drift_ppm(cold_high) == pytest.approx(1500.0)
+    assert tempdrift.drift_ppm(hot_high) == pytest.approx(1500.0)
+    with pytest.raises(tempdrift.DriftError):
+        tempdrift.drift_ppm({-40: 1.2e9, 85: 1.2e9})
+
+
+def test_drift_names_its_files_by_temperature():
+    assert [tempdrift.temp_tag(t) for t in tempdrift.TEMPS] == ["m40c", "27c", "85c"]
