@@ -25,7 +25,7 @@ tempdrift = load("tempdrift", "benches/tempdrift.py")
 
 def known_records():
     """The records of the small known run, by row name."""
-    _, rows = datasheet.config_rows(os.path.join(CASE, "config.toml"), "ophlo")
+    _, rows = datasheet.config_rows(os.path.join(CASE, "config.toml"))
     table = datasheet.read_table(os.path.join(RUN, "spec", "table.md"))
     values = datasheet.read_values(os.path.join(RUN, "spec", "values.csv"))
     pending, _ = datasheet.read_pending(os.path.join(CASE, "pending"))
@@ -63,8 +63,8 @@ def test_a_pending_row_and_a_row_not_in_the_run_are_said_plainly():
     print("datasheet: pending and absent rows")
     by_name, _ = known_records()
     noise = by_name["phase_noise"]
-    assert noise["status"] == ("not measured in this run (stretch); pending: not built yet: "
-                               "the noise bench")
+    assert noise["status"] == ("not measured in this run (stretch), pending (not built yet: "
+                               "the noise bench)")
     assert set(noise["cells"].values()) == {"not measured"}
     absent = by_name["model_row"]
     assert absent["status"] == "not in this run"

@@ -82,7 +82,8 @@ def parse_markdown_table(text, header, what):
             break
     else:
         raise DatasheetError(f"{what}: no table with the columns {' | '.join(header)}")
-    if number + 1 >= len(lines) or not re.fullmatch(r"\|(\s*:?-+:?\s*\|)+", lines[number + 1].strip()):
+    separator = lines[number + 1].strip() if number + 1 < len(lines) else ""
+    if not re.fullmatch(r"\|(\s*:?-+:?\s*\|)+", separator):
         raise DatasheetError(f"{what}: the table's header has no separator line")
     rows = []
     for line in lines[number + 2:]:
@@ -154,7 +155,7 @@ def read_figures(path, needed=()):
     return figures
 
 
-def config_rows(config_path, limits_name):
+def config_rows(config_path):
     """Rows of a configuration, each marked locked when it comes from the locked limits file."""
     text = read_text(config_path, "a signoff configuration")
     try:
@@ -277,7 +278,7 @@ def row_status(config, row, table_row, pending):
     if row.get("stretch"):
         text += " (stretch)"
     if reason:
-        text += f"; pending: {reason}"
+        text += f", pending ({reason})"
     return text
 
 
@@ -623,8 +624,8 @@ def plot_startup(plt, wave_data, osc, run, path):
     zoom.tick_params(labelsize=7)
     zoom.grid(alpha=0.3)
     zoom.legend(fontsize=6.5, loc="upper right", ncol=2)
-    footnote(figure, f"{run}: osc bench at tt (spec/osc/tt/osc_wave.txt); top three: "
-             "envelopes, dashed: 90 % of the final amplitude")
+    footnote(figure, f"{run}: osc bench at tt (spec/osc/tt/osc_wave.txt). The top three are "
+             "envelopes, dashed at 90 % of the final amplitude.")
     save(figure, path, plt)
 
 
@@ -643,8 +644,8 @@ def plot_psrr(plt, curves, run, path):
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=6.5, loc="lower left")
     axes.set_title("Supply rejection at the centre tap (whole circuit, code 8)", fontsize=9)
-    footnote(figure, f"{run}: psrr bench's deck of each corner (spec/psrr/CORNER/run.sp) rerun "
-             "by tools/datasheet.py with a wrdata of its .ac rejection")
+    footnote(figure, f"{run}: psrr bench's deck of each corner (spec/psrr/CORNER/run.sp), rerun "
+             "with a wrdata of its .ac rejection by tools/datasheet.py in make datasheet")
     save(figure, path, plt)
 
 
@@ -745,15 +746,15 @@ def document(context):
         "",
         "| pin | direction | level | use |",
         "|---|---|---|---|",
-        "| VDD | supply | 1.14 to 1.32 V | the digital rail; OPHLO draws " + idd_text +
+        "| VDD | supply | 1.14 to 1.32 V | the digital rail, from which OPHLO draws " + idd_text +
         " while running |",
         "| VSS | supply | 0 V | ground |",
         "| EN | input | CMOS at VDD | high runs the oscillator, low parks it with CLK low |",
         "| VREF | input | 0.45 V | the regulator's reference (a gate, no DC current) |",
         "| IBIAS | input | 50 uA into the pin | bias current, taken by a diode that stays on "
         "while disabled |",
-        "| TRIM0..TRIM3 | input | CMOS at VDD | static trim code, TRIM3 the MSB; a higher code "
-        "gives a higher frequency |",
+        "| TRIM0..TRIM3 | input | CMOS at VDD | static trim code with TRIM3 as the MSB (a "
+        "higher code gives a higher frequency) |",
         "| CLK | output | CMOS at VDD | the clock, specified into a sg13g2_buf_4 and 20 fF of "
         "wire |",
         "",
@@ -765,8 +766,8 @@ def document(context):
         "| temperature | -40 to 85 C |",
         f"| VREF | about 0.45 V, from a source impedance {rref_text} |",
         "| IBIAS | 50 uA from a current source on VDD (the benches put 10 Mohm across it) |",
-        "| EN, TRIM0..TRIM3 | driven to VDD or VSS; the benches drive them through 1 kohm with "
-        "real edges |",
+        "| EN, TRIM0..TRIM3 | driven to VDD or VSS (the benches drive them through 1 kohm with "
+        "real edges) |",
         "",
         "VREF and IBIAS must be valid before EN rises. EN and TRIM have no keepers, so they must "
         "always be driven. Without VREF the centre tap sits at one PMOS Vsg, the core is starved "
@@ -792,12 +793,13 @@ def document(context):
         "## Results",
         "",
         f"The table holds every row of the specification and the project's own rows, from the "
-        f"{run}. The item column names the specification's row (R1 to R7, S1 and S2 are the "
-        "binding and stretch rows; function, bank and model are its main-function, bank and "
-        "model rows) or says own. Where a row is judged at two supply ends (1.14 and 1.32 V) "
-        "or at two VREF source impedances (1 ohm and 1 kohm), the two figures are given low / "
-        "high. Mismatch rows give the range over their runs at that corner. The status is "
-        "signoff's own verdict on the row.",
+        f"{run}. The item column names the specification's binding rows (R1 to R7), its "
+        "stretch rows (S1, S2) and its rows on the main function, the bank and the model, or "
+        "says own for the project's rows. Where a row is judged at two supply ends (1.14 and "
+        "1.32 V) or at two VREF source impedances (1 ohm and 1 kohm), the two figures are "
+        "given low / high. Mismatch rows give the range over their runs at that corner. The "
+        "status is signoff's own verdict on the row, and a row that the run has no figure for "
+        "says so.",
         "",
         results_markdown(c["records"]),
         "",
@@ -845,12 +847,15 @@ def document(context):
         "",
         f"![Frequency against temperature]({FIGURES['temperature']})",
         "",
-        "| process and supply | code at 27 C | -40 C | 27 C | 85 C | change |",
-        "|---|---|---|---|---|---|",
+        "| process and supply | code at 27 C | -40 C | 27 C | 85 C | change | farthest from "
+        "1.2 GHz |",
+        "|---|---|---|---|---|---|---|",
         *[f"| {name} ({settings[name].get('process')}, {settings[name]['vdd']:g} V) | "
           f"{drifts[name]['code']} | {drifts[name]['freqs'][-40]:.2f} MHz | "
           f"{drifts[name]['freqs'][27]:.2f} MHz | {drifts[name]['freqs'][85]:.2f} MHz | "
-          f"{drifts[name]['drift_ppm']:.0f} ppm |" for name in CORNERS],
+          f"{drifts[name]['drift_ppm']:.0f} ppm | "
+          f"{max(abs(f / TARGET_MHZ - 1) for f in drifts[name]['freqs'].values()) * 100:.2f} % |"
+          for name in CORNERS],
         "",
         "## Time step of the frequency figures",
         "",
@@ -870,7 +875,7 @@ def document(context):
         "",
         "## Layout",
         "",
-        "The core, the bank and the tail are drawn with the kit's generators; the regulator, "
+        "The core, the bank and the tail are drawn with the kit's generators. The regulator, "
         "the buffer and the coil are not drawn.",
         "",
         *[f"![{cell} layout](layout_{cell}.png)" for cell in LAYOUT_CELLS],
@@ -929,10 +934,10 @@ def step_text(run, trims, halfstep, osc_all):
                 "time step of 4 ps. The osc bench uses 10 ps at code 8, which the trim bench did "
                 f"not choose at tt in the {run}, so the two are not compared here.")
     else:
-        text = (f"The trim, supply and temperature figures come from transients with a largest "
-                f"time step of 4 ps. The osc bench uses 10 ps to stay short, and reads {side}: at tt "
-                f"and code 8 it gives {f_osc:.2f} MHz against the trim bench's {f_trim:.2f} MHz at "
-                f"code {trim['code']} ({1e6 * (f_osc - f_trim) / f_trim:+.0f} ppm, both in the "
+        text = ("The trim, supply and temperature figures come from transients with a largest "
+                "time step of 4 ps. The osc bench uses 10 ps to stay short, and reads "
+                f"{side}: at tt and code 8 it gives {f_osc:.2f} MHz against the trim bench's "
+                f"{f_trim:.2f} MHz ({1e6 * (f_osc - f_trim) / f_trim:+.0f} ppm, both in the "
                 f"{run}). Compare frequencies only at the same step.")
     if halfstep is None:
         return text + " The run with the step halved (`make halfstep CORNER=tt`) was not made."
@@ -999,7 +1004,7 @@ def noise_text(run, values, table_has_row):
             "tank and the tank's Q, since ngspice has no periodic noise analysis.")
 
 
-def temperature_text(drifts, coil_text, tempdrift_command, source):
+def temperature_text(coil_text, tempdrift_command, source):
     return (
         "A part trimmed at 27 C keeps its code over temperature. The figure runs the trim "
         "bench's transient at the code chosen at 27 C, at -40, 27 and 85 C, with each corner's "
@@ -1071,7 +1076,7 @@ def gather(args):
     context["values"] = {}
     blocks = {}
     for name, config in CONFIGS:
-        corners, rows = config_rows(os.path.join(ROOT, config), name)
+        corners, rows = config_rows(os.path.join(ROOT, config))
         folder = run_dir if name == "ophlo" else os.path.join(os.path.dirname(
             os.path.normpath(run_dir)), name)
         if name == "ophlo":
@@ -1145,7 +1150,7 @@ def gather(args):
             "logic needs whole periods from the start, wait for the regular periods given below "
             "(every period within 10 % of the settled one) before you use CLK.")
     context["step_text"] = step_text(context["run"], trims, halfstep, context["osc_all"])
-    context["temperature_text"] = temperature_text(context["drifts"], coil_text(),
+    context["temperature_text"] = temperature_text(coil_text(),
                                                    context["tempdrift_command"],
                                                    context["source"])
     crossings = read_crossings(args.crossings)
