@@ -1187,7 +1187,7 @@ def make_figures(context, run_dir, work, stage):
     plot_psrr(plt, curves, run, os.path.join(stage, FIGURES["psrr"]))
     print("datasheet: frequency against temperature", flush=True)
     plot_temperature(plt, context["drifts"],
-                     f"`{context['tempdrift_command']}` (tempdrift bench, "
+                     f"{context['tempdrift_command']} (tempdrift bench, "
                      f"spec/tempdrift/CORNER/command.log) at {context['source']}",
                      os.path.join(stage, FIGURES["temperature"]))
 
