@@ -74,10 +74,12 @@ SIGNOFF_RUN ?= build/signoff/ophlo
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet: name the sign-off run, e.g. RUN="signoff run of commit abc1234"'; exit 1; }
 	@test -f "$(SIGNOFF_RUN)/spec/table.md" || { echo "make datasheet: no sign-off run in $(SIGNOFF_RUN) (signoff run signoff/ophlo.toml)"; exit 1; }
+	$(PYTHON) tools/datasheet.py --record-source build/datasheet/source.txt
 	$(MAKE) tempdrift
 	$(MAKE) halfstep CORNER=tt
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" --signoff "$(SIGNOFF_RUN)" \
-	  --tempdrift build/datasheet/tempdrift --halfstep build/halfstep/tt
+	  --tempdrift build/datasheet/tempdrift --halfstep build/halfstep/tt \
+	  --runs-source build/datasheet/source.txt
 
 # Pushing of each path alone and of all together at one corner, outside CI, into
 # doc/pushing_split.md.

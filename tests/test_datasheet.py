@@ -259,3 +259,21 @@ def test_drift_is_the_spread_over_the_trim_temperatures_frequency():
 
 def test_drift_names_its_files_by_temperature():
     assert [tempdrift.temp_tag(t) for t in tempdrift.TEMPS] == ["m40c", "27c", "85c"]
+
+
+# ---- source state of the make target's runs
+
+def test_the_recorded_source_state_names_a_commit(tmp_path):
+    print("datasheet: record the source state, then read it back")
+    path = tmp_path / "source.txt"
+    assert datasheet.main(["--record-source", str(path)]) == 0
+    text = path.read_text(encoding="utf-8").strip()
+    assert text.startswith("commit ")
+    assert datasheet.runs_source(str(path)) == text
+
+
+def test_a_garbled_source_record_fails(tmp_path):
+    path = tmp_path / "source.txt"
+    path.write_text("\n", encoding="utf-8")
+    with pytest.raises(datasheet.DatasheetError, match="no recorded commit"):
+        datasheet.runs_source(str(path))

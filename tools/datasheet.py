@@ -502,6 +502,17 @@ def osc_clock_start(path, vdd):
     return clock_start(data["scale"], data["v(clk)"], vdd, enable[0])
 
 
+def runs_source(path):
+    """The source state that the make target's own runs were made from: recorded in `path`
+    before they ran, or the worktree's now."""
+    if not path:
+        return source_state()
+    text = read_text(path, "the recorded source state").strip()
+    if not text.startswith("commit "):
+        raise DatasheetError(f"{path}: no recorded commit")
+    return text
+
+
 # ---- figures
 
 def new_figure(plt, height=3.2):
@@ -954,33 +965,31 @@ def step_text(run, trims, halfstep, osc_all):
         "frequency itself.")
 
 
-def off_text(run, values, crossings):
-    """The disabled current: the run's row and the crossings' figures."""
+def off_text(run, values, crossings, about):
+    """The disabled current: the run's row, and the crossings' figures of the row whose words
+    are `about`."""
     value = find_value(values, "idd_disabled", "tt")
     off = f"{fmt(value)} uA" if value is not None else "not in this run"
     text = ("With EN low OPHLO parks: CLK is low, the regulator's pass device is off, the bias "
             "mirrors are grounded, and only IBIAS's reference diode keeps its 50 uA. The "
             f"current into VDD besides that 50 uA is {off} at tt in the {run} (idd_disabled, "
-            "from a transient after settling).")
-    rows = [row for row in crossings["rows"] if row["row"].startswith("current into the VDD pin "
-                                                                      "with EN low")]
+            "from a transient after settling). The row is judged at tt only.")
+    rows = [row for row in crossings["rows"] if row["row"] == about]
     measured = [row for row in rows if row["worst"]]
     if measured:
         high = max(measured, key=lambda row: float(row["worst"]))
-        text += (f" The row is judged at tt only. At the crossings it reaches {high['worst']} "
-                 f"{high['unit']} at {high['crossing']} "
-                 f"({crossing_words(crossings, high['crossing'])}), the leakage of the "
-                 "regulator's pass device with no DC path")
+        text += (f" At the crossings the highest figure is {high['worst']} {high['unit']}, at "
+                 f"{high['crossing']} ({crossing_words(crossings, high['crossing'])}).")
         over = [row for row in measured if status_of(row["status"])[0] == "missed"]
         if over:
-            text += (", so you should allow for " + " and ".join(
-                f"{row['worst']} {row['unit']} at {row['crossing']}" for row in over) +
-                " when the part is fast and hot or fast with slow passives")
-        text += "."
+            text += (" The current exceeds the typical row's limit at " + " and ".join(
+                f"{row['crossing']} ({row['worst']} {row['unit']})" for row in over) +
+                ". It is leakage of the regulator's pass device, with no DC path left, so "
+                "allow for it if your part may be fast and hot.")
     unmeasured = [row["crossing"] for row in rows if not row["worst"]]
     if unmeasured:
         text += (" At " + " and ".join(unmeasured) + " the crossings record has no figure "
-                 "(not measured there).")
+                 "for it.")
     return text
 
 
@@ -1034,11 +1043,12 @@ def crossings_text(crossings):
         "",
     ]
     if misses:
-        lines.append("The rows not met there:")
-        lines.append("")
+        lines += ["The rows not met there:", "", "| crossing | row | limit | figure | status |",
+                  "|---|---|---|---|---|"]
         for name, row, word in misses:
-            figure = f"{row['worst']} {row['unit']}" if row["worst"] else "no figure"
-            lines.append(f"- {name}: {row['row']} ({row['limit']}): {word}, {figure}")
+            figure = f"{row['worst']} {row['unit']}" if row["worst"] else "none"
+            lines.append(f"| {name} | {row['row']} | {row['limit']} {row['unit']} | {figure} | "
+                         f"{word} |")
     else:
         lines.append("Every row was met at every crossing.")
     return "\n".join(lines)
@@ -1126,7 +1136,7 @@ def gather(args):
     context["extracted"] = blocks_extracted(run_dir)
 
     # runs of the make target
-    context["source"] = source_state()
+    context["source"] = runs_source(args.runs_source)
     context["tempdrift_command"] = "make tempdrift"
     context["drifts"] = {corner: tempdrift_figures(args.tempdrift, corner) for corner in CORNERS}
     halfstep = None
@@ -1155,7 +1165,10 @@ def gather(args):
                                                    context["source"])
     crossings = read_crossings(args.crossings)
     context["crossings_text"] = crossings_text(crossings)
-    context["off_text"] = off_text(context["run"], context["values"]["ophlo"], crossings)
+    off_about = next((record["about"] for record in context["records"]
+                      if record["name"] == "idd_disabled"), None)
+    context["off_text"] = off_text(context["run"], context["values"]["ophlo"], crossings,
+                                   off_about)
     context["noise_text"] = noise_text(context["run"], context["values"]["ophlo"],
                                        context["table_has_noise"])
     for cell in LAYOUT_CELLS:
@@ -1194,7 +1207,7 @@ def make_figures(context, run_dir, work, stage):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="OPHLO datasheet generator")
-    parser.add_argument("--run", required=True, help="the sign-off run's name")
+    parser.add_argument("--run", help="the sign-off run's name")
     parser.add_argument("--signoff", default=os.path.join(ROOT, "build", "signoff", "ophlo"),
                         help="the run's folder (signoff run signoff/ophlo.toml)")
     parser.add_argument("--tempdrift", default=os.path.join(ROOT, "build", "datasheet",
@@ -1205,7 +1218,22 @@ def main(argv=None):
     parser.add_argument("--figures", default=os.path.join(ROOT, "doc"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "datasheet"))
+    parser.add_argument("--runs-source", default=None,
+                        help="a file that holds the source state of the tempdrift and halfstep "
+                             "runs, from --record-source")
+    parser.add_argument("--record-source", metavar="FILE",
+                        help="write the worktree's source state into FILE and stop")
     args = parser.parse_args(argv)
+    if args.record_source:
+        try:
+            os.makedirs(os.path.dirname(os.path.abspath(args.record_source)), exist_ok=True)
+            with open(args.record_source, "w", encoding="utf-8") as handle:
+                handle.write(source_state() + "\n")
+        except (DatasheetError, OSError) as err:
+            print(f"datasheet: {err}", file=sys.stderr)
+            return 1
+        print(f"datasheet: recorded the source state in {args.record_source}", flush=True)
+        return 0
     try:
         print("datasheet: reading the run", flush=True)
         context = gather(args)
