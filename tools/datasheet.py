@@ -750,8 +750,8 @@ def document(context):
         f"Every figure in this datasheet comes from the {run} (signoff's verdict on it: "
         f"SIGNOFF {c['verdict']}) or from the runs that `{c['command']}` makes, named beside "
         "each one. In that run the blocks " + extracted + " were simulated from their "
-        "extracted layouts and the regulator, the buffer and the coil from their netlists. "
-        "signoff's table marks such a mixed netlist as \"on the schematic\".",
+        "extracted layouts and the regulator, the buffer and the coil from their netlists. The "
+        "sign-off table marks such a mixed netlist as \"on the schematic\".",
         "",
         "## Pins",
         "",
@@ -906,7 +906,9 @@ def document(context):
         "its step halved (`make halfstep CORNER=tt`), then tools/datasheet.py, which reads the "
         "sign-off run's spec/table.md, spec/values.csv and report.json, its bench logs and "
         "waveforms, doc/crossings.md and signoff/pending, and reruns copies of the run's psrr "
-        "decks for the rejection curves. The figures come from these runs:",
+        "decks for the rejection curves. You give the run's folder as SIGNOFF_RUN (by default "
+        "build/signoff/ophlo). The drawn blocks' runs are read from the folders beside it "
+        "(ophlo_core, ophlo_bank, ophlo_tail). The figures come from these runs:",
         "",
         "| figure | from |",
         "|---|---|",
@@ -916,6 +918,7 @@ def document(context):
         f"| {FIGURES['psrr']} | {run}, psrr decks (spec/psrr/CORNER/run.sp) rerun with a wrdata "
         "by tools/datasheet.py |",
         f"| {FIGURES['temperature']} | `{c['tempdrift_command']}` at {c['source']} |",
+        f"| time step (text) | `make halfstep CORNER=tt` at {c['source']}, against the {run} |",
         "| layout_*.png | `make pictures` |",
         "",
     ]
