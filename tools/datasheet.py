@@ -918,7 +918,8 @@ def document(context):
         f"| {FIGURES['psrr']} | {run}, psrr decks (spec/psrr/CORNER/run.sp) rerun with a wrdata "
         "by tools/datasheet.py |",
         f"| {FIGURES['temperature']} | `{c['tempdrift_command']}` at {c['source']} |",
-        f"| time step (text) | `make halfstep CORNER=tt` at {c['source']}, against the {run} |",
+        *([f"| time step (text) | `make halfstep CORNER=tt` at {c['source']}, against the "
+           f"{run} |"] if c["halfstep_made"] else []),
         "| layout_*.png | `make pictures` |",
         "",
     ]
@@ -1162,6 +1163,7 @@ def gather(args):
             "CLK stays low after EN until the tank is large enough to drive the buffer. If your "
             "logic needs whole periods from the start, wait for the regular periods given below "
             "(every period within 10 % of the settled one) before you use CLK.")
+    context["halfstep_made"] = halfstep is not None
     context["step_text"] = step_text(context["run"], trims, halfstep, context["osc_all"])
     context["temperature_text"] = temperature_text(coil_text(),
                                                    context["tempdrift_command"],
