@@ -595,7 +595,7 @@ def envelope(t, v, width):
 
 
 def plot_startup(plt, wave_data, osc, run, path):
-    figure = plt.figure(figsize=(6.4, 4.6), dpi=100)
+    figure = plt.figure(figsize=(6.4, 4.8), dpi=100)
     t = [x * 1e9 for x in wave_data["scale"]]
     vdiff = [p - n for p, n in zip(wave_data["v(x1.tp)"], wave_data["v(x1.tn)"])]
     clk = wave_data["v(clk)"]
@@ -608,8 +608,11 @@ def plot_startup(plt, wave_data, osc, run, path):
         bottom = 0.45 + (2 - index) * (height + 0.02)
         axes = figure.add_axes([0.1, bottom, 0.86, height],
                                sharex=axes_list[0] if axes_list else None)
-        centres, low, high = envelope(t, values, 2.0)
-        axes.fill_between(centres, low, high, color="tab:blue", lw=0.5)
+        if index == 0:
+            axes.plot(t, values, color="tab:blue", lw=1)
+        else:
+            centres, low, high = envelope(t, values, 2.0)
+            axes.fill_between(centres, low, high, color="tab:blue", lw=0.5)
         axes.set_ylabel(label, fontsize=7)
         axes.tick_params(labelsize=7)
         axes.grid(alpha=0.3)
@@ -623,7 +626,7 @@ def plot_startup(plt, wave_data, osc, run, path):
                            f"{osc['t90_ns']:.1f} ns from EN", fontsize=9)
 
     # show the last 2.5 ns at full resolution
-    zoom = figure.add_axes([0.1, 0.12, 0.86, 0.2])
+    zoom = figure.add_axes([0.1, 0.14, 0.86, 0.2])
     start = t[-1] - 2.5
     keep = [k for k, x in enumerate(t) if x >= start]
     zoom.plot([t[k] for k in keep], [clk[k] for k in keep], color="tab:green", lw=1,
@@ -635,8 +638,8 @@ def plot_startup(plt, wave_data, osc, run, path):
     zoom.tick_params(labelsize=7)
     zoom.grid(alpha=0.3)
     zoom.legend(fontsize=6.5, loc="upper right", ncol=2)
-    footnote(figure, f"{run}: osc bench at tt (spec/osc/tt/osc_wave.txt). The top three are "
-             "envelopes, dashed at 90 % of the final amplitude.")
+    footnote(figure, f"{run}: osc bench at tt (spec/osc/tt/osc_wave.txt). TP - TN and CLK "
+             "above are envelopes, dashed at 90 % of the final amplitude.")
     save(figure, path, plt)
 
 
