@@ -13,6 +13,8 @@ import sys
 import tempfile
 import tomllib
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from ophlo import measure, wave  # noqa: E402
@@ -470,7 +472,6 @@ def clock_start(t, clk, vdd, t_enable, tolerance=0.1):
     """CLK from enable: whether it is high for most of the time from EN to its first falling
     edge, the delay from EN to that edge, and the delay from EN to the first rising edge from
     which every period lies within `tolerance` of the median period."""
-    import numpy as np
     t = np.asarray(t, dtype=float)
     clk = np.asarray(clk, dtype=float)
     rises = measure.crossings(t, clk, vdd / 2, "rise")
@@ -585,7 +586,6 @@ def plot_supply(plt, trims, run, path):
 def envelope(t, v, width):
     """The least and greatest value of v in each time bin of `width`: bin centres, minima and
     maxima."""
-    import numpy as np
     t = np.asarray(t)
     v = np.asarray(v)
     bins = np.floor(t / width).astype(int)
