@@ -1,6 +1,5 @@
 """OPHLO model bench: parameters from block simulations, model against transistors"""
 
-import importlib.util
 import os
 import re
 import subprocess
@@ -38,13 +37,7 @@ class BenchError(RuntimeError):
     """A simulation that failed or printed no result."""
 
 
-def trim_bench():
-    """The trim bench (benches/trim.py) as a module: its decks, numerics and runner."""
-    spec = importlib.util.spec_from_file_location(
-        "trim_bench", os.path.join(ROOT, "benches", "trim.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+trim_bench = trim.bench_module
 
 
 def coil_values(path=COIL):

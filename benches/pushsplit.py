@@ -1,8 +1,6 @@
 """OPHLO pushing split bench"""
 
 import argparse
-import functools
-import importlib.util
 import math
 import os
 import re
@@ -39,14 +37,7 @@ class SplitError(RuntimeError):
     """A pushing figure or a run record that cannot be made from its inputs."""
 
 
-@functools.lru_cache(maxsize=None)
-def trim_bench():
-    """The trim bench (benches/trim.py) as a module, for its deck helpers and constants."""
-    spec = importlib.util.spec_from_file_location(
-        "trim_bench", os.path.join(ROOT, "benches", "trim.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+trim_bench = trim.bench_module
 
 
 def pushing_ppm(f_low, f_high, f_reference):

@@ -1,8 +1,13 @@
 """Trim-code choice and supply-pushing figures of the trim bench."""
 
+import functools
+import importlib.util
 import math
+import os
 
 F_TARGET = 1.2e9
+TRIM_BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                          "benches", "trim.py")
 
 
 class TrimError(ValueError):
@@ -45,3 +50,12 @@ def pushing_ppm(freq_by_vdd, reference_vdd):
     if reference_vdd not in freq_by_vdd:
         raise TrimError(f"reference supply {reference_vdd} is not among the points")
     return 1e6 * (max(vals) - min(vals)) / freq_by_vdd[reference_vdd]
+
+
+@functools.lru_cache(maxsize=None)
+def bench_module():
+    """The trim bench (benches/trim.py) as a module, for its decks, numerics and code choice."""
+    spec = importlib.util.spec_from_file_location("trim_bench", TRIM_BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
