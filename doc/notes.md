@@ -311,6 +311,16 @@ CI's figures are in the README.
   over 120 ns. Fix: a 10 ps step over 100 ns, as the osc bench runs; the amplitude settles 30 ns
   after the kick and is read over the last 50 ns (52-83 s a corner).
 
+## Datasheet runs
+
+- **CLK's first high phase after EN (not fixed).** In the osc bench's waveforms of the sign-off
+  run of commit c7cc2b9, CLK rises about 0.3 ns after EN and stays high until the tank has grown:
+  its first fall comes 35.6 / 50.9 / 28.6 ns after EN (tt / ss_cold / ff_hot), and its periods are
+  regular from 37.4 / 51.9 / 32.6 ns; at ff_hot a 3.3 ns low pulse comes first (48.7-52.0 ns).
+  Cause, not investigated: most likely the buffer's latch and self-biased inverters settling high
+  before the tank drives them. The datasheet states it, so that a user gates CLK until it is
+  regular; holding CLK low until the amplitude is sufficient would remove it.
+
 ## Benches
 
 - **Transients five to six times slower on the extracted blocks.** A trim transient took 2-5 min
