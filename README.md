@@ -43,9 +43,12 @@ are split only by the loop bench, which places Tian's probe between them.
 Every block is transistors; the core, the bank and the tail are drawn and extracted, and the
 whole circuit simulates them from their extracted layouts (parallel fingers merged by
 `make netlists`), the regulator, the buffer and the coil from their netlists. Sign-off of the
-whole circuit: **SIGNOFF OPEN** (the model's two rows are not built yet; `signoff/pending` lists
-every open item). The three drawn blocks: **SIGNOFF PASS** each (DRC with the kit's whole
-KLayout deck, LVS, extraction and their own row).
+whole circuit, every row of the OPHLO specification with the project's own rows and the model's
+two rows: **SIGNOFF PASS**. The three drawn blocks: **SIGNOFF PASS** each (DRC with the kit's
+whole KLayout deck, LVS, extraction and their own rows). One item stays open in
+`signoff/pending`, which CI prints: the plan's budget of 3x critical gm for the pair, where the
+drawn pair reaches 1.74x at tt; the core's own row, 1.5x at every corner, is met (1.60x at
+ff_hot, 1.65x at the ss 85 C crossing). The attempts are in doc/attempts.md. The datasheet is doc/datasheet.md.
 
 ## Results
 
@@ -102,14 +105,18 @@ Outside CI:
 - The regulator's window (`make window`, doc/window.md): every loop device saturated at every
   corner and at 1.14, 1.2 and 1.32 V, but for the pass at ss_cold and 1.14 V, 15 mV into triode
   as planned; the regulator draws 0.76-0.80 mA.
-- The crossings (`make crossings` on commit 49db56a, doc/crossings.md): every row of the whole
+- The crossings (`make crossings` on commit aac2a1e, doc/crossings.md): every row of the whole
   circuit and of the drawn blocks is met at ss 85 C, ff -40 C, ff 85 C at 1.14 V, ss -40 C at
   1.32 V and with the passives' corner against the transistors' (ss with bcs, ff with wcs),
   but for the disabled current, which is a typical-only row: 1.14 uA at ff 85 C and 1.14 V and
   1.28 uA at ff with wcs (leakage of the 300 um pass, no DC path). Start-up at ss 85 C is
-  76.0 ns with 564 mV. Two of its entries read "not measured": the disabled current at ss -40 C
-  and 1.32 V (0.00036 uA) and at ss with bcs (0.00022 uA) was refused by signoff as too small
-  for its unit until the off bench got `as_printed` in a later commit.
+  75.4 ns with 449 mV; the pair's gm there is 1.65x critical.
+- The model's spur against the transistors' (`make spurcheck CORNER=tt` on commit 731d8e9, the
+  circuit as signed off): -69.9 dBc for the model, -66.2 dBc for the ripple bench, 3.6 dB apart,
+  outside the 3 dB aimed for. The frequency parts
+  agree (-70.7 and -69.4 dBc); the model's amplitude part is 18 dB low, because it takes its
+  amplitude slopes from DC sweeps and leaves out the capacitive path from the supplies to NB at
+  10 MHz (doc/notes.md, "The model's spur lies 3.6 dB under the transistors' at tt").
 - The tail's and the pair's headroom over one cycle, the tank's loss against VCT and the
   ripple bench at the ss 85 C crossing (`make headroom` on commit 57f945b, doc/headroom.md):
   the tail stays saturated over the whole cycle at every run (least margin 22 mV at ss 85 C),
