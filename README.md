@@ -52,11 +52,10 @@ ff_hot, 1.65x at the ss 85 C crossing). The attempts are in doc/attempts.md. The
 
 ## Results
 
-All figures in this table are from one run: `.ci/run` on a clean clone of commit 317f069
-(2026-12-25, 603 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
-The earlier CI runs of commits 5fb43dc, 4a4fe1b and 93e26c6 (483-534 s, before the ripple bench)
-gave every row that they share the same figure, and so did a `.ci/run` of commit c7cc2b9 (642 s,
-after comment and review edits) for every row.
+All figures in this table are from one run: `.ci/run` on a clean clone of commit 916b310
+(2026-12-25, 764 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
+A local `make check` of commit e1408bd, the same circuit, gave the same figure for every row;
+the commits after 916b310 change documents only.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C).
 VREF through 1 kohm in every bench. Where a row is judged at both supply ends, the two figures
 are given as 1.14 V / 1.32 V.
@@ -97,8 +96,10 @@ are given as 1.14 V / 1.32 V.
 The last four rows are the drawn blocks' own configurations, in the same CI run. The specification
 asks for freq_trim and pushing on the extracted layout: the bank, core and tail are extracted in
 those runs, while the regulator and the buffer, which the plan does not draw, stay schematics.
-Fault 1 (M1's n-well on VDD) is caught on psrr_dc and on psrr_10mhz, and fault 3 (a dropped
-cross-coupling via in the core's layout script) on LVS, in that run.
+Fault 1 (M1's n-well on VDD) is caught on psrr_dc and on psrr_10mhz, fault 2 (the regulator's
+Cc to VSS instead of VDD) on psrr_10mhz and its supply-end and VREF-range rows (19.7 dB at
+ss_cold, where the circuit gives 31.8 dB), and fault 3 (a dropped cross-coupling via in the
+core's layout script) on LVS, in that run.
 
 Outside CI:
 
@@ -213,7 +214,9 @@ Required: `signoff`, the project's sign-off command. Its last line is the verdic
 | `make spurcheck CORNER=tt` | the model's spur against the ripple bench's transistors at one corner (not in CI) |
 | `make coil ...` | a square spiral's inductance by both expressions |
 | `make tank` | writes the tank's coil subcircuit from the coil package |
-| `make datasheet` | writes `doc/datasheet.md` and its curves from the last `signoff run` |
+| `make pushsplit CORNER=tt` | the pushing split by path (regulator, buffer, bank, bias), into `doc/pushing_split.md` (not in CI) |
+| `make tempdrift` | the whole oscillator from -40 to 85 C at the code trimmed at 27 C, at three corners (not in CI) |
+| `make datasheet RUN="..."` | runs tempdrift and halfstep, then writes `doc/datasheet.md` and its curves from the sign-off run in `SIGNOFF_RUN` (default `build/signoff/ophlo`), naming it as `RUN` says (not in CI) |
 
 Configurations: `signoff/ophlo.toml` (kind models: the whole circuit and every row of the
 specification, with the project's own rows), and `signoff/ophlo_core.toml`,
@@ -221,6 +224,7 @@ specification, with the project's own rows), and `signoff/ophlo_core.toml`,
 each drawn block, with one row on it). Benches are in `benches/`, measurement code in `ophlo/`
 and `tools/`, tests in `tests/`.
 
-Documents: `doc/design_review.rst` (the review table), `doc/notes.md` (design failures, their
-causes and fixes), `doc/attempts.md` (attempts at rows once missed), `doc/window.md`,
-`doc/crossings.md`, `doc/headroom.md`, and the layout pictures `doc/layout_*.png`.
+Documents: `doc/datasheet.md` (the datasheet, with its curves `doc/datasheet_*.png`),
+`doc/design_review.rst` (the review table), `doc/notes.md` (design failures, their causes and
+fixes), `doc/attempts.md` (attempts at rows once missed), `doc/window.md`, `doc/crossings.md`,
+`doc/headroom.md`, `doc/pushing_split.md`, and the layout pictures `doc/layout_*.png`.
