@@ -1027,15 +1027,33 @@ def temperature_text(coil_text, tempdrift_command, source):
         f"process and supply (`{tempdrift_command}`, {source}). {coil_text}")
 
 
+def coil_has_tc(text):
+    """Whether a coil netlist's series resistors carry a temperature coefficient: tc1 on the
+    resistor's own line, or on the .model card of the resistor model that it names."""
+    lines = [line.split("$")[0] for line in text.splitlines()]
+    tc_models = set()
+    for line in lines:
+        card = re.match(r"^\s*\.model\s+(\S+)\s+r\b(.*)", line, re.I)
+        if card and re.search(r"\btc1?\s*=", card.group(2), re.I):
+            tc_models.add(card.group(1).lower())
+    for line in lines:
+        if not re.match(r"^\s*R", line, re.I):
+            continue
+        if re.search(r"\btc1?\s*=", line, re.I):
+            return True
+        fields = line.split()
+        if len(fields) >= 5 and fields[4].lower() in tc_models:
+            return True
+    return False
+
+
 def coil_text():
-    """Whether the coil's series resistance has a temperature coefficient."""
+    """The datasheet's sentence on the coil's temperature coefficient."""
     text = read_text(os.path.join(ROOT, "cells", "ophlo_coil.spice"), "the coil")
-    resistors = [line for line in text.splitlines() if re.match(r"^\s*R", line, re.I)]
-    if any(re.search(r"\btc1?\s*=", line, re.I) for line in resistors):
+    if coil_has_tc(text):
         return "The coil's series resistance carries the top metal's temperature coefficient."
-    return ("Note that the coil's series resistance has no temperature coefficient yet (the "
-            "coil package is pending), so the loss of a real coil at 85 C is not in these "
-            "figures.")
+    return ("Note that the coil's series resistance has no temperature coefficient, so the loss "
+            "of a real coil at 85 C is not in these figures.")
 
 
 def crossings_text(crossings):
