@@ -241,7 +241,8 @@ they are cited.
      - Met in CI: -66.2/-55.6/-67.8 dBc (tt/ss_cold/ff_hot). Before the tail's EN switches were
        widened for NB's settling (D10) the same bench gave -68.1/-56.6/-73.1 dBc (CI of commit
        317f069): the wider switches couple more of EN's ripple into NB. -62.4 dBc at the ss 85 C
-       crossing (``make headroom`` on commit 57f945b, before that change).
+       crossing (``make headroom`` on commit 57f945b, before that change), -60.0 dBc after it
+       (``make headroom`` on commit fed811b).
    * - A1-1
      - The plan named the wrong mechanism for DC rejection.
      - S

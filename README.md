@@ -103,9 +103,9 @@ core's layout script) on LVS, in that run.
 
 Outside CI:
 
-- The regulator's window (`make window`, doc/window.md): every loop device saturated at every
-  corner and at 1.14, 1.2 and 1.32 V, but for the pass at ss_cold and 1.14 V, 15 mV into triode
-  as planned; the regulator draws 0.76-0.80 mA.
+- The regulator's window (`make window` on commit fed811b, doc/window.md): every loop device
+  saturated at every corner and at 1.14, 1.2 and 1.32 V, but for the pass at ss_cold and
+  1.14 V, 15 mV into triode as planned; the regulator draws 0.76-0.80 mA.
 - The crossings (`make crossings` on commit aac2a1e, doc/crossings.md): every row of the whole
   circuit and of the drawn blocks is met at ss 85 C, ff -40 C, ff 85 C at 1.14 V, ss -40 C at
   1.32 V and with the passives' corner against the transistors' (ss with bcs, ff with wcs),
@@ -119,9 +119,9 @@ Outside CI:
   amplitude slopes from DC sweeps and leaves out the capacitive path from the supplies to NB at
   10 MHz (doc/notes.md, "The model's spur lies 3.6 dB under the transistors' at tt").
 - The tail's and the pair's headroom over one cycle, the tank's loss against VCT and the
-  ripple bench at the ss 85 C crossing (`make headroom` on commit 57f945b, doc/headroom.md):
-  the tail stays saturated over the whole cycle at every run (least margin 22 mV at ss 85 C),
-  Rp moves by under 0.09 % per 10 mV of VCT, and the spur at ss 85 C is -62.4 dBc. Why the
+  ripple bench at the ss 85 C crossing (`make headroom` on commit fed811b, doc/headroom.md):
+  the tail stays saturated over the whole cycle at every run (least margin 18 mV at ss 85 C),
+  Rp moves by under 0.1 % per 10 mV of VCT, and the spur at ss 85 C is -60.0 dBc. Why the
   first circuit's amplitude followed the supply, and what removed it, is in doc/notes.md
   ("Spur from VDD ripple").
 - Pushing split by path (`make pushsplit CORNER=tt` on commit 99e98d7, doc/pushing_split.md, core
@@ -137,12 +137,12 @@ Outside CI:
 | VREF | input | 0.45 V | reference for the regulator, from a source of at most 1 kohm |
 | IBIAS | input | 50 uA into the pin | bias current; the reference diode holds it even while disabled |
 | EN | input | logic at VDD | high runs the oscillator; low parks it (CLK low, under 1 uA at typical besides IBIAS) |
-| TRIM0..TRIM3 | input | logic at VDD | static frequency trim, TRIM3 the MSB; a higher code gives a higher frequency, about 1.1 % a step |
+| TRIM0..TRIM3 | input | logic at VDD | static frequency trim, TRIM3 the MSB; a higher code gives a higher frequency, 1.1-1.2 % a step |
 | CLK | output | CMOS at VDD | the clock, specified into a sg13g2_buf_4 and 20 fF of wire |
 
 VREF and IBIAS must be valid before EN rises, and EN and TRIM must be driven: they have no keepers.
 Without VREF the centre tap sits at M1's Vsg alone and the core is starved, so CLK stays low.
-From EN the tank reaches 90 % of its amplitude within 83 ns at every corner (82.3 ns at ss_cold in
+From EN the tank reaches 90 % of its amplitude within 87 ns at every corner (86.1 ns at ss_cold in
 CI); CLK follows once the buffer's self-biased inverters have settled (up to ~20 ns at ss_cold,
 inside that time).
 Choose the trim code once per part and temperature range with a frequency measurement; the trim

@@ -44,6 +44,7 @@ record of the way there, all from the ripple bench (fixed step, code 8):
 | designer's run, ss_cold, 8 ps | first circuit, the regulator's NB pin fed from NB through a unity VCVS (a diagnosis, not a design) | -68.5 | 0.07 % | 0.08 mV |
 | CI of commit 317f069, 10 ps | the design (amendment A1) | -68.1 / -56.6 / -73.1 (tt / ss_cold / ff_hot) | 0.031 / 0.056 / 0.024 % | 0.04 / 0.07 / 0.04 mV |
 | `make headroom` on commit 57f945b, 10 ps | the design, ss 85 C crossing | -62.4 | 0.046 % | 0.06 mV |
+| `make headroom` on commit fed811b, 10 ps | the design with the wider EN switches and the coil's temperature coefficient, ss 85 C crossing | -60.0 | 0.087 % | 0.12 mV |
 
 ## Time step of the trim bench (D13)
 
