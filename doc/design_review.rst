@@ -123,8 +123,8 @@ they are cited.
      - S
      - VCT 200, buffer 100, bank 60, bias 40, reserve 200 ppm.
      - trim pushing_ppm at every corner (row pushing); ``make pushsplit`` (doc/pushing_split.md).
-     - Met in CI (32.6-105.0 ppm). Split at tt: VCT +19.4, buffer +22.6, bank +2.1, bias
-       -1.2 ppm, all +47.5 ppm (doc/pushing_split.md).
+     - Met in CI (33.8-137.4 ppm). Split at tt (``make pushsplit`` on commit 5c6b2eb): VCT
+       +21.7, buffer +21.8, bank +0.0, bias -1.5 ppm, all +47.6 ppm (doc/pushing_split.md).
    * - D15
      - Block currents did not add up.
      - minor
@@ -212,8 +212,10 @@ they are cited.
        rebuilt check), tests/test_tank.py, and the datasheet's curve of frequency against
        temperature at the code trimmed at 27 C.
      - Met: the coil carries its temperature coefficient (rebuilt check passes in CI). The drift
-       at a fixed code is in the datasheet; doc/notes.md ("Coil") gives -4560 ppm at tt from
-       -40 to 85 C at code 8 (osc bench).
+       at the code trimmed at 27 C, from -40 to 85 C (``make tempdrift`` on commit fed811b, in
+       the datasheet): 4483/5149/3393 ppm at the tt/ss_cold/ff_hot process and supply, within
+       0.48 % of 1.2 GHz throughout; doc/notes.md ("Coil") gives -4560 ppm at tt at code 8
+       from the osc bench.
    * - R9
      - The 10 MHz spur at the tank is mostly amplitude modulation.
      - S

@@ -124,9 +124,14 @@ Outside CI:
   Rp moves by under 0.1 % per 10 mV of VCT, and the spur at ss 85 C is -60.0 dBc. Why the
   first circuit's amplitude followed the supply, and what removed it, is in doc/notes.md
   ("Spur from VDD ripple").
-- Pushing split by path (`make pushsplit CORNER=tt` on commit 99e98d7, doc/pushing_split.md, core
-  and tail extracted, bank from its schematic): VCT +19.4, buffer +22.6, bank +2.1, bias
-  -1.2 ppm, all together +47.5 ppm, against budgets of 200, 100, 60 and 40 ppm.
+- Frequency against temperature at the code trimmed at 27 C (`make tempdrift` on commit fed811b,
+  in doc/datasheet.md): from -40 to 85 C it moves by 4483, 5149 and 3393 ppm at the tt, ss_cold
+  and ff_hot process and supply, and stays within 0.48 % of 1.2 GHz. The same bench gave 1449,
+  1302 and 1624 ppm on commit 40d0bff, before the coil's resistance had the top metal's
+  temperature coefficient.
+- Pushing split by path (`make pushsplit CORNER=tt` on commit 5c6b2eb, doc/pushing_split.md,
+  core, tail and bank extracted): VCT +21.7, buffer +21.8, bank +0.0, bias -1.5 ppm, all
+  together +47.6 ppm, against budgets of 200, 100, 60 and 40 ppm.
 
 ## Using the IP
 

@@ -188,8 +188,9 @@ the block's configuration, or `signoff run --only drc,lvs` on it.
   (schematics, plain FVF, 4 um buffer pair) chose codes 7, 11 and 3 with 0.52, 0.39 and 0.26 %
   and pushing of 27.9, 15.2 and 42.8 ppm. The layout alone moved code 8 from 1201.4 to
   1192.5 MHz (bank bench at tt, below). Pushing rose at tt and ss_cold although the rejection
-  rose from 29 to 49-55 dB: the split at tt (doc/pushing_split.md) puts most of it on the buffer
-  (+22.6 ppm, its pair now twice as wide) and on VCT (+19.4 ppm); not traced further at ss_cold.
+  rose from 29 to 49-55 dB: the split at tt (`make pushsplit` on commit 99e98d7) puts most of it
+  on the buffer (+22.6 ppm, its pair now twice as wide) and on VCT (+19.4 ppm); not traced
+  further at ss_cold.
 - **Code 8 fell to 1192.5 MHz with every drawn block extracted** (bank bench at tt, 1201.4 MHz
   on the schematics). Cause: the core's extracted wiring (42.6 fF from each tank node to TAIL,
   12.2 fF to VSS) is several times its old estimate of 4 fF. Not re-centred: the trim range

@@ -8,19 +8,19 @@ budgeted path, so they stay at the corner's VDD in the four path runs and are mo
 one more. The last rows move every supply together, as the trim bench does, and compare that with
 the sum of the four paths.
 
-The run was made at the corner tt and code 8, from commit 99e98d7 with uncommitted changes to
-signoff/ophlo.toml, by `signoff sim signoff/ophlo.toml pushsplit --corner tt -j 1`. The frequency
-with every supply at the corner's VDD was 1200.036 MHz. Each frequency is the mean over the whole
-cycles from 30 to 120 ns of a transient that starts near its settled amplitude, with a largest time
-step of 4 ps, as in the trim bench. You regenerate this file with `make pushsplit CORNER=tt`.
+The run was made at the corner tt and code 8, from commit 5c6b2eb with uncommitted changes to
+README.md, by `signoff sim signoff/ophlo.toml pushsplit --corner tt -j 1`. The frequency with every
+supply at the corner's VDD was 1200.514 MHz. Each frequency is the mean over the whole cycles from
+30 to 120 ns of a transient that starts near its settled amplitude, with a largest time step of 4
+ps, as in the trim bench. You regenerate this file with `make pushsplit CORNER=tt`.
 
 | path | budget (ppm) | pushing (ppm) |
 |---|---|---|
-| VCT (regulator's VDD) | 200 | +19.4 |
-| buffer (its VDD) | 100 | +22.6 |
-| bank (TRIM's logic level) | 60 | +2.1 |
-| bias (IBIAS's source, tail block's VDD) | 40 | -1.2 |
-| sum of the four paths | 400 | +42.8 |
-| EN and the CLK load (no budgeted path) | - | +4.5 |
-| every supply together (limit 600, goal 200) | 600 | +47.5 |
-| remainder (together minus the sum) | 200 | +4.7 |
+| VCT (regulator's VDD) | 200 | +21.7 |
+| buffer (its VDD) | 100 | +21.8 |
+| bank (TRIM's logic level) | 60 | +0.0 |
+| bias (IBIAS's source, tail block's VDD) | 40 | -1.5 |
+| sum of the four paths | 400 | +42.0 |
+| EN and the CLK load (no budgeted path) | - | +5.4 |
+| every supply together (limit 600, goal 200) | 600 | +47.6 |
+| remainder (together minus the sum) | 200 | +5.6 |
