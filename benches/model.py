@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from coil import tank  # noqa: E402
 from ophlo import bank, measure, modelfit, spur, trim, wave  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "ophlo_osc.osdi")
@@ -41,48 +42,11 @@ trim_bench = trim.bench_module
 
 
 def coil_values(path=COIL):
-    """Total inductance, total series R at its nominal temperature and the R's tc1, read from
-    the coil's subcircuit (two halves in series between TP and TN); tc1 is the resistor's own
-    or its .model's."""
-    inductance, resistance, tc1 = 0.0, 0.0, set()
-    models = {}
-    resistors = []
-    with open(path, encoding="ascii") as handle:
-        for line in handle:
-            line = line.split("$", 1)[0]
-            fields = line.split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            if fields[0].lower() == ".model" and len(fields) >= 3:
-                found = re.search(r"tc1\s*=\s*([^\s)]+)", line, re.IGNORECASE)
-                models[fields[1].lower()] = spice_number(found.group(1)) if found else 0.0
-            elif fields[0][0] in "Ll" and len(fields) >= 4:
-                inductance += spice_number(fields[3])
-            elif fields[0][0] in "Rr" and len(fields) >= 4:
-                resistors.append((line, fields))
-    for line, fields in resistors:
-        resistance += spice_number(fields[3])
-        found = re.search(r"tc1\s*=\s*(\S+)", line, re.IGNORECASE)
-        if found:
-            tc1.add(spice_number(found.group(1)))
-        elif len(fields) >= 5 and fields[4].lower() in models:
-            tc1.add(models[fields[4].lower()])
-        else:
-            tc1.add(0.0)
-    if not inductance > 0 or not resistance > 0 or len(tc1) != 1:
-        raise BenchError(f"{path}: no two-halved coil with one temperature coefficient found")
-    return inductance, resistance, tc1.pop()
-
-
-def spice_number(text):
-    """A SPICE number with its scale suffix."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9}
-    number = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?"
-    found = re.fullmatch(rf"({number})(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not found:
-        raise BenchError(f"not a SPICE number: {text!r}")
-    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+    """The coil's total L, series R and the R's tc1 (coil package's reader)."""
+    try:
+        return tank.read_values(path)
+    except tank.TankError as err:
+        raise BenchError(str(err)) from err
 
 
 def printed(log, name):

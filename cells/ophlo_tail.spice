@@ -9,7 +9,7 @@ XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ long channel: low gds, goo
 XMT TAIL NB VSS VSS sg13_lv_nmos w=192u l=1u ng=48 $ 4 um units stay saturated at 2.3 mA
 
 * pass IBIAS to NB while EN is high
-XSN1 IBIAS EN NB VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ with XSN2 under 1 kohm: NB settles in ~20 ns at ss_cold
+XSN1 IBIAS EN NB VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ with XSN2 under 1 kohm: NB settles in 24 ns at ss_cold (nb_settling)
 XSN2 IBIAS EN NB VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ second finger of XSN1, drawn apart
 XSP1 IBIAS ENB NB VDD sg13_lv_pmos w=8u l=0.13u ng=1 $ twice XSN's width for the hole mobility
 XSP2 IBIAS ENB NB VDD sg13_lv_pmos w=8u l=0.13u ng=1 $ second finger of XSP1, drawn apart

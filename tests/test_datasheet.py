@@ -279,24 +279,27 @@ def test_a_garbled_source_record_fails(tmp_path):
         datasheet.runs_source(str(path))
 
 
-# ---- the coil's temperature coefficient
+# ---- the coil's temperature coefficient (read by the coil package's reader)
 
-@pytest.mark.parametrize("text, expected", [
-    # tc1 on a .model card that the resistor names, as make tank writes it
-    (".model coil_tm2 r (tc1=0.0038 tnom=27)\nR1 n1 CT 2.17 coil_tm2 $ Q = 10\n", True),
-    # tc1 on the resistor's own line
-    ("R1 n1 CT 2.17 tc1=0.0038\n", True),
-    # a model card with tc1 that no resistor names
-    (".model coil_tm2 r (tc1=0.0038)\nR1 n1 CT 2.17 $ coil_tm2 in a comment only\n", False),
-    # a resistor model without tc1
-    (".model coil_r r (tnom=27)\nR1 n1 CT 2.17 coil_r\n", False),
-    # no resistor at all
-    ("L1 TP n1 2.88n\n", False),
-])
-def test_coil_tc_is_found_on_the_line_or_on_its_model(text, expected):
-    assert datasheet.coil_has_tc(text) is expected
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+@pytest.mark.parametrize("case", ["coil_model_tc.spice", "coil_inline_tc.spice"])
+def test_a_coil_with_its_coefficient_says_so(case):
+    assert "carries" in datasheet.coil_text(os.path.join(CASES, case))
+
+
+def test_a_coil_without_a_coefficient_says_so():
+    assert "has no temperature coefficient" in datasheet.coil_text(
+        os.path.join(CASES, "coil_no_tc.spice"))
+
+
+@pytest.mark.parametrize("case", ["coil_mixed_tc.spice", "coil_no_inductor.spice",
+                                  "no_such_coil.spice"])
+def test_a_coil_that_cannot_be_read_fails(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.coil_text(os.path.join(CASES, case))
 
 
 def test_the_committed_coil_carries_its_coefficient():
-    with open(os.path.join(ROOT, "cells", "ophlo_coil.spice"), encoding="utf-8") as handle:
-        assert datasheet.coil_has_tc(handle.read())
+    assert "carries" in datasheet.coil_text()

@@ -35,20 +35,6 @@ def test_coil_refused(case):
         module.coil_values(os.path.join(CASES, case))
 
 
-@pytest.mark.parametrize("text,value", [("2.88n", 2.88e-9), ("3000p", 3e-9), ("10meg", 1e7),
-                                        ("1.5", 1.5), ("2e-3", 2e-3), ("4.7k", 4.7e3),
-                                        ("1m", 1e-3)])
-def test_spice_number(text, value):
-    assert bench().spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["", "abc", "1.2.3n"])
-def test_spice_number_refused(text):
-    module = bench()
-    with pytest.raises(module.BenchError):
-        module.spice_number(text)
-
-
 def test_printed_value_once():
     module = bench()
     assert module.printed("vct0 = 0.8935\nc_v0 = 3e-12\n", "vct0") == pytest.approx(0.8935)
@@ -58,3 +44,21 @@ def test_printed_value_once():
         module.printed("c_v0 = 3e-12\n", "vct0")
     with pytest.raises((module.BenchError, ValueError)):
         module.printed("vct0 = nan\n", "vct0")
+
+
+def test_ripple_and_window_match_the_ripple_bench():
+    # make spurcheck compares the model's spur with the ripple bench's: same tone, start and
+    # FFT window in both
+    import re
+    import sys
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import ripple_post
+    module = bench()
+    assert module.F_RIPPLE == ripple_post.F_RIPPLE
+    assert module.RIPPLE_FROM == ripple_post.T_FROM
+    assert module.RIPPLE_PERIODS == ripple_post.PERIODS
+    with open(os.path.join(ROOT, "benches", "ripple.sp"), encoding="ascii") as handle:
+        found = re.search(r"alter @vdd\[sin\] = \[ \$&v0 (\S+) (\S+) (\S+) \]", handle.read())
+    assert found
+    amplitude, freq, start = (float(x) for x in found.groups())
+    assert (amplitude, freq, start) == (module.RIPPLE_V, module.F_RIPPLE, module.RIPPLE_START)

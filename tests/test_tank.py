@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -12,6 +11,7 @@ import pytest
 from coil import tank
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 CHOSEN = ["square", "--dout", "321", "--turns", "3.75", "--width", "16.5", "--spacing", "1.9"]
 
 # the coil's series impedance from TP to CT at 1.2 GHz, at three temperatures
@@ -88,7 +88,6 @@ def test_temperature_coefficient(built):
     assert ".model coil_tm2 r (tc1=0.0038 tnom=27)" in text
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_q_and_resistance_against_temperature(built, tmp_path):
     deck = tmp_path / "impedance.sp"
     deck.write_text(IMPEDANCE_DECK.format(cell=built), encoding="ascii")
@@ -118,3 +117,29 @@ def test_q_and_resistance_against_temperature(built, tmp_path):
         expected = room["zr"] * (1 + tank.TC1_TOPMETAL2 * (t - 27.0))
         assert figures[t]["zr"] == pytest.approx(expected, rel=1e-4)
         assert figures[t]["zi"] == pytest.approx(room["zi"], rel=1e-6)
+
+
+# ---- the reader of a coil subcircuit (model bench, datasheet)
+
+def test_reader_gives_back_what_the_writer_wrote(built):
+    inductance, resistance, tc1 = tank.read_values(built)
+    assert inductance == pytest.approx(5.76e-9, rel=1e-6)
+    assert resistance == pytest.approx(2 * tank.half_resistance_ohm(2.88), rel=1e-4)
+    assert tc1 == pytest.approx(tank.TC1_TOPMETAL2)
+
+
+def test_reader_without_a_coefficient():
+    assert tank.read_values(os.path.join(CASES, "coil_no_tc.spice"))[2] == 0.0
+
+
+@pytest.mark.parametrize("text,value", [("2.88n", 2.88e-9), ("3000p", 3e-9), ("10meg", 1e7),
+                                        ("1.5", 1.5), ("2e-3", 2e-3), ("4.7k", 4.7e3),
+                                        ("1m", 1e-3)])
+def test_spice_number(text, value):
+    assert tank.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2.3n"])
+def test_spice_number_refused(text):
+    with pytest.raises(tank.TankError):
+        tank.spice_number(text)

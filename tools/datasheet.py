@@ -17,6 +17,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from coil import tank  # noqa: E402
 from ophlo import measure, wave  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -1027,30 +1028,14 @@ def temperature_text(coil_text, tempdrift_command, source):
         f"process and supply (`{tempdrift_command}`, {source}). {coil_text}")
 
 
-def coil_has_tc(text):
-    """Whether a coil netlist's series resistors carry a temperature coefficient: tc1 on the
-    resistor's own line, or on the .model card of the resistor model that it names."""
-    lines = [line.split("$")[0] for line in text.splitlines()]
-    tc_models = set()
-    for line in lines:
-        card = re.match(r"^\s*\.model\s+(\S+)\s+r\b(.*)", line, re.I)
-        if card and re.search(r"\btc1?\s*=", card.group(2), re.I):
-            tc_models.add(card.group(1).lower())
-    for line in lines:
-        if not re.match(r"^\s*R", line, re.I):
-            continue
-        if re.search(r"\btc1?\s*=", line, re.I):
-            return True
-        fields = line.split()
-        if len(fields) >= 5 and fields[4].lower() in tc_models:
-            return True
-    return False
-
-
-def coil_text():
-    """The datasheet's sentence on the coil's temperature coefficient."""
-    text = read_text(os.path.join(ROOT, "cells", "ophlo_coil.spice"), "the coil")
-    if coil_has_tc(text):
+def coil_text(path=os.path.join(ROOT, "cells", "ophlo_coil.spice")):
+    """The datasheet's sentence on the coil's temperature coefficient, read by the coil
+    package's reader of the tank subcircuit."""
+    try:
+        tc1 = tank.read_values(path)[2]
+    except (tank.TankError, OSError, UnicodeDecodeError) as err:
+        raise DatasheetError(f"cannot read the coil ({path}): {err}") from err
+    if tc1 != 0.0:
         return "The coil's series resistance carries the top metal's temperature coefficient."
     return ("Note that the coil's series resistance has no temperature coefficient, so the loss "
             "of a real coil at 85 C is not in these figures.")
