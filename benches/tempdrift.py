@@ -56,11 +56,12 @@ def trimmed_code(run_dir, vdd):
 
 def drift_ppm(freq_by_temp, reference_temp=TRIM_TEMP):
     """Highest minus lowest frequency over the temperatures, in ppm of the frequency at the
-    trim temperature."""
-    if len(freq_by_temp) < 2 or reference_temp not in freq_by_temp:
-        raise DriftError(f"drift needs two temperatures or more, {reference_temp} C among them")
-    values = list(freq_by_temp.values())
-    return 1e6 * (max(values) - min(values)) / freq_by_temp[reference_temp]
+    trim temperature: the trim bench's pushing figure, taken over temperature."""
+    try:
+        return trim.pushing_ppm(freq_by_temp, reference_temp)
+    except trim.TrimError as err:
+        raise DriftError(f"drift over {sorted(freq_by_temp)} C, reference {reference_temp} C: "
+                         f"{err}") from err
 
 
 def main():

@@ -60,15 +60,13 @@ def core_fit(v, i, v_span, points=401):
     sel = np.abs(v) <= v_span * (1 + 1e-9)
     i_edge = np.max(np.abs(i[sel]))
     # scan Imax from half to twice the largest current, then refine once about the best
-    best = None
-    for low, high in [(0.5 * i_edge, 2.0 * i_edge)]:
-        for _ in range(2):
-            trial = np.linspace(low, high, points)
-            err = [np.sum((i[sel] + im * np.tanh(gm * v[sel] / im)) ** 2) for im in trial]
-            j = int(np.argmin(err))
-            best = trial[j]
-            step = trial[1] - trial[0]
-            low, high = best - step, best + step
+    low, high = 0.5 * i_edge, 2.0 * i_edge
+    for _ in range(2):
+        trial = np.linspace(low, high, points)
+        err = [np.sum((i[sel] + im * np.tanh(gm * v[sel] / im)) ** 2) for im in trial]
+        best = trial[int(np.argmin(err))]
+        step = trial[1] - trial[0]
+        low, high = best - step, best + step
     return float(gm), float(best)
 
 

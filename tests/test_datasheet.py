@@ -255,6 +255,10 @@ def test_drift_is_the_spread_over_the_trim_temperatures_frequency():
     assert tempdrift.drift_ppm(hot_high) == pytest.approx(1500.0)
     with pytest.raises(tempdrift.DriftError):
         tempdrift.drift_ppm({-40: 1.2e9, 85: 1.2e9})
+    with pytest.raises(tempdrift.DriftError):
+        tempdrift.drift_ppm({27: 1.2e9})
+    with pytest.raises(tempdrift.DriftError):
+        tempdrift.drift_ppm({-40: float("nan"), 27: 1.2e9, 85: 1.2e9})
 
 
 def test_drift_names_its_files_by_temperature():

@@ -537,6 +537,28 @@ def save(figure, path, plt):
         image.convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
+def finish(plt, figure, axes, path, xlabel, ylabel, title, note, legend=None, grid="major"):
+    """Label, grid, legend, title and footnote of a one-axes figure, then save it."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3, which=grid)
+    axes.legend(fontsize=6.5, **(legend or {"loc": "best"}))
+    axes.set_title(title, fontsize=9)
+    footnote(figure, note)
+    save(figure, path, plt)
+
+
+def plot_ppm(plt, series, xlabel, ylabel, title, note, path):
+    """Each corner's frequencies against a swept quantity, in ppm of its own reference
+    frequency: series holds (corner, xs, frequencies, reference, label)."""
+    figure = new_figure(plt)
+    axes = figure.add_axes([0.12, 0.24, 0.84, 0.66])
+    for corner, xs, freqs, reference, label in series:
+        ppm = [1e6 * (f - reference) / reference for f in freqs]
+        axes.plot(xs, ppm, "-o", ms=3, color=COLOURS[corner], label=label)
+    finish(plt, figure, axes, path, xlabel, ylabel, title, note)
+
+
 def plot_trim(plt, trims, run, path):
     figure = new_figure(plt)
     axes = figure.add_axes([0.1, 0.24, 0.86, 0.68])
@@ -551,37 +573,26 @@ def plot_trim(plt, trims, run, path):
                   label=f"{corner}: code {trim['code']} transient, {f_chosen:.1f} MHz")
     axes.axhspan(TARGET_MHZ * 0.99, TARGET_MHZ * 1.01, color="0.9", zorder=0)
     axes.axhline(TARGET_MHZ, color="0.5", lw=0.8, zorder=0)
-    axes.set_xlabel("trim code (TRIM3..TRIM0)")
-    axes.set_ylabel("frequency (MHz)")
     axes.set_xticks(codes)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6.5, ncol=2, loc="upper left")
-    axes.set_title("Frequency against trim code (band: 1.2 GHz within 1 %)", fontsize=9)
-    footnote(figure, f"{run}: trim bench at each corner (spec/trim/CORNER/command.log), "
-             "f_ac_code<k>_mhz and the chosen code's transient at the corner's VDD")
-    save(figure, path, plt)
+    finish(plt, figure, axes, path, "trim code (TRIM3..TRIM0)", "frequency (MHz)",
+           "Frequency against trim code (band: 1.2 GHz within 1 %)",
+           f"{run}: trim bench at each corner (spec/trim/CORNER/command.log), "
+           "f_ac_code<k>_mhz and the chosen code's transient at the corner's VDD",
+           legend={"ncol": 2, "loc": "upper left"})
 
 
 def plot_supply(plt, trims, run, path):
-    figure = new_figure(plt)
-    axes = figure.add_axes([0.12, 0.24, 0.84, 0.66])
+    series = []
     for corner in CORNERS:
         trim = trims[corner]
         reference = trim["supply"][trim["vdd"]]
-        vdds = list(trim["supply"])
-        ppm = [1e6 * (trim["supply"][v] - reference) / reference for v in vdds]
-        axes.plot(vdds, ppm, "-o", ms=3, color=COLOURS[corner],
-                  label=f"{corner}: code {trim['code']}, {reference:.2f} MHz at "
-                        f"{trim['vdd']:g} V, {trim['pushing_ppm']:.1f} ppm")
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("frequency change (ppm)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6.5, loc="best")
-    axes.set_title("Frequency against VDD at the trimmed code (limit 600 ppm over the range)",
-                   fontsize=9)
-    footnote(figure, f"{run}: trim bench at each corner (spec/trim/CORNER/command.log, "
-             "f_114_mhz to f_132_mhz), relative to the corner's own VDD")
-    save(figure, path, plt)
+        series.append((corner, list(trim["supply"]), list(trim["supply"].values()), reference,
+                       f"{corner}: code {trim['code']}, {reference:.2f} MHz at "
+                       f"{trim['vdd']:g} V, {trim['pushing_ppm']:.1f} ppm"))
+    plot_ppm(plt, series, "VDD (V)", "frequency change (ppm)",
+             "Frequency against VDD at the trimmed code (limit 600 ppm over the range)",
+             f"{run}: trim bench at each corner (spec/trim/CORNER/command.log, "
+             "f_114_mhz to f_132_mhz), relative to the corner's own VDD", path)
 
 
 def envelope(t, v, width):
@@ -654,34 +665,24 @@ def plot_psrr(plt, curves, run, path):
                             f"{printed['at_10mhz_db']:.1f} dB at 10 MHz")
     axes.plot([1e3], [30], "kx", ms=7, label="limits: 30 dB at DC, 20 dB at 10 MHz")
     axes.plot([1e7], [20], "kx", ms=7)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("rejection VDD to VCT (dB)")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=6.5, loc="lower left")
-    axes.set_title("Supply rejection at the centre tap (whole circuit, code 8)", fontsize=9)
-    footnote(figure, f"{run}: psrr bench's deck of each corner (spec/psrr/CORNER/run.sp), rerun "
-             "with a wrdata of its .ac rejection by tools/datasheet.py in make datasheet")
-    save(figure, path, plt)
+    finish(plt, figure, axes, path, "frequency (Hz)", "rejection VDD to VCT (dB)",
+           "Supply rejection at the centre tap (whole circuit, code 8)",
+           f"{run}: psrr bench's deck of each corner (spec/psrr/CORNER/run.sp), rerun "
+           "with a wrdata of its .ac rejection by tools/datasheet.py in make datasheet",
+           legend={"loc": "lower left"}, grid="both")
 
 
 def plot_temperature(plt, drifts, run_text, path):
-    figure = new_figure(plt)
-    axes = figure.add_axes([0.12, 0.24, 0.84, 0.66])
+    series = []
     for corner in CORNERS:
         drift = drifts[corner]
         temps = sorted(drift["freqs"])
-        reference = drift["freqs"][27]
-        ppm = [1e6 * (drift["freqs"][temp] - reference) / reference for temp in temps]
-        axes.plot(temps, ppm, "-o", ms=3, color=COLOURS[corner],
-                  label=f"{corner} process and supply: code {drift['code']}, "
-                        f"{reference:.2f} MHz at 27 C, {drift['drift_ppm']:.0f} ppm")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("frequency change from 27 C (ppm)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6.5, loc="best")
-    axes.set_title("Frequency against temperature at the code trimmed at 27 C", fontsize=9)
-    footnote(figure, run_text)
-    save(figure, path, plt)
+        series.append((corner, temps, [drift["freqs"][temp] for temp in temps],
+                       drift["freqs"][27],
+                       f"{corner} process and supply: code {drift['code']}, "
+                       f"{drift['freqs'][27]:.2f} MHz at 27 C, {drift['drift_ppm']:.0f} ppm"))
+    plot_ppm(plt, series, "temperature (C)", "frequency change from 27 C (ppm)",
+             "Frequency against temperature at the code trimmed at 27 C", run_text, path)
 
 
 # ---- the document

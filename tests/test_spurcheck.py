@@ -1,0 +1,71 @@
+"""tools/spurcheck.py on written model and ripple logs: the difference and its verdict, either
+sign, and missing or garbled logs."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOOL = os.path.join(ROOT, "tools", "spurcheck.py")
+
+
+def write_logs(folder, model_spur, ripple_spur, corner="tt", drop=None, garble=None):
+    model = {"code": 8, "spur_dbc": model_spur, "lower_dbc": model_spur - 1.6,
+             "upper_dbc": model_spur, "am_dbc": -87.6, "fm_dbc": -70.7, "amp_model_mv": 616.7,
+             "f_model_mhz": 1200.9}
+    ripple = {"spur_dbc": ripple_spur, "lower_dbc": ripple_spur - 0.5, "upper_dbc": ripple_spur,
+              "am_dbc": -69.4, "fm_dbc": -69.4, "amp_mv": 637.0, "fout_mhz": 1199.4}
+    for name, figures, path in [
+            ("model", model, os.path.join("model", "spec", "model", corner, "command.log")),
+            ("ripple", ripple, os.path.join("ripple", "spec", "ripple", corner, "post.log"))]:
+        lines = [f"{key} = {value}" for key, value in figures.items() if key != drop]
+        if garble == name:
+            lines = [line if not line.startswith("spur_dbc ") else "spur_dbc = -6x.2"
+                     for line in lines]
+        full = folder / path
+        full.parent.mkdir(parents=True, exist_ok=True)
+        full.write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+def run(folder, corner="tt"):
+    return subprocess.run([sys.executable, TOOL, str(folder), corner], capture_output=True,
+                          text=True, check=False, cwd=ROOT)
+
+
+@pytest.mark.parametrize("model_spur, ripple_spur, difference, verdict", [
+    # the record of doc/notes.md: the model 3.6 dB under the transistors
+    (-69.9, -66.3, "-3.60", "outside"),
+    # the same gap the other way round
+    (-66.3, -69.9, "+3.60", "outside"),
+    # 1.8 dB, either way
+    (-69.9, -68.1, "-1.80", "within"),
+    (-68.1, -69.9, "+1.80", "within"),
+])
+def test_difference_and_verdict(tmp_path, model_spur, ripple_spur, difference, verdict):
+    write_logs(tmp_path, model_spur, ripple_spur)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    last = done.stdout.strip().splitlines()[-1]
+    assert f"lies {verdict} 3 dB" in last
+    assert f"({difference} dB)" in last
+
+
+@pytest.mark.parametrize("drop", ["spur_dbc", "amp_mv"])
+def test_a_missing_figure_fails(tmp_path, drop):
+    write_logs(tmp_path, -69.9, -66.3, drop=drop)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "no " in done.stderr
+
+
+@pytest.mark.parametrize("which", ["model", "ripple"])
+def test_a_garbled_figure_fails(tmp_path, which):
+    write_logs(tmp_path, -69.9, -66.3, garble=which)
+    assert run(tmp_path).returncode != 0
+
+
+def test_a_missing_log_fails(tmp_path):
+    write_logs(tmp_path, -69.9, -66.3)
+    assert run(tmp_path, corner="ss_cold").returncode != 0

@@ -203,7 +203,8 @@ specification); signoff checks that the committed file equals a fresh build.
 Required: `signoff`, the project's sign-off command. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failure is on the pending list
 (`signoff/pending`). Also ngspice 45, Magic, KLayout and netgen, the ihp-sg13g2 kit under
-`$PDK_ROOT`, make, OpenVAF, and python3 with numpy, pytest and matplotlib (`requirements.txt`).
+`$PDK_ROOT`, make, OpenVAF, and python3 with numpy, pytest, matplotlib and Pillow
+(`requirements.txt`).
 
 | command | what it does |
 |---|---|
