@@ -54,10 +54,11 @@ ff_hot, 1.65x at the ss 85 C crossing). The attempts are in doc/attempts.md. The
 
 All figures in this table are from one run: `.ci/run` on a clean clone of commit 916b310
 (2026-12-25, 764 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
-A local `make check` of commit e1408bd, the same circuit, gave the same figure for every row;
-the commits after 916b310 change documents, the datasheet generator, and the model bench's
-coil reader (moved into the coil package; `signoff sim signoff/ophlo.toml model --corner tt` on
-c98ee66 gave 0.0305 % and -69.879 dBc, the table's 0.031 % and -69.9 at tt).
+A local `make check` of commit e1408bd, the same circuit, gave the same figure for every row.
+The commits after 916b310 change documents, the datasheet generator, the tempdrift bench, and
+the model bench's coil reader and core fit, with no change to the circuit. `.ci/run` on a fresh
+clone of commit 6373a3e (2026-12-25, 885 s, empty HOME) gave the same figure in every cell of
+this table; the commits after 6373a3e change this README only.
 Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C).
 VREF through 1 kohm in every bench. Where a row is judged at both supply ends, the two figures
 are given as 1.14 V / 1.32 V.
