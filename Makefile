@@ -46,7 +46,8 @@ $(MODEL_OSDI): model/ophlo_osc.va
 	openvaf $< -o $@
 
 # The whole oscillator from enable at one corner (osc bench): make sim CORNER=ss_cold
-sim:
+# It builds the drawn blocks' netlists that the bench reads first.
+sim: netlists
 	signoff sim signoff/ophlo.toml osc --corner $(CORNER)
 
 # The project's own tests (measurement code, bench wiring, Tian's probe on a known loop).
