@@ -99,13 +99,16 @@ pushsplit: netlists
 	$(PYTHON) benches/pushsplit.py --table build/pushsplit/$(CORNER) --corner $(CORNER) \
 	  --command "$(PUSHSPLIT_SIM)" --out doc/pushing_split.md
 
-# The tail's and the pair's headroom over one cycle (tt; ss_cold at -40 and 85 C; schematics), the
-# tank's loss against VCT at every corner and the ripple bench at the ss 85 C crossing, outside
-# CI, into doc/headroom.md.
+# The tail's and the pair's headroom over one cycle (tt; ss_cold at -40 and 85 C; the process
+# crossings sf at 1.14 V and 85 C, fs at 1.32 V and -40 C; schematics), the tank's loss against
+# VCT at every corner and the ripple bench at the ss 85 C crossing, outside CI, into
+# doc/headroom.md.
 headroom: netlists
 	signoff sim signoff/ophlo.toml headroom --schematic --corner tt --out build/headroom/tt
 	signoff sim signoff/ophlo.toml headroom --schematic --corner ss_cold --at temp=-40,85 -j 2 \
 	  --out build/headroom/ss
+	signoff sim crossings/corners.toml headroom --schematic --corner sf_85c,fs_m40c -j 2 \
+	  --out build/headroom/sf_fs
 	signoff sim signoff/ophlo.toml tankloss --corner tt,ss_cold,ff_hot -j 3 --out build/headroom/tankloss
 	signoff sim signoff/ophlo.toml ripple --corner ss_cold --at temp=85 --out build/headroom/ripple_ss85
 	$(PYTHON) tools/headroom_table.py build/headroom > doc/headroom.md

@@ -1,6 +1,7 @@
 * OPHLO bench fixture: supply, references, logic drive and CLK load
 * The including deck sets .param tb0..tb3 and rref, the source Venc (EN = VDD x v(enc)) and X1.
 .include cells/ophlo_coil.spice
+.include cells/ophlo_macro.spice
 .include cells/ophlo.spice
 
 
@@ -9,7 +10,9 @@
 Vdd vdd 0 {vdd}
 
 * bias current and reference
-Iib vdd ibias 50u
+* the datasheet's 50 uA; the tolerance rows move it by 20 % each way
+.param ibias=50u
+Iib vdd ibias {ibias}
 Rib vdd ibias 10meg
 Vref vref_s 0 {vref}
 Rref vref_s vref {rref}

@@ -11,16 +11,16 @@ Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)
 
 * device names of the schematics: run with --schematic
 .option method=gear reltol=1e-4
-.save v(x1.tp) v(x1.tn) v(x1.tail) v(x1.vct) v(x1.nb)
-.save @n.x1.xtail.xmt.nsg13_lv_nmos[vdss] @n.x1.xtail.xmt.nsg13_lv_nmos[ids]
-.save @n.x1.xcore.xm1.nsg13_lv_nmos[vdss] @n.x1.xcore.xm1.nsg13_lv_nmos[ids]
-.save @n.x1.xcore.xm1.nsg13_lv_nmos[vth]
+.save v(x1.tp) v(x1.tn) v(x1.xmacro.tail) v(x1.vct) v(x1.xmacro.nb)
+.save @n.x1.xmacro.xtail.xmt.nsg13_lv_nmos[vdss] @n.x1.xmacro.xtail.xmt.nsg13_lv_nmos[ids]
+.save @n.x1.xmacro.xcore.xm1.nsg13_lv_nmos[vdss] @n.x1.xmacro.xcore.xm1.nsg13_lv_nmos[ids]
+.save @n.x1.xmacro.xcore.xm1.nsg13_lv_nmos[vth]
 .control
 set noaskquit
 tran 2p 200n 0 2p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata headroom_wave.txt v(x1.tp) v(x1.tn) v(x1.tail) v(x1.vct) v(x1.nb) @n.x1.xtail.xmt.nsg13_lv_nmos[vdss] @n.x1.xtail.xmt.nsg13_lv_nmos[ids] @n.x1.xcore.xm1.nsg13_lv_nmos[vdss] @n.x1.xcore.xm1.nsg13_lv_nmos[ids] @n.x1.xcore.xm1.nsg13_lv_nmos[vth]
+wrdata headroom_wave.txt v(x1.tp) v(x1.tn) v(x1.xmacro.tail) v(x1.vct) v(x1.xmacro.nb) @n.x1.xmacro.xtail.xmt.nsg13_lv_nmos[vdss] @n.x1.xmacro.xtail.xmt.nsg13_lv_nmos[ids] @n.x1.xmacro.xcore.xm1.nsg13_lv_nmos[vdss] @n.x1.xmacro.xcore.xm1.nsg13_lv_nmos[ids] @n.x1.xmacro.xcore.xm1.nsg13_lv_nmos[vth]
 .endc
 .end

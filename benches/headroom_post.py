@@ -10,9 +10,9 @@ from ophlo import measure, wave  # noqa: E402
 
 T_STOP = 200e-9
 PHASES = 12  # table points over the cycle
-TAIL = "@n.x1.xtail.xmt.nsg13_lv_nmos"
-M1 = "@n.x1.xcore.xm1.nsg13_lv_nmos"
-NAMES = ["v(x1.tp)", "v(x1.tn)", "v(x1.tail)", "v(x1.vct)", "v(x1.nb)", f"{TAIL}[vdss]",
+TAIL = "@n.x1.xmacro.xtail.xmt.nsg13_lv_nmos"
+M1 = "@n.x1.xmacro.xcore.xm1.nsg13_lv_nmos"
+NAMES = ["v(x1.tp)", "v(x1.tn)", "v(x1.xmacro.tail)", "v(x1.vct)", "v(x1.xmacro.nb)", f"{TAIL}[vdss]",
          f"{TAIL}[ids]", f"{M1}[vdss]", f"{M1}[ids]", f"{M1}[vth]"]
 
 
@@ -31,7 +31,7 @@ def figures(data):
     t = np.asarray(data["scale"])
     if t[-1] < 0.99 * T_STOP:
         raise measure.MeasureError(f"transient ended at {t[-1]:.3g} s, before {T_STOP} s")
-    tp, tn, tail = (np.asarray(data[n]) for n in ("v(x1.tp)", "v(x1.tn)", "v(x1.tail)"))
+    tp, tn, tail = (np.asarray(data[n]) for n in ("v(x1.tp)", "v(x1.tn)", "v(x1.xmacro.tail)"))
     vd = tp - tn
     a, b = last_cycle(t, vd)
     sl = slice(a, b)
@@ -51,7 +51,7 @@ def figures(data):
     fig = {
         "amp_mv": 500 * (vd[sl].max() - vd[sl].min()),
         "vct_v": float(np.mean(np.asarray(data["v(x1.vct)"])[sl])),
-        "nb_v": float(np.mean(np.asarray(data["v(x1.nb)"])[sl])),
+        "nb_v": float(np.mean(np.asarray(data["v(x1.xmacro.nb)"])[sl])),
         "tail_vds_min_v": float(tail[sl].min()),
         "tail_vds_max_v": float(tail[sl].max()),
         "tail_vdss_max_v": float(tail_vdss.max()),

@@ -100,9 +100,12 @@ def device_totals(names, values):
 
 
 def block(device):
-    """The OPHLO block that a device sits in ('bench' outside X1)."""
+    """The OPHLO block that a device sits in ('bench' outside X1); the blocks but the coil sit
+    one level down, in the macro."""
     parts = device.split(".")
-    if len(parts) >= 3 and parts[1] == "x1" and parts[2].startswith("x"):
+    if len(parts) >= 4 and parts[1] == "x1" and parts[2] == "xmacro" and parts[3].startswith("x"):
+        return parts[3][1:]
+    if len(parts) >= 3 and parts[1] == "x1" and parts[2].startswith("x") and parts[2] != "xmacro":
         return parts[2][1:]
     return "bench"
 

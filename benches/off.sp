@@ -11,7 +11,7 @@ X1 vdd_pin 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
 
 * 1 Tohm from every node to ground lets the all-off operating point converge when cold (~1 pA a node)
 .option method=gear reltol=1e-4 rshunt=1e12
-.save i(vpin) v(x1.vct) v(x1.xd) v(clk)
+.save i(vpin) v(x1.vct) v(x1.xmacro.xd) v(clk)
 .control
 set noaskquit
 * mean over the last 0.5 us, after VCT has drifted to its disabled level
@@ -21,7 +21,7 @@ let vct_end = -1
 let xd_end = -1
 meas tran idd_avg avg i(vpin) from=1.5u to=2u
 meas tran vct_end find v(x1.vct) at=2u
-meas tran xd_end find v(x1.xd) at=2u
+meas tran xd_end find v(x1.xmacro.xd) at=2u
 if vct_end > -1
   echo "vct_off_v = $&vct_end"
 end

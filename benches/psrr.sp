@@ -28,7 +28,7 @@ end
 * report the operating point
 op
 let vct = v(x1.vct)
-let xd = v(x1.xd)
+let xd = v(x1.xmacro.xd)
 echo "vct_v = $&vct"
 echo "xd_v = $&xd"
 .endc

@@ -12,7 +12,7 @@ Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)
 * a fixed 10 ps step: trtol=1e6 turns off the truncation-error step control, whose steps follow
 * the ripple and move the transient's frequency error with it
 .option method=gear reltol=1e-4 trtol=1e6
-.save v(x1.tp) v(x1.tn) v(x1.vct) v(x1.nb) v(x1.tail)
+.save v(x1.tp) v(x1.tn) v(x1.vct) v(x1.xmacro.nb) v(x1.xmacro.tail)
 .control
 set noaskquit
 * ripple from 200 ns, once the amplitude has settled; EN, TRIM and IBIAS follow VDD
@@ -24,6 +24,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 let vd = v(x1.tp) - v(x1.tn)
-wrdata ripple_wave.txt vd v(x1.vct) v(x1.nb) v(x1.tail)
+wrdata ripple_wave.txt vd v(x1.vct) v(x1.xmacro.nb) v(x1.xmacro.tail)
 .endc
 .end

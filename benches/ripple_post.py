@@ -41,7 +41,7 @@ def figures(t, vd, vct, nb, tail):
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    names = ["vd", "v(x1.vct)", "v(x1.nb)", "v(x1.tail)"]
+    names = ["vd", "v(x1.vct)", "v(x1.xmacro.nb)", "v(x1.xmacro.tail)"]
     data = wave.read_wrdata(os.path.join(run_dir, "ripple_wave.txt"), names)
     t, vd, vct, nb, tail = (np.asarray(data[n]) for n in ["scale"] + names)
     for name, value in figures(t, vd, vct, nb, tail).items():

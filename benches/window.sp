@@ -10,12 +10,12 @@ op
 
 * print the regulator's nodes
 let vct_v = v(x1.vct)
-let xd_v = v(x1.xd)
-let dm_v = v(x1.xfvf.dm)
-let dp_v = v(x1.xfvf.dp)
-let vc_v = v(x1.xfvf.vc)
-let sn_v = v(x1.xfvf.sn)
-let ss_v = v(x1.xfvf.ss)
+let xd_v = v(x1.xmacro.xd)
+let dm_v = v(x1.xmacro.xfvf.dm)
+let dp_v = v(x1.xmacro.xfvf.dp)
+let vc_v = v(x1.xmacro.xfvf.vc)
+let sn_v = v(x1.xmacro.xfvf.sn)
+let ss_v = v(x1.xmacro.xfvf.ss)
 echo "vct_v = $&vct_v"
 echo "xd_v = $&xd_v"
 echo "dm_v = $&dm_v"
@@ -25,24 +25,24 @@ echo "sn_v = $&sn_v"
 echo "ss_v = $&ss_v"
 
 * print each loop device's Vds beside its vdss
-let vds_m1_v = v(x1.vct) - v(x1.xfvf.dm)
-let vdss_m1_v = @n.x1.xfvf.xm1.nsg13_lv_pmos[vdss]
-let vds_md_v = v(x1.xfvf.dm)
-let vdss_md_v = @n.x1.xfvf.xmd.nsg13_lv_nmos[vdss]
-let vds_mn_v = v(x1.xfvf.sn)
-let vdss_mn_v = @n.x1.xfvf.xmn.nsg13_lv_nmos[vdss]
-let vds_mnc_v = v(x1.xfvf.dp) - v(x1.xfvf.sn)
-let vdss_mnc_v = @n.x1.xfvf.xmnc.nsg13_lv_nmos[vdss]
-let vds_mpd_v = v(vdd) - v(x1.xfvf.dp)
-let vdss_mpd_v = @n.x1.xfvf.xmpd.nsg13_lv_pmos[vdss]
-let vds_mpo_v = v(vdd) - v(x1.xd)
-let vdss_mpo_v = @n.x1.xfvf.xmpo.nsg13_lv_pmos[vdss]
-let vds_ms_v = v(x1.xfvf.ss)
-let vdss_ms_v = @n.x1.xfvf.xms.nsg13_lv_nmos[vdss]
-let vds_msc_v = v(x1.xd) - v(x1.xfvf.ss)
-let vdss_msc_v = @n.x1.xfvf.xmsc.nsg13_lv_nmos[vdss]
+let vds_m1_v = v(x1.vct) - v(x1.xmacro.xfvf.dm)
+let vdss_m1_v = @n.x1.xmacro.xfvf.xm1.nsg13_lv_pmos[vdss]
+let vds_md_v = v(x1.xmacro.xfvf.dm)
+let vdss_md_v = @n.x1.xmacro.xfvf.xmd.nsg13_lv_nmos[vdss]
+let vds_mn_v = v(x1.xmacro.xfvf.sn)
+let vdss_mn_v = @n.x1.xmacro.xfvf.xmn.nsg13_lv_nmos[vdss]
+let vds_mnc_v = v(x1.xmacro.xfvf.dp) - v(x1.xmacro.xfvf.sn)
+let vdss_mnc_v = @n.x1.xmacro.xfvf.xmnc.nsg13_lv_nmos[vdss]
+let vds_mpd_v = v(vdd) - v(x1.xmacro.xfvf.dp)
+let vdss_mpd_v = @n.x1.xmacro.xfvf.xmpd.nsg13_lv_pmos[vdss]
+let vds_mpo_v = v(vdd) - v(x1.xmacro.xd)
+let vdss_mpo_v = @n.x1.xmacro.xfvf.xmpo.nsg13_lv_pmos[vdss]
+let vds_ms_v = v(x1.xmacro.xfvf.ss)
+let vdss_ms_v = @n.x1.xmacro.xfvf.xms.nsg13_lv_nmos[vdss]
+let vds_msc_v = v(x1.xmacro.xd) - v(x1.xmacro.xfvf.ss)
+let vdss_msc_v = @n.x1.xmacro.xfvf.xmsc.nsg13_lv_nmos[vdss]
 let vds_mp_v = v(vdd) - v(x1.vct)
-let vdss_mp_v = @n.x1.xfvf.xmp.nsg13_lv_pmos[vdss]
+let vdss_mp_v = @n.x1.xmacro.xfvf.xmp.nsg13_lv_pmos[vdss]
 echo "vds_m1_v = $&vds_m1_v"
 echo "vdss_m1_v = $&vdss_m1_v"
 echo "vds_md_v = $&vds_md_v"
@@ -63,11 +63,11 @@ echo "vds_mp_v = $&vds_mp_v"
 echo "vdss_mp_v = $&vdss_mp_v"
 
 * print the branch currents
-let i1_ma = 1e3*@n.x1.xfvf.xm1.nsg13_lv_pmos[ids]
-let imn_ma = 1e3*@n.x1.xfvf.xmn.nsg13_lv_nmos[ids]
-let impo_ma = 1e3*@n.x1.xfvf.xmpo.nsg13_lv_pmos[ids]
-let ibias_ma = 1e3*(@n.x1.xfvf.xmb.nsg13_lv_nmos[ids] + @n.x1.xfvf.xmc1.nsg13_lv_nmos[ids])
-let ipass_ma = 1e3*@n.x1.xfvf.xmp.nsg13_lv_pmos[ids]
+let i1_ma = 1e3*@n.x1.xmacro.xfvf.xm1.nsg13_lv_pmos[ids]
+let imn_ma = 1e3*@n.x1.xmacro.xfvf.xmn.nsg13_lv_nmos[ids]
+let impo_ma = 1e3*@n.x1.xmacro.xfvf.xmpo.nsg13_lv_pmos[ids]
+let ibias_ma = 1e3*(@n.x1.xmacro.xfvf.xmb.nsg13_lv_nmos[ids] + @n.x1.xmacro.xfvf.xmc1.nsg13_lv_nmos[ids])
+let ipass_ma = 1e3*@n.x1.xmacro.xfvf.xmp.nsg13_lv_pmos[ids]
 let ireg_ma = i1_ma + imn_ma + impo_ma + ibias_ma
 echo "i1_ma = $&i1_ma"
 echo "imn_ma = $&imn_ma"

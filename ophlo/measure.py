@@ -153,3 +153,19 @@ def mean_over_cycles(t, i, edges):
     vs = np.concatenate(([np.interp(a, t, i)], i[inner], [np.interp(b, t, i)]))
     area = np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts))
     return float(area / (b - a))
+
+
+def least_margin(v, v_sat, where):
+    """Least of v - v_sat over the samples that `where` selects: a device's drain-source
+    voltage over its saturation voltage, negative where it leaves saturation."""
+    v = np.asarray(v, dtype=float)
+    v_sat = np.asarray(v_sat, dtype=float)
+    where = np.asarray(where, dtype=bool)
+    if v.ndim != 1 or v.shape != v_sat.shape or v.shape != where.shape:
+        raise MeasureError("voltage, saturation voltage and selection must be 1-D of one length")
+    if not where.any():
+        raise MeasureError("no sample selected")
+    margin = v[where] - v_sat[where]
+    if not np.all(np.isfinite(margin)):
+        raise MeasureError("non-finite sample")
+    return float(margin.min())

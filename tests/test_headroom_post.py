@@ -29,8 +29,8 @@ def cycles(gds=1.5e-3, m1_vdss=0.2):
     m1_i = np.where(tn > tp, tail_i, 0.0)
     n = t.size
     return {
-        "scale": t, "v(x1.tp)": tp, "v(x1.tn)": tn, "v(x1.tail)": tail,
-        "v(x1.vct)": np.full(n, 0.9), "v(x1.nb)": np.full(n, 0.55),
+        "scale": t, "v(x1.tp)": tp, "v(x1.tn)": tn, "v(x1.xmacro.tail)": tail,
+        "v(x1.vct)": np.full(n, 0.9), "v(x1.xmacro.nb)": np.full(n, 0.55),
         f"{post.TAIL}[vdss]": np.full(n, 0.2), f"{post.TAIL}[ids]": tail_i,
         f"{post.M1}[vdss]": np.full(n, m1_vdss), f"{post.M1}[ids]": m1_i,
         f"{post.M1}[vth]": np.full(n, 0.5),

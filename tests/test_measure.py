@@ -145,3 +145,30 @@ def test_unsettled_amplitude_fails():
     v = env * np.sin(2 * np.pi * F0 * t)
     with pytest.raises(measure.MeasureError):
         measure.startup_time(t, v, 20e-9, 50e-9)
+
+
+def test_least_margin_known_answer_and_order():
+    # Vds dips to 0.30 V at one sample where Vdsat is 0.22 V: 80 mV, wherever the dip sits
+    v = np.full(100, 0.40)
+    vsat = np.full(100, 0.22)
+    v[37] = 0.30
+    where = np.ones(100, dtype=bool)
+    assert measure.least_margin(v, vsat, where) == pytest.approx(0.08)
+    assert measure.least_margin(v[::-1], vsat, where) == pytest.approx(0.08)
+    # out of saturation reads negative, not its size
+    assert measure.least_margin(vsat, v, where) == pytest.approx(-0.18)
+
+
+def test_least_margin_only_where_selected():
+    v = np.array([0.1, 0.5, 0.6])
+    vsat = np.full(3, 0.2)
+    assert measure.least_margin(v, vsat, [False, True, True]) == pytest.approx(0.3)
+
+
+def test_least_margin_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.least_margin([0.3, 0.4], [0.2], [True, True])
+    with pytest.raises(measure.MeasureError):
+        measure.least_margin([0.3, 0.4], [0.2, 0.2], [False, False])
+    with pytest.raises(measure.MeasureError):
+        measure.least_margin([0.3, float("nan")], [0.2, 0.2], [True, True])

@@ -26,19 +26,19 @@ AMP = 0.5
 THERMAL = 4 * K * (TEMP + 273.15) / RP
 GAIN = 1e3
 SHARES = {
-    "n.x1.xcore.x0.nsg13_lv_nmos": 0.30,
-    "n.x1.xcore.x2.nsg13_lv_nmos": 0.30,
+    "n.x1.xmacro.xcore.x0.nsg13_lv_nmos": 0.30,
+    "n.x1.xmacro.xcore.x2.nsg13_lv_nmos": 0.30,
     "r.x1.xcoil.r1": 0.15,
     "r.x1.xcoil.r2": 0.15,
-    "n.x1.xbank.x1.nr1": 0.05,
-    "n.x1.xbuf.xra.nr1": 0.04,
+    "n.x1.xmacro.xbank.x1.nr1": 0.05,
+    "n.x1.xmacro.xbuf.xra.nr1": 0.04,
     "rt3": 0.01,
 }
 # each device's generators, as fractions of its total
 GENERATORS = {
-    "n.x1.xcore.x0.nsg13_lv_nmos": {"idid": 0.9, "flicker": 0.0, "rgate": 0.1},
+    "n.x1.xmacro.xcore.x0.nsg13_lv_nmos": {"idid": 0.9, "flicker": 0.0, "rgate": 0.1},
     "r.x1.xcoil.r1": {"thermal": 1.0, "1overf": 0.0},
-    "n.x1.xbank.x1.nr1": {"body thermal noise": 1.0, "body 1/f noise": 0.0},
+    "n.x1.xmacro.xbank.x1.nr1": {"body thermal noise": 1.0, "body 1/f noise": 0.0},
 }
 
 # By hand: |Z| = (Rp / Q) f0 / (2 df) = 45.2389 ohm x 600 = 27143 ohm; i_n^2 = 1.3261e-22;
@@ -138,7 +138,7 @@ def test_known_case(tmp_path):
     assert abs(fig["share_buf_pct"] - 4.0) < 1e-3
     assert "estimate" in res.stdout
     listing = (tmp_path / "noise_devices.txt").read_text().splitlines()
-    assert "n.x1.xcore.x0.nsg13_lv_nmos" in listing[1]
+    assert "n.x1.xmacro.xcore.x0.nsg13_lv_nmos" in listing[1]
     assert len(listing) == 1 + len(SHARES)
 
 
@@ -190,7 +190,7 @@ def test_raw_without_sqrnoise_fails(tmp_path):
 
 def test_negative_generator_fails(tmp_path):
     generators = dict(GENERATORS)
-    generators["n.x1.xcore.x0.nsg13_lv_nmos"] = {"idid": 1.1, "rgate": -0.1}
+    generators["n.x1.xmacro.xcore.x0.nsg13_lv_nmos"] = {"idid": 1.1, "rgate": -0.1}
     write_all(tmp_path, cols=raw_columns(generators=generators))
     res = run(tmp_path)
     assert failed(res)
@@ -200,7 +200,7 @@ def test_negative_generator_fails(tmp_path):
 def test_silent_coil_resistor_fails(tmp_path):
     shares = dict(SHARES)
     shares["r.x1.xcoil.r2"] = 0.0
-    shares["n.x1.xcore.x2.nsg13_lv_nmos"] = 0.45
+    shares["n.x1.xmacro.xcore.x2.nsg13_lv_nmos"] = 0.45
     write_all(tmp_path, cols=raw_columns(shares=shares))
     res = run(tmp_path)
     assert failed(res)
@@ -208,25 +208,25 @@ def test_silent_coil_resistor_fails(tmp_path):
 
 
 def test_silent_kit_resistor_fails(tmp_path):
-    for device in ("n.x1.xbank.x1.nr1", "n.x1.xbuf.xra.nr1"):
+    for device in ("n.x1.xmacro.xbank.x1.nr1", "n.x1.xmacro.xbuf.xra.nr1"):
         shares = dict(SHARES)
-        shares["n.x1.xcore.x2.nsg13_lv_nmos"] += shares[device]
+        shares["n.x1.xmacro.xcore.x2.nsg13_lv_nmos"] += shares[device]
         shares[device] = 0.0
         write_all(tmp_path, cols=raw_columns(shares=shares))
         assert failed(run(tmp_path)), device
 
 
 def test_missing_resistors_fail(tmp_path):
-    for device in ("r.x1.xcoil.r2", "n.x1.xbank.x1.nr1", "n.x1.xbuf.xra.nr1"):
+    for device in ("r.x1.xcoil.r2", "n.x1.xmacro.xbank.x1.nr1", "n.x1.xmacro.xbuf.xra.nr1"):
         shares = dict(SHARES)
-        shares["n.x1.xcore.x2.nsg13_lv_nmos"] += shares.pop(device)
+        shares["n.x1.xmacro.xcore.x2.nsg13_lv_nmos"] += shares.pop(device)
         write_all(tmp_path, cols=raw_columns(shares=shares))
         assert failed(run(tmp_path)), device
 
 
 def test_devices_not_adding_up_fail(tmp_path):
     shares = dict(SHARES)
-    shares["n.x1.xcore.x2.nsg13_lv_nmos"] = 0.20
+    shares["n.x1.xmacro.xcore.x2.nsg13_lv_nmos"] = 0.20
     write_all(tmp_path, cols=raw_columns(shares=shares))
     assert failed(run(tmp_path))
 

@@ -9,9 +9,9 @@ import numpy as np
 import pytest
 
 from ophlo import measure
+from wiring import MACRO, TOP, open_macro, read, subckt_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP = os.path.join(ROOT, "cells", "ophlo.spice")
 SPLIT = os.path.join(ROOT, "benches", "pushsplit_top.spice")
 # each block's own supply pin in the copy
 SUPPLY_PINS = {"xfvf": "vdd_fvf", "xtail": "vdd_tail", "xbuf": "vdd_buf"}
@@ -28,20 +28,9 @@ def load_bench():
 pushsplit = load_bench()
 
 
-def subckt_lines(text, name):
-    """Port list and instance lines (comments and blanks dropped, case folded) of a
-    subcircuit."""
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    assert m, f"no subcircuit {name}"
-    ports = [p.lower() for p in m.group(1).split()]
-    body = [" ".join(line.split()).lower() for line in m.group(2).splitlines()
-            if line.strip() and not line.lstrip().startswith("*")]
-    return ports, body
-
-
 def split_differences(top_text, split_text):
     """Every way the copy differs from the top level other than the blocks' own supply pins."""
-    top_ports, top = subckt_lines(top_text, "ophlo")
+    top_ports, top = open_macro(top_text, read(MACRO))
     split_ports, split = subckt_lines(split_text, "ophlo_split")
     problems = []
     if split_ports != [p for p in top_ports if p != "vdd"] + list(SUPPLY_PINS.values()):
@@ -62,20 +51,15 @@ def split_differences(top_text, split_text):
     return problems
 
 
-def read(path):
-    with open(path, encoding="ascii") as handle:
-        return handle.read()
-
-
 # wiring of the copy
 
 def test_copy_differs_only_in_supply_pins():
-    print("comparing benches/pushsplit_top.spice with cells/ophlo.spice")
+    print("comparing benches/pushsplit_top.spice with cells/ophlo.spice, its macro opened")
     assert split_differences(read(TOP), read(SPLIT)) == []
 
 
 def test_no_block_left_on_the_top_levels_vdd():
-    _, top = subckt_lines(read(TOP), "ophlo")
+    _, top = open_macro(read(TOP), read(MACRO))
     users = {line.split()[0] for line in top if "vdd" in line.split()[1:]}
     assert users == set(SUPPLY_PINS)
 

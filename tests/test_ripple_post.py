@@ -20,8 +20,8 @@ def write_wave(path, m=0.004, dev=30e3, t_stop=1100e-9, drop=None, garble=False)
     ripple_q = np.where(on, np.cos(2 * np.pi * FM * (t - 200e-9)), 0.0)
     phase = 2 * np.pi * FC * t - (dev / FM) * ripple_q
     vd = 0.6 * (1 + m * ripple) * np.sin(phase)
-    cols = {"vd": vd, "v(x1.vct)": 0.9 + 0.5e-3 * ripple, "v(x1.nb)": 0.55 + 0.1e-3 * ripple,
-            "v(x1.tail)": 0.35 + 0.4e-3 * ripple}
+    cols = {"vd": vd, "v(x1.vct)": 0.9 + 0.5e-3 * ripple, "v(x1.xmacro.nb)": 0.55 + 0.1e-3 * ripple,
+            "v(x1.xmacro.tail)": 0.35 + 0.4e-3 * ripple}
     if drop:
         del cols[drop]
     names = list(cols)

@@ -4,6 +4,7 @@ import datetime
 import os
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "crossings")
@@ -16,17 +17,24 @@ CROSSINGS = [
     ("ss_m40c_1v32", "slow transistors and passives, cold, high supply", "ss_cold", "vdd=1.32"),
     ("ss_bcs", "slow transistors, fast passives, cold, 1.14 V", "ss_bcs", ""),
     ("ff_wcs", "fast transistors, slow passives, hot, 1.32 V", "ff_wcs", ""),
+    ("sf_85c", "slow NMOS, fast PMOS, hot, 1.14 V", "sf_85c", ""),
+    ("fs_m40c", "fast NMOS, slow PMOS, cold, 1.32 V", "fs_m40c", ""),
 ]
-PASSIVES = {"ss_bcs", "ff_wcs"}
 
-# configuration, its passives' crossings (corners that only crossings/ defines), benches, and
-# whether they read VDD (the core has no supply pin, so a supply crossing is its own corner)
+# configuration, its copy with the corners that only crossings/ defines, benches, and whether
+# they read VDD (the core has no supply pin, so a supply crossing is its own corner)
 RUNS = [
-    ("signoff/ophlo.toml", "crossings/passives.toml", ["osc", "psrr", "loop", "off"], True),
-    ("signoff/ophlo_core.toml", None, ["core"], False),
-    ("signoff/ophlo_tail.toml", None, ["tail"], True),
-    ("signoff/ophlo_bank.toml", None, ["bank_unit"], True),
+    ("signoff/ophlo.toml", "crossings/corners.toml", ["osc", "psrr", "loop", "off"], True),
+    ("signoff/ophlo_core.toml", "crossings/ophlo_core.toml", ["core"], False),
+    ("signoff/ophlo_tail.toml", "crossings/ophlo_tail.toml", ["tail"], True),
+    ("signoff/ophlo_bank.toml", "crossings/ophlo_bank.toml", ["bank_unit"], True),
 ]
+
+
+def own_corners(config):
+    """Names of the corners that a configuration defines itself, not through its include."""
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        return {corner["name"] for corner in tomllib.load(handle).get("corner", [])}
 
 
 def run(config, benches, corner, at, out):
@@ -60,9 +68,10 @@ def main():
         f"by `make crossings` on commit {head} ({datetime.date.today().isoformat()}), outside CI, "
         "mismatch rows left out. The rows, limits and status are signoff's own table of each run "
         "(spec/table.md); the drawn blocks run extracted, the others from their schematics. The "
-        "passives' crossings need corners that only crossings/passives.toml defines, so the drawn "
-        "blocks' own benches are not run there; the core has no supply pin, so it is not run at "
-        "the supply crossings either (they are its own corners).",
+        "passives' and the process crossings need corners that only the configurations in "
+        "crossings/ define; the drawn blocks' copies there hold the process crossings only, so "
+        "their own benches are not run at the passives' crossings. The core has no supply pin, "
+        "so it is not run at the supply crossings either (they are its own corners).",
         "",
         "| crossing | what |",
         "|---|---|",
@@ -72,12 +81,13 @@ def main():
         "| crossing | row | limit | worst | unit | where | least | greatest | status |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
+    defined = {copy: own_corners(copy) for _, copy, _, _ in RUNS}
     for name, what, corner, at in CROSSINGS:
-        for config, passives, benches, reads_vdd in RUNS:
-            if name in PASSIVES:
-                if passives is None:
-                    continue
-                config = passives
+        for config, copy, benches, reads_vdd in RUNS:
+            if corner in defined[copy]:
+                config = copy
+            elif name == corner:
+                continue
             if at.startswith("vdd=") and not reads_vdd:
                 continue
             tag = os.path.splitext(os.path.basename(config))[0]

@@ -20,6 +20,8 @@ HEADROOM_RUNS = [
     ("tt, 27 C", "tt/spec/headroom/tt/post.log"),
     ("ss_cold, -40 C", "ss/spec/headroom/ss_cold_temp_-40.0/post.log"),
     ("ss_cold at 85 C (crossing)", "ss/spec/headroom/ss_cold_temp_85.0/post.log"),
+    ("sf, 1.14 V, 85 C (crossing)", "sf_fs/spec/headroom/sf_85c/post.log"),
+    ("fs, 1.32 V, -40 C (crossing)", "sf_fs/spec/headroom/fs_m40c/post.log"),
 ]
 TANK_RUNS = [(c, f"tankloss/spec/tankloss/{c}/run.log") for c in ("tt", "ss_cold", "ff_hot")]
 RIPPLE_RUN = ("ss_cold at 85 C (crossing)", "ripple_ss85/spec/ripple/ss_cold_temp_85.0/post.log")
@@ -58,7 +60,8 @@ def main(folder):
     print(f"From `make headroom` on commit {commit()}: benches/headroom.sp over the last whole")
     print("cycle of a 200 ns transient (code 8, schematics of every block, so that the devices")
     print("keep their names), benches/tankloss.sp (core, bank and tail extracted) and")
-    print("benches/ripple.sp at the ss 85 C crossing. Vdsat is the model's own saturation voltage")
+    print("benches/ripple.sp at the ss 85 C crossing. The process crossings sf and fs run from")
+    print("crossings/corners.toml. Vdsat is the model's own saturation voltage")
     print("(PSP vdss). M1 is the pair device with its drain on TP; it counts as on while it")
     print("carries more than a tenth of the mean tail current, and as in triode while on with")
     print("Vds under Vdsat. The tail's gds is the slope of its current against its Vds over the")
