@@ -7,9 +7,9 @@ XM1 DM VREF VCT VCT sg13_lv_pmos w=384u l=0.25u ng=96
 
 * mirror I1 onto XD
 * wide: VCT - Vgs >= 0.4 V keeps M1 saturated; short for its pole
-XMD DM DM VSS VSS sg13_lv_nmos w=40u l=0.2u ng=8
-* 3:8 to MD: 0.28-0.38 of I1; 0.2 um to tame DIBL
-XMN SN DM VSS VSS sg13_lv_nmos w=15u l=0.2u ng=3
+XMD DM DM VSS VSS sg13_lv_nmos w=40u l=0.2u ng=16
+* 3:8 to MD: 0.28-0.38 of I1; 0.2 um to tame DIBL; 2.5 um fingers for a common centroid
+XMN SN DM VSS VSS sg13_lv_nmos w=15u l=0.2u ng=6
 * output resistance of MN; wide to lift SN for matching
 XMNC DP VC SN VSS sg13_lv_nmos w=25u l=0.13u ng=5
 * Vsg near 0.6 V at tt; short for its pole
