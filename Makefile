@@ -11,10 +11,12 @@ MODEL_OSDI := build/model/ophlo_osc.osdi
 
 all: test
 
-# Core, bank and tail drawn by Magic from the kit's generators and extracted (C only) into
-# build/layout/: one script a block, layout/<cell>.tcl.
+# Every block drawn by Magic from the kit's generators, then the macro placed and strapped from
+# their GDS, each extracted (C only) into build/layout/: one script a cell, layout/<cell>.tcl.
+# The macro's script also writes its LEF abstract.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/ophlo_*.tcl))
+BLOCK_CELLS := $(filter-out ophlo_macro,$(patsubst layout/%.tcl,%,$(wildcard layout/ophlo_*.tcl)))
+LAYOUT_CELLS := $(BLOCK_CELLS) ophlo_macro
 layout:
 	@mkdir -p build/layout
 	@set -e; for c in $(LAYOUT_CELLS); do \
@@ -23,8 +25,8 @@ layout:
 	    || { tail -n 30 build/layout/$$c.log; exit 1; }; \
 	done
 
-# The drawn blocks' netlists for the whole circuit: signoff's extraction of each layout with its
-# parallel fingers merged into one kit device with m (tools/fingers.py).
+# The drawn cells' netlists for the whole circuit and the blocks' benches: signoff's extraction
+# of each layout with its parallel fingers merged into one kit device with m (tools/fingers.py).
 netlists: layout
 	@set -e; for c in $(LAYOUT_CELLS); do \
 	  signoff extract signoff/$$c.toml $$c > build/layout/$$c.extract.log 2>&1 \

@@ -780,14 +780,21 @@ def document(context):
         "|---|---|",
         "| VDD | 1.14 to 1.32 V (1.2 V typical) |",
         "| temperature | -40 to 85 C |",
-        f"| VREF | about 0.45 V, from a source impedance {rref_text} |",
-        "| IBIAS | 50 uA from a current source on VDD (the benches put 10 Mohm across it) |",
+        f"| VREF | 0.45 V +-5 % (0.4275 to 0.4725 V), from a source impedance {rref_text} |",
+        "| IBIAS | 50 uA +-20 % (40 to 60 uA) from a current source on VDD (the benches put "
+        "10 Mohm across it) |",
         "| EN, TRIM0..TRIM3 | driven to VDD or VSS (the benches drive them through 1 kohm with "
         "real edges) |",
         "",
         "VREF and IBIAS must be valid before EN rises. EN and TRIM have no keepers, so they must "
         "always be driven. Without VREF the centre tap sits at one PMOS Vsg, the core is starved "
         "and CLK stays low.",
+        "",
+        "Start-up time, amplitude and the tail's saturation margin are held at both ends of each "
+        "input tolerance, at every corner, by the rows startup_time_vref_tolerance, "
+        "startup_amplitude_vref_tolerance, tail_headroom_vref_tolerance and their IBIAS "
+        "twins (in Results). IBIAS sets the tail current, so the amplitude and the supply "
+        "current follow it (about 20 % each way).",
         "",
         "The corners of every result are these:",
         "",
