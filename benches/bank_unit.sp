@@ -28,8 +28,9 @@ Iac tn tp dc 0 ac 1
 X1 tp tn trim0 trim1 trim2 trim3 vct 0 ophlo_bank
 
 * reference: the unit's two MIMs in series, alone
-Xref1 rp rm cap_cmim w=10.5u l=10.5u
-Xref2 rn rm cap_cmim w=10.5u l=10.5u
+* Keep them at the unit's MIM size: q_unit divides their susceptance by the unit's loss.
+Xref1 rp rm cap_cmim w=10.9u l=10.9u
+Xref2 rn rm cap_cmim w=10.9u l=10.9u
 Rrm rm 0 10meg
 Rrn rn 0 10meg
 Rrp rp 0 10meg

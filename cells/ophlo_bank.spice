@@ -2,14 +2,14 @@
 
 .subckt ophlo_bank_unit TP TN G B VSS
 * tank-side MIMs, top plates outward
-* 83 fF in series: a 62 fF LSB once the drawn switch's Coff and wiring are taken off
-XC1 TP A cap_cmim w=10.5u l=10.5u
-* 110 um2 keeps MIM mismatch near 0.1 %
-XC2 TN C cap_cmim w=10.5u l=10.5u
+* 89 fF in series: a 63.5 fF LSB once the drawn switch's Coff and wiring are taken off
+XC1 TP A cap_cmim w=10.9u l=10.9u
+* 119 um2 keeps MIM mismatch near 0.1 %
+XC2 TN C cap_cmim w=10.9u l=10.9u
 
 * series switch, bulk on VSS
-* 22 ohm on at 0.9 V: unit Q above 50 at every corner with the 10.5 um MIMs
-XS A G C VSS sg13_lv_nmos w=52u l=0.13u ng=26
+* 15 ohm on at 0.9 V: unit Q above 50 at every corner with the wiring's resistance extracted
+XS A G C VSS sg13_lv_nmos w=72.8u l=0.13u ng=26
 
 * bias the switch nodes
 * On, B is low and A/C sit at 0 V. Off, B is at VCT and reverse-biases the junctions, so the
@@ -22,9 +22,10 @@ XR2 C B VSS rhigh w=0.5u l=35u b=0
 .subckt ophlo_bank TP TN TRIM0 TRIM1 TRIM2 TRIM3 VCT VSS
 * fixed capacitor, one plate each way
 * code 8 at 1.2 GHz with the 5.76 nH coil, counting the drawn bank's wiring
-XCF1 TP TN cap_cmim w=26.28u l=26.28u
+* 30 um wide, 21.7 um tall: the bottom plate's current crosses the short side to its pad
+XCF1 TP TN cap_cmim w=30u l=21.7u
 * two halves: the generator stops at 30 um
-XCF2 TN TP cap_cmim w=26.28u l=26.28u
+XCF2 TN TP cap_cmim w=30u l=21.7u
 
 * drive each bit from VCT
 * TRIM high turns a bit's units off, so the frequency rises with the code. TRIM at VDD sits above

@@ -33,9 +33,11 @@ puts "ophlo_bank: drawing the unit cell"
 file delete -force ophlo_bank.mag ophlo_bank_unit.mag
 
 # device sizes, as in cells/ophlo_bank.spice
-set unit_mim 10.5
+set unit_mim 10.9
 set fingers 26
-set fixed_mim 26.28
+set finger_width 2.8
+set fixed_w 30.0
+set fixed_l 21.7
 
 # unit cell geometry, in microns from the column's lower-left corner
 set switch_x 4.72
@@ -53,8 +55,8 @@ box values 0 0 0 0
 # bias resistors: one guard ring, left one from A, right one from C
 place sg13g2::rhigh xr 0 0 w 0.5 l 35 nx 2 bar 0 guard 1
 
-# switch: fingers of 2 um, gates joined on the bottom edge, bare metal1 stripes
-place sg13g2::sg13_lv_nmos xs $switch_x $switch_y w 2 l 0.13 nf $fingers guard 0 \
+# switch: gates joined on the bottom edge, bare metal1 stripes
+place sg13g2::sg13_lv_nmos xs $switch_x $switch_y w $finger_width l 0.13 nf $fingers guard 0 \
     topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
 
 # MIMs: TN side below the switch, TP side above
@@ -63,30 +65,39 @@ place sg13g2::cap_cmim xc1 $plate_x $tp_plate_y w $unit_mim l $unit_mim
 
 # collect A above the switch on metal1 and C below it on metal2
 # The two sides leave the fingers in opposite directions, so A and C share no metal but the
-# stripes themselves: every fF between them adds to Coff and takes from the LSB.
+# stripes themselves: every fF between them adds to Coff and takes from the LSB. Each C stripe
+# carries Via1 over its whole length, since a short via row there cost a tenth of an ohm.
 set switch_right [expr {$switch_x + $switch_width}]
 set plate_right [expr {$plate_x + $plate_size}]
-set band_a_y [expr {$switch_y + 3.0}]
-set band_c_y [expr {$switch_y - 1.2}]
+set stripe_top [expr {$switch_y + $finger_width + 0.3}]
+set band_a_y [expr {$switch_y + $finger_width + 1.0}]
+set band_c_y [expr {$switch_y - 0.6}]
+set band_height 3.4
 for {set k 0} {$k <= $fingers} {incr k} {
     set sx [expr {$switch_x + 0.02 + 0.51 * $k}]
     if {$k % 2 == 0} {
-        rect m1 $sx [expr {$switch_y + 2.2}] [expr {$sx + 0.26}] [expr {$band_a_y + 0.1}]
+        rect m1 $sx [expr {$stripe_top - 0.1}] [expr {$sx + 0.26}] [expr {$band_a_y + 0.1}]
     } else {
-        rect via1 [expr {$sx + 0.03}] [expr {$switch_y + 0.5}] [expr {$sx + 0.23}] [expr {$switch_y + 1.15}]
-        rect m2 $sx [expr {$band_c_y + 0.1}] [expr {$sx + 0.26}] [expr {$switch_y + 1.2}]
+        rect via1 [expr {$sx + 0.03}] [expr {$switch_y + 0.5}] [expr {$sx + 0.23}] [expr {$stripe_top - 0.1}]
+        rect m2 $sx [expr {$band_c_y - 0.1}] [expr {$sx + 0.26}] [expr {$stripe_top - 0.05}]
     }
 }
-rect m1 $switch_x $band_a_y $switch_right [expr {$band_a_y + 0.5}]
+
+# stack both bands up to metal5 in arrays of seven rows
+set band_a_top [expr {$band_a_y + $band_height}]
+set band_c_bottom [expr {$band_c_y - $band_height}]
+rect m1 $switch_x $band_a_y $switch_right $band_a_top
 foreach level {1 2 3 4} {
-    rect via$level [expr {$switch_x + 0.3}] [expr {$band_a_y + 0.05}] [expr {$switch_right - 0.3}] [expr {$band_a_y + 0.45}]
+    rect via$level [expr {$switch_x + 0.05}] [expr {$band_a_y + 0.05}] [expr {$switch_right - 0.05}] [expr {$band_a_top - 0.05}]
 }
-rect m5 $plate_x $band_a_y $plate_right $tp_plate_y
-rect m2 $switch_x $band_c_y $switch_right [expr {$band_c_y + 0.6}]
+rect m5 $switch_x $band_a_y $switch_right $band_a_top
+rect m5 $plate_x $band_a_top $plate_right $tp_plate_y
+rect m2 $switch_x $band_c_bottom $switch_right $band_c_y
 foreach level {2 3 4} {
-    rect via$level [expr {$switch_x + 0.3}] [expr {$band_c_y + 0.05}] [expr {$switch_right - 0.3}] [expr {$band_c_y + 0.55}]
+    rect via$level [expr {$switch_x + 0.05}] [expr {$band_c_bottom + 0.05}] [expr {$switch_right - 0.05}] [expr {$band_c_y - 0.05}]
 }
-rect m5 $plate_x [expr {$tn_plate_y + $plate_size}] $plate_right [expr {$band_c_y + 0.6}]
+rect m5 $switch_x $band_c_bottom $switch_right $band_c_y
+rect m5 $plate_x [expr {$tn_plate_y + $plate_size}] $plate_right $band_c_bottom
 
 # bias A and C through the resistors' far ends (their heads carry via1)
 stack 1.27 36.69 2 5
@@ -105,11 +116,11 @@ rect m2 3.9 [expr {$switch_y - 0.05}] 4.2 38.4
 # tie the guard ring to the VSS rail
 rect m1 0 -0.4 $column_pitch 0.6
 
-# land TopVia2 on both top plates
+# land TopVia2 over the whole of both top plates
 set via_left [expr {$plate_x + 1.3}]
 set via_right [expr {$plate_right - 1.3}]
-rect via6 $via_left [expr {$tn_plate_y + 1.8}] $via_right [expr {$tn_plate_y + 9.4}]
-rect via6 $via_left [expr {$tp_plate_y + 1.8}] $via_right [expr {$tp_plate_y + 9.4}]
+rect via6 $via_left [expr {$tn_plate_y + 1.3}] $via_right [expr {$tn_plate_y + $plate_size - 1.3}]
+rect via6 $via_left [expr {$tp_plate_y + 1.3}] $via_right [expr {$tp_plate_y + $plate_size - 1.3}]
 
 # name the unit's nets
 box values 1.27um 36.69um 1.27um 36.69um
@@ -127,15 +138,19 @@ puts "ophlo_bank: placing the array"
 load ophlo_bank
 box values 0 0 0 0
 
-# bits about the centre: 8-4-2-1 mirrored, the LSB in the middle
+# bits about the centre: 8-4-2-1 mirrored, the fixed capacitor between the halves
 set pattern {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 set bus_g_y {39.0 40.0 41.0 42.0}
 set bus_bt_y {43.0 44.0 45.0 46.0}
 set bus_bb_y {-1.5 -2.5 -3.5 -4.5}
+set cf_width [expr {$fixed_w + 1.2}]
+set cf_height [expr {$fixed_l + 1.2}]
+set fixed_x [expr {8 * $column_pitch}]
+set fixed_width [expr {2 * $cf_width + 3.0}]
 array set count {0 0 1 0 2 0 3 0}
 for {set column 0} {$column < 15} {incr column} {
     set bit [lindex $pattern $column]
-    set x [expr {$column * $column_pitch}]
+    set x [expr {$column * $column_pitch + ($column >= 8 ? $fixed_width : 0.0)}]
     box values ${x}um 0um ${x}um 0um
     getcell ophlo_bank_unit child 0 0
     identify XU$bit$count($bit)
@@ -152,48 +167,86 @@ for {set column 0} {$column < 15} {incr column} {
     rect m2 [expr {$x + 1.12}] $ybb [expr {$x + 1.42}] -0.5
     rect via2 [expr {$x + 1.12}] [expr {$ybb + 0.05}] [expr {$x + 1.42}] [expr {$ybb + 0.45}]
 }
-set array_right [expr {14 * $column_pitch + $switch_x + $switch_width}]
+set array_right [expr {14 * $column_pitch + $fixed_width + $switch_x + $switch_width}]
 
 puts "ophlo_bank: fixed capacitor"
 
-# fixed capacitor: TP plate on the left, TN plate on the right
-set cf_size [expr {$fixed_mim + 1.2}]
-set cf1_x [expr {-1.45 - $cf_size}]
-set cf1_y [expr {36.95 - $cf_size}]
-set cf2_x [expr {$array_right + 1.44}]
-set cf2_y 0.95
-place sg13g2::cap_cmim XCF1 $cf1_x $cf1_y w $fixed_mim l $fixed_mim
-place sg13g2::cap_cmim XCF2 $cf2_x $cf2_y w $fixed_mim l $fixed_mim
+# place the fixed capacitor at the centre
+# XCF1 has TP on top and XCF2 has TN on top. Each bottom plate leaves on the side where its own
+# net's strip passes, so the two nets interlock in a Z on both top metals and never cross. The
+# plates lie 30 um wide and 21.7 um tall, so a bottom plate's current crosses the short side.
+set cf1_x [expr {$fixed_x + 1.0}]
+set cf1_y [expr {37.6 - $cf_height}]
+set cf2_x [expr {$cf1_x + $cf_width + 1.0}]
+set cf2_y 0.3
+place sg13g2::cap_cmim XCF1 $cf1_x $cf1_y w $fixed_w l $fixed_l
+place sg13g2::cap_cmim XCF2 $cf2_x $cf2_y w $fixed_w l $fixed_l
+set plate1_left [expr {$cf1_x + 0.8}]
+set plate1_right [expr {$cf1_x + $cf_width - 0.8}]
+set plate1_bottom [expr {$cf1_y + 0.8}]
+set plate2_left [expr {$cf2_x + 0.8}]
+set plate2_right [expr {$cf2_x + $cf_width - 0.8}]
+set plate2_top [expr {$cf2_y + $cf_height - 0.8}]
 
-# reach each bottom plate from the other bus through TopVia1
-foreach {cx pad_y1 pad_y2 tv1_y1 tv1_y2 tv2_y1 tv2_y2 m5_y1 m5_y2} [list \
-        $cf1_x 2.0 7.4 2.6 4.4 4.9 7.4 1.6 $cf1_y \
-        $cf2_x 30.5 35.9 33.5 35.3 30.5 33.0 [expr {$cf2_y + $cf_size}] 36.3] {
-    set cr [expr {$cx + $cf_size}]
-    rect m5 $cx $m5_y1 $cr $m5_y2
-    rect m6 [expr {$cx + 1.0}] $pad_y1 [expr {$cr - 1.0}] $pad_y2
-    rect via5 [expr {$cx + 1.6}] $tv1_y1 [expr {$cr - 1.6}] $tv1_y2
-    rect via6 [expr {$cx + 1.6}] $tv2_y1 [expr {$cr - 1.6}] $tv2_y2
-}
-
-# land the buses on the top plates
-rect via6 [expr {$cf1_x + 1.3}] 28.7 [expr {$cf1_x + $cf_size - 1.3}] 35.3
-rect via6 [expr {$cf2_x + 1.3}] 2.6 [expr {$cf2_x + $cf_size - 1.3}] 9.2
+# take XCF1's bottom plate down to the TN strip, XCF2's up to the TP strip
+# Six rows of TopVia1 sit beside each plate. A taller pad would move their centre away.
+set strip_tn_top [expr {$plate1_bottom - 1.64}]
+set strip_tp_bottom [expr {$plate2_top + 1.64}]
+set pad_height 6.9
+set pad1_bottom [expr {$cf1_y - $pad_height}]
+set pad2_top [expr {$cf2_y + $cf_height + $pad_height}]
+rect m5 $cf1_x $pad1_bottom [expr {$cf1_x + $cf_width}] $cf1_y
+rect via5 [expr {$cf1_x + 0.3}] [expr {$pad1_bottom + 0.1}] [expr {$cf1_x + $cf_width - 0.3}] [expr {$strip_tn_top - 0.42}]
+rect m5 $cf2_x [expr {$cf2_y + $cf_height}] [expr {$cf2_x + $cf_width}] $pad2_top
+rect via5 [expr {$cf2_x + 0.3}] [expr {$strip_tp_bottom + 0.42}] [expr {$cf2_x + $cf_width - 0.3}] [expr {$pad2_top - 0.1}]
 
 puts "ophlo_bank: tank buses"
 
-# TP and TN on TopMetal2 along both MIM rows
-set bus_left $cf1_x
-set bus_right [expr {$cf2_x + $cf_size}]
-rect m7 $bus_left 28.2 $bus_right 35.8
-rect m7 $bus_left 2.1 $bus_right 9.7
+# join the top plates into rows on TopMetal1
+set first_plate [expr {$plate_x + 0.8}]
+set last_plate [expr {14 * $column_pitch + $fixed_width + $plate_right - 0.8}]
+set left_end [expr {7 * $column_pitch + $plate_right - 0.8}]
+set right_start [expr {8 * $column_pitch + $fixed_width + $plate_x + 0.8}]
+set row_tp_bottom [expr {$tp_plate_y + 0.8}]
+set row_tp_top [expr {$tp_plate_y + $plate_size - 0.8}]
+set row_tn_bottom [expr {$tn_plate_y + 0.8}]
+set row_tn_top [expr {$tn_plate_y + $plate_size - 0.8}]
+rect m6 $first_plate $row_tp_bottom [expr {$plate1_left + 1.0}] $row_tp_top
+rect m6 [expr {$plate1_right - 1.0}] $strip_tp_bottom [expr {$right_start + 1.0}] 37.6
+rect m6 $right_start $row_tp_bottom $last_plate $row_tp_top
+rect m6 $first_plate $row_tn_bottom $left_end $row_tn_top
+rect m6 [expr {$left_end - 1.0}] 0.3 [expr {$plate2_left + 1.0}] $strip_tn_top
+rect m6 [expr {$plate2_right - 1.0}] $row_tn_bottom $last_plate $row_tn_top
+
+# cover both halves with TopMetal2, TP over XCF1 and TN over XCF2
+# The halves keep 5 um apart, the spacing of wide lines that run side by side over 50 um.
+set bus_left 0.0
+set bus_right $array_right
+set tp_over_cf1 [expr {$plate1_bottom - 0.5}]
+set tn_under_cf1 [expr {$tp_over_cf1 - 2.0}]
+set tn_over_cf2 [expr {$plate2_top + 0.5}]
+set tp_above_cf2 [expr {$tn_over_cf2 + 2.0}]
+rect m7 $bus_left $tp_above_cf2 $bus_right 37.9
+rect m7 $bus_left 21.6 $plate1_right $tp_above_cf2
+rect m7 $plate1_left $tp_over_cf1 $plate1_right 21.6
+rect m7 [expr {$plate2_right + 2.0}] 21.6 $bus_right $tp_above_cf2
+rect m7 $bus_left -0.3 $bus_right $tn_under_cf1
+rect m7 $bus_left $tn_under_cf1 [expr {$plate1_left - 2.0}] 16.6
+rect m7 $plate2_left $tn_under_cf1 $plate2_right $tn_over_cf2
+rect m7 $plate2_left $tn_under_cf1 $bus_right 16.6
+
+# join both top metals over the fixed plates and strips
+rect via6 [expr {$plate1_left + 0.5}] [expr {$plate1_bottom + 0.5}] [expr {$plate1_right - 0.5}] [expr {$cf1_y + $cf_height - 1.3}]
+rect via6 [expr {$plate2_left + 0.5}] [expr {$cf2_y + 1.3}] [expr {$plate2_right - 0.5}] [expr {$plate2_top - 0.5}]
+rect via6 $cf1_x 0.8 [expr {$cf1_x + $cf_width}] [expr {$tn_under_cf1 - 0.5}]
+rect via6 $cf2_x [expr {$tp_above_cf2 + 0.5}] [expr {$cf2_x + $cf_width}] 37.1
 
 puts "ophlo_bank: bit drivers"
 
 # per bit: inverter b (G -> B) then inverter a (TRIM -> G), each an NMOS and a PMOS in rings
-set driver_x -60.0
-set channel_g_x -44.0
-set channel_b_x -39.0
+set driver_x -32.5
+set channel_g_x -16.5
+set channel_b_x -11.5
 for {set bit 0} {$bit < 4} {incr bit} {
     set y [expr {4.0 + 7.0 * $bit}]
     set yg [lindex $bus_g_y $bit]
@@ -238,8 +291,9 @@ for {set bit 0} {$bit < 4} {incr bit} {
     # inverter a: TRIM in, G out
     set xn [expr {$driver_x + 8.0}]
     set xp [expr {$xn + 3.2}]
-    rect m3 [expr {$xn + 1.125}] [expr {$y - 1.2}] -34.0 [expr {$y - 0.9}]
-    box values -34.3um [expr {$y - 1.05}]um -34.3um [expr {$y - 1.05}]um
+    rect m3 [expr {$xn + 1.125}] [expr {$y - 1.2}] [expr {$driver_x + 26.0}] [expr {$y - 0.9}]
+    set pin_x [expr {$driver_x + 25.7}]
+    box values ${pin_x}um [expr {$y - 1.05}]um ${pin_x}um [expr {$y - 1.05}]um
     label TRIM$bit c m3
     rect m4 [expr {$xn + 0.795}] [expr {$y + 3.4}] [expr {$xg + 0.5}] [expr {$y + 3.7}]
 
@@ -289,10 +343,12 @@ rect m1 [expr {$driver_x + 3.2 + 1.83}] $vct_y [expr {$driver_x + 11.2 + 2.07}] 
 
 puts "ophlo_bank: ports"
 
-# label every port on metal
-box values [expr {($bus_left + $bus_right) / 2.0}]um 32um [expr {($bus_left + $bus_right) / 2.0}]um 32um
+# label every port on metal, the tank's on TopMetal2 between the fixed plates
+# The tank is fed there, next to the fixed capacitor that carries most of its current.
+set pin_x [expr {$cf1_x + $cf_width + 0.5}]
+box values ${pin_x}um 33um ${pin_x}um 33um
 label TP c m7
-box values [expr {($bus_left + $bus_right) / 2.0}]um 6um [expr {($bus_left + $bus_right) / 2.0}]um 6um
+box values ${pin_x}um 4.8um ${pin_x}um 4.8um
 label TN c m7
 box values [expr {$driver_x + 9.0}]um [expr {$vct_y + 0.15}]um [expr {$driver_x + 9.0}]um [expr {$vct_y + 0.15}]um
 label VCT c m1

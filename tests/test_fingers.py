@@ -94,3 +94,41 @@ def test_command_writes_and_refuses_a_missing_file(tmp_path):
     done = subprocess.run([sys.executable, tool, str(tmp_path / "none.spice"), str(out)],
                           capture_output=True, text=True, check=False)
     assert done.returncode != 0
+
+
+# the same cell as a resistance extraction gives it: nets in pieces joined by wire resistors
+EXTRACTED_RC = """* cell, extracted with resistance
+.subckt cell D G G2 S B
+X0 D__a_1t0 G S__a_2t0 B sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X1 S__a_2t1 G__a_3t0 D__a_1t1 B__a_4t0 sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X2 D G2 S B rhigh l=35u w=0.5u
+Rw0 D D__a_1t0 0.1
+Rw1 D__a_1t0 D__a_1t1 0.2
+Rw2 S S__a_2t0 0.1
+Rw3 S__a_2t0 S__a_2t1 0.3
+Rw4 G G__a_3t0 5
+Rw5 B B__a_4t0 1
+Cw0 D__a_1t1 S__a_2t1 0.5f
+Cw1 D__a_1t0 D__a_1t1 0.1f
+Rfloat0 D 0 1e15
+.ends cell
+"""
+
+
+def test_wire_resistors_are_shorted_back_into_nets():
+    text, count, kept = fingers.merge(EXTRACTED_RC)
+    assert (count, kept) == (2, 1)
+    assert not any(line.startswith("Rw") for line in text.splitlines())
+    assert "__" not in text
+    merged = [line for line in devices(text) if "sg13_lv_nmos" in line]
+    assert merged[0].split()[1:5] in (["D", "G", "S", "B"], ["S", "G", "D", "B"])
+    assert merged[0].split()[5] == "sg13_lv_nmos" and params(merged[0])["m"] == "2"
+    assert "X2 D G2 S B rhigh l=35u w=0.5u" in text
+    assert "Cw0 D S 0.5f" in text
+    assert not any(line.startswith("Cw1") for line in text.splitlines())
+    assert "Rfloat0 D 0 1e15" in text
+
+
+def test_wire_resistor_between_two_nets_fails():
+    with pytest.raises(fingers.FingerError):
+        fingers.merge(EXTRACTED_RC.replace("Rw5 B B__a_4t0 1", "Rw5 G B__a_4t0 1"))

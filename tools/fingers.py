@@ -58,6 +58,45 @@ def parse_mos(line):
     return words[0], d, g, s, b, model, params
 
 
+def short_wires(lines):
+    """The lines with a resistance extraction's wire resistors shorted, each net whole again.
+
+    With parasitics = "rc" the extraction splits every net into pieces named NET__piece, joined
+    by resistors named Rw. The whole circuit simulates capacitance only, so each piece takes its
+    net's name back, the resistors go, and capacitors left with both ends on one net go too.
+    A netlist without such resistors comes back unchanged.
+    """
+    if not any(line.startswith("Rw") for line in lines):
+        return lines
+
+    def net(node):
+        return node.split("__", 1)[0]
+
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith(("*", ".")):
+            out.append(line)
+            continue
+        kind = words[0][0].upper()
+        if words[0].startswith("Rw"):
+            if len(words) < 4 or net(words[1]) != net(words[2]):
+                raise FingerError(f"a wire resistor between two nets: {line!r}")
+            continue
+        if kind in "RC" and len(words) >= 4:
+            a, b = net(words[1]), net(words[2])
+            if kind == "C" and a == b:
+                continue
+            out.append(" ".join([words[0], a, b] + words[3:]))
+        elif kind == "X":
+            positional = [w for w in words[1:] if "=" not in w]
+            nodes = [net(w) for w in positional[:-1]] + positional[-1:]
+            out.append(" ".join([words[0]] + nodes + [w for w in words[1:] if "=" in w]))
+        else:
+            out.append(line)
+    return out
+
+
 def merge(text):
     """The netlist text with parallel fingers merged; returns (text, fingers in, devices out).
 
@@ -69,7 +108,7 @@ def merge(text):
     core pair's drain 30 % less capacitance than its extraction. Shorted dummies are dropped.
     """
     out, groups, order, fingers = [], {}, [], 0
-    for line in joined_lines(text):
+    for line in short_wires(joined_lines(text)):
         device = parse_mos(line)
         if device is None:
             if line.lower().startswith(".ends"):
