@@ -27,6 +27,8 @@ layout:
 
 # The drawn cells' netlists for the whole circuit and the blocks' benches: signoff's extraction
 # of each layout with its parallel fingers merged into one kit device with m (tools/fingers.py).
+# The bank's and the core's own configurations extract wire resistance too; fingers.py shorts
+# those wire resistors, so the whole circuit's netlists stay capacitance-only.
 netlists: layout
 	@set -e; for c in $(LAYOUT_CELLS); do \
 	  signoff extract signoff/$$c.toml $$c > build/layout/$$c.extract.log 2>&1 \
