@@ -28,8 +28,10 @@ Cwire clk 0 20f
 .option method=gear reltol=1e-4
 .save v(clk) v(en)
 .control
-* the self-biased inverters settle within ~20 ns at ss_cold; the stop time avoids an edge
-tran 2p 60.2n 0 4p
+* the self-biased inverters settle within ~20 ns at ss_cold
+* The stop time lies off the 2 ps grid of the time steps: a stop on it can leave a last step of
+* one rounding error, which ngspice refuses as too small.
+tran 2p 60.201n 0 4p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -84,9 +84,4 @@ XPEB VB EN VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1
 * ~35 ps edges into a buf_4 and 20 fF at ss_cold
 XNO CLK VA VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XPO CLK VA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-
-* estimated wire loads
-* pair drains to the coupling capacitors, ~20 um of Metal2
-Cw_da DA VSS 2f
-Cw_db DB VSS 2f
 .ends ophlo_buf

@@ -137,6 +137,21 @@ sine through 50 ohm, CLK loaded by a buf_4 and 20 fF).
   over the three corners (budget 0.6 fF per node).
 - **Load drop near the 0.35 V limit** (0.33 V nominal, 0.354 V in mismatch with a 3.2 um rppd).
   Fix: 3.0 um: 0.29-0.31 V nominal, at most 0.335 V over the samples.
+- **Drawn, Z coupled to its complement.** The first drawing ran ZA and ZB on neighbouring
+  tracks over 13 um (3.0 fF between them) and gave 45.8 % at ss_cold against 50.4 % on the
+  schematic (bufduty, no mismatch). Fix: no track next to Y or Z over its length, the latch next
+  to the axis, VSS and VDD over the rows instead of in the band: Z 6.6-6.8 fF and Y 7.3 fF of
+  wiring (from 9.4-9.9 and 7.7), 50.7, 51.1 and 50.2 % at tt, ss_cold and ff_hot.
+- **Drawn, the duty spread under mismatch widens at ss_cold.** With the drawn buffer (extracted,
+  30 samples a corner, scratch copy of `signoff/ophlo_buf.toml` with `samples = 30`): 49.7-52.6 %
+  at tt and 49.2-51.5 % at ff_hot, but 44.1-63.7 % at ss_cold with 3 samples above 60 %, against
+  48.5-52.0 % on the schematic. Cause: the wiring on Y and Z cuts stage 1's and stage 2's swing
+  at 1.2 GHz (Y 0.28-0.84 V, Z not to the rails), so the latch holds part of a cycle. Scaling the
+  extracted Y and Z wiring by 0.7 brought the five worst samples of an earlier drawing within
+  50-56 %. Not fixed in the layout: the sizes are the designers'.
+- **The 60 um rhigh is drawn as four 15 um segments in series.** One bar would set the block's
+  height, and Magic extracts the kit's snake geometry with a shorted terminal and a negative width.
+  LVS merges the segments into the schematic's one 60 um device.
 
 ## Layout (core, tail, bank)
 
@@ -338,6 +353,11 @@ CI's figures are in the README.
   time. Fix: the wrdata reader keeps the later of two rows at the same time (ophlo.wave), and
   the bench's stop time (60.2 ns) no longer lands on an edge of the drive, where 9 of 30 samples
   had stopped with 'timestep too small' at 60 ns.
+- **'Timestep too small' at the stop time on the drawn buffer.** With the extracted buffer at tt
+  the bufduty bench stopped at exactly 60.2 ns. Cause: in quiet stretches the steps sit on a 2 ps
+  grid, and a stop time on that grid can leave a last step of one rounding error: 3 of 8 stop
+  times on the 4 ps grid failed, none of 16 off the 2 ps grid. Fix: stop at 60.201 ns; the
+  whole circuit's 90 mismatch runs gave the same 48.5-52.0 % as before.
 
 - **Swing over 100 % of VDD.** The first osc measure took each cycle's maximum minus its minimum:
   107.9 % at tt (a designer's osc run of 300 ns, first-cut regulator), from ringing of CLK above
