@@ -61,18 +61,16 @@ def printed(log, name):
 
 
 def tank_deck(tb, vdd, code):
-    """The tank's blocks (core, bank, tail, buffer) on a held VCT, driven differentially about
-    it: .ac C-V and conductance at each bias, DC sweeps of the core's current, each again at
-    VCT and VDD 10 mV either side. The whole circuit beside them gives VCT's DC value."""
+    """A second macro (core, bank, tail, buffer and their straps) on a held VCT, driven
+    differentially about it: .ac C-V and conductance at each bias, DC sweeps of the core's
+    current, each again at VCT and VDD 10 mV either side. The whole circuit beside it gives
+    VCT's DC value; the second macro's regulator only meets the held VCT."""
     lines = [tb.deck_head(f"OPHLO model bench: tank C-V and core sweeps at code {code}",
                           vdd, code),
              "* the tank's blocks on their own bias, VCT held",
              "Iib2 vdd ibias2 50u",
              "Rib2 vdd ibias2 10meg",
-             "xcore tp tn tail 0 ophlo_core",
-             "xbank tp tn trim0 trim1 trim2 trim3 vct 0 ophlo_bank",
-             "xtail ibias2 en tail nb vdd 0 ophlo_tail",
-             "xbuf tp tn en nb clk2 vdd 0 ophlo_buf",
+             "xtank vdd 0 en vref ibias2 trim0 trim1 trim2 trim3 clk2 tp tn vct ophlo_macro",
              "Cwire2 clk2 0 20f",
              "Vvct vct 0 dc 0.9",
              "",

@@ -99,13 +99,55 @@ def device_totals(names, values):
     return totals, spectrum, values[:, columns["inoise_spectrum"]]
 
 
-def block(device):
-    """The OPHLO block that a device sits in ('bench' outside X1); the blocks but the coil sit
-    one level down, in the macro."""
+# the core's nets in the macro: a device on these alone belongs to the pair
+CORE_NETS = {"tp", "tn", "tail", "vss"}
+
+
+def macro_blocks(path):
+    """The block of each instance of the extracted macro in a netlist (instance name, case
+    folded, to block), from the nets that it touches: a net of block B is named xB_... after
+    the block's instance; a device on the core's nets alone is the core's; any other is the
+    macro's own."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            text = handle.read()
+    except OSError as err:
+        raise NoiseError(f"cannot read {path}: {err}") from err
+    body = None
+    for chunk in text.lower().split(".subckt ")[1:]:
+        if chunk.split(None, 1)[0] == "ophlo_macro":
+            body = chunk.split("\n.ends", 1)[0]
+    if body is None:
+        raise NoiseError(f"no subcircuit ophlo_macro in {path}")
+    blocks = {}
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith(("*", "+", "c")):
+            continue
+        nets = [w for w in words[1:] if "=" not in w][:-1]
+        found = [n.split("_", 1)[0][1:] for n in nets
+                 if n.startswith("x") and n.split("_", 1)[0][1:] in BLOCKS]
+        if found:
+            blocks[words[0]] = found[0]
+        elif nets and set(nets) <= CORE_NETS:
+            blocks[words[0]] = "core"
+        else:
+            blocks[words[0]] = "macro"
+    return blocks
+
+
+def block(device, macro=None):
+    """The OPHLO block that a device sits in ('bench' outside X1). The blocks but the coil sit
+    one level down, in the macro: by name in its schematic, by `macro_blocks` in its
+    extraction."""
     parts = device.split(".")
-    if len(parts) >= 4 and parts[1] == "x1" and parts[2] == "xmacro" and parts[3].startswith("x"):
-        return parts[3][1:]
-    if len(parts) >= 3 and parts[1] == "x1" and parts[2].startswith("x") and parts[2] != "xmacro":
+    if len(parts) >= 4 and parts[1] == "x1" and parts[2] == "xmacro":
+        if parts[3][1:] in BLOCKS:
+            return parts[3][1:]
+        if macro and parts[3] in macro:
+            return macro[parts[3]]
+        return "macro"
+    if len(parts) >= 3 and parts[1] == "x1" and parts[2].startswith("x"):
         return parts[2][1:]
     return "bench"
 
@@ -123,18 +165,19 @@ def check_generators(names, values):
         raise NoiseError(f"negative noise from {', '.join(negative[:5])}")
 
 
-def check_resistors(totals):
+def check_resistors(totals, macro=None):
     """Every resistor in X1 must make noise, and the coil's, the bank's and the buffer's must
     be there to be checked. Returns the number of resistors checked."""
-    resistors = {d: v for d, v in totals.items() if block(d) != "bench" and is_resistor(d)}
+    resistors = {d: v for d, v in totals.items()
+                 if block(d, macro) != "bench" and is_resistor(d)}
     silent = sorted(d for d, v in resistors.items() if not np.all(v > 0))
     if silent:
         raise NoiseError(f"resistors without noise: {', '.join(silent[:5])}")
-    coil = [d for d in resistors if block(d) == "coil"]
+    coil = [d for d in resistors if block(d, macro) == "coil"]
     if len(coil) != 2:
         raise NoiseError(f"{len(coil)} coil resistors in the noise list, not 2")
     for name, words in (("bank", "bank"), ("buf", "buffer")):
-        if not any(block(d) == name and d.endswith(".nr1") for d in resistors):
+        if not any(block(d, macro) == name and d.endswith(".nr1") for d in resistors):
             raise NoiseError(f"no kit resistor of the {words} in the noise list")
     return len(resistors)
 
@@ -189,7 +232,8 @@ def main():
     freqs, names, values = read_raw(os.path.join(run_dir, "noise.raw"))
     check_generators(names, values)
     totals, spectrum, inoise = device_totals(names, values)
-    checked = check_resistors(totals)
+    macro = macro_blocks(os.path.join(run_dir, "cells.spice"))
+    checked = check_resistors(totals, macro)
     if not freqs[0] <= fout <= freqs[-1]:
         raise NoiseError(f"carrier {fout:g} Hz outside the noise sweep {freqs[0]:g}-{freqs[-1]:g}")
     if not np.all(inoise > 0):
@@ -208,7 +252,7 @@ def main():
         handle.write(f"# share of the tank's noise at {freqs[near] * 1e-6:.1f} MHz "
                      "(.noise at the DC point, for the Leeson estimate)\n")
         for device in ranked:
-            handle.write(f"{shares[device]:10.5f} %  {block(device):6s} {device}\n")
+            handle.write(f"{shares[device]:10.5f} %  {block(device, macro):6s} {device}\n")
 
     print("noise: Leeson estimate from .noise at the DC point, the tank's Q and the amplitude")
     print(f"noise: {checked} resistors in X1 make noise; no generator is negative")
@@ -222,8 +266,8 @@ def main():
     print(f"amp_mv = {amp * 1e3:.3f}")
     print(f"fout_mhz = {fout * 1e-6:.4f}")
     print(f"f_tank_mhz = {f_tank * 1e-6:.4f}")
-    for name in BLOCKS:
-        share = sum(s for d, s in shares.items() if block(d) == name)
+    for name in BLOCKS + ("macro",):
+        share = sum(s for d, s in shares.items() if block(d, macro) == name)
         print(f"share_{name}_pct = {share:.4f}")
 
 

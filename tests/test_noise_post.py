@@ -98,10 +98,28 @@ def write_raw(path, cols=None, plotname="Noise Spectral Density Curves - (V^2 or
         handle.write("\n".join(lines) + "\n")
 
 
-def write_all(tmp_path, **raw):
+# the macro as its schematic names it, and as an extraction names it (numbered devices, nets
+# after the blocks' instances)
+SCHEMATIC_MACRO = """.subckt ophlo_macro VDD VSS EN VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 CLK TP TN CT
+xcore TP TN TAIL VSS ophlo_core
+xbank TP TN TRIM0 TRIM1 TRIM2 TRIM3 CT VSS ophlo_bank
+.ends ophlo_macro
+"""
+EXTRACTED_MACRO = """.subckt ophlo_macro VDD VSS EN VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 CLK TP TN CT
+X0 TP TN TAIL VSS sg13_lv_nmos w=96u l=0.13u m=1
+X72 xbank_xu00_a xbank_b0 VSS rhigh l=35u w=0.5u
+X117 VDD xbuf_db VSS rppd l=3u w=0.5u
+X9 net_1_2 CT VDD VDD sg13_lv_pmos w=1u l=0.13u
+C1 TP VSS 1f
+.ends ophlo_macro
+"""
+
+
+def write_all(tmp_path, macro=SCHEMATIC_MACRO, **raw):
     write_wave(tmp_path / "noise_wave.txt")
     write_tank(tmp_path / "noise_tank.txt")
     write_raw(tmp_path / "noise.raw", **raw)
+    (tmp_path / "cells.spice").write_text("* cells\n" + macro)
 
 
 def run(tmp_path, temp=TEMP):
@@ -153,7 +171,7 @@ def test_factor_of_two_in_amplitude_and_noise(tmp_path):
 
 
 def test_missing_files_fail(tmp_path):
-    for name in ("noise_wave.txt", "noise_tank.txt", "noise.raw"):
+    for name in ("noise_wave.txt", "noise_tank.txt", "noise.raw", "cells.spice"):
         write_all(tmp_path)
         (tmp_path / name).unlink()
         assert failed(run(tmp_path)), name
@@ -252,4 +270,30 @@ def test_carrier_outside_noise_sweep_fails(tmp_path):
 def test_tank_without_resonance_fails(tmp_path):
     write_all(tmp_path)
     write_tank(tmp_path / "noise_tank.txt", f_tank=1.5e9)
+    assert failed(run(tmp_path))
+
+
+def test_extracted_macro_by_its_nets(tmp_path):
+    print("post script on an extracted macro: blocks from the nets its numbered devices touch")
+    shares = {"n.x1.xmacro.x0.nsg13_lv_nmos": 0.60, "r.x1.xcoil.r1": 0.15, "r.x1.xcoil.r2": 0.15,
+              "n.x1.xmacro.x72.nr1": 0.05, "n.x1.xmacro.x117.nr1": 0.04,
+              "n.x1.xmacro.x9.nsg13_lv_pmos": 0.01}
+    generators = {"n.x1.xmacro.x0.nsg13_lv_nmos": {"idid": 1.0},
+                  "r.x1.xcoil.r1": {"thermal": 1.0}, "r.x1.xcoil.r2": {"thermal": 1.0},
+                  "n.x1.xmacro.x72.nr1": {"body thermal noise": 1.0},
+                  "n.x1.xmacro.x117.nr1": {"body thermal noise": 1.0},
+                  "n.x1.xmacro.x9.nsg13_lv_pmos": {"idid": 1.0}}
+    write_all(tmp_path, macro=EXTRACTED_MACRO,
+              cols=raw_columns(shares=shares, generators=generators))
+    res = run(tmp_path)
+    assert res.returncode == 0, res.stderr
+    fig = figures(res.stdout)
+    assert abs(fig["share_core_pct"] - 60.0) < 1e-3
+    assert abs(fig["share_bank_pct"] - 5.0) < 1e-3
+    assert abs(fig["share_buf_pct"] - 4.0) < 1e-3
+    assert abs(fig["share_macro_pct"] - 1.0) < 1e-3
+
+
+def test_macro_missing_from_netlist_fails(tmp_path):
+    write_all(tmp_path, macro=".subckt other a b\nR1 a b 1k\n.ends other\n")
     assert failed(run(tmp_path))
