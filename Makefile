@@ -7,7 +7,7 @@ PYTHON ?= python3
 MODEL_OSDI := build/model/ophlo_osc.osdi
 
 .PHONY: all sim test check signoff model spurcheck window headroom halfstep pushsplit layout \
-	netlists pictures crossings coil tank tempdrift datasheet clean
+	netlists pictures crossings coil tank tempdrift datasheet tankrc macrosim clean
 
 all: test
 
@@ -123,6 +123,27 @@ spurcheck: netlists model
 	signoff sim signoff/ophlo.toml model --corner $(CORNER) --out build/spurcheck/$(CORNER)/model
 	signoff sim signoff/ophlo.toml ripple --corner $(CORNER) --out build/spurcheck/$(CORNER)/ripple
 	$(PYTHON) tools/spurcheck.py build/spurcheck/$(CORNER) $(CORNER)
+
+# The osc bench at every corner and the trim bench at tt with the bank's and the core's wire
+# resistance extracted (their own configurations' netlists, fingers unmerged), against the same
+# runs on the whole circuit's capacitance-only netlists, outside CI (recorded in doc/notes.md).
+tankrc: netlists
+	@mkdir -p build/tank_c build/tank_rc
+	@set -e; for c in ophlo_bank ophlo_core; do \
+	  cp build/layout/$$c.ext.spice build/tank_c/$$c.spice; \
+	  signoff extract signoff/$$c.toml $$c > build/tank_rc/$$c.log 2>&1; \
+	  cp build/extracted/$$c.spice build/tank_rc/$$c.spice; \
+	done
+	@set -e; for t in c rc; do \
+	  signoff sim outside/tank.toml osc --corner tt,ss_cold,ff_hot -j 3 -D tank=$$t --out build/tankrc/$${t}_osc; \
+	  signoff sim outside/tank.toml trim --corner tt -D tank=$$t --out build/tankrc/$${t}_trim; \
+	done
+
+# The whole circuit on the macro's own extraction at every corner: osc, trim, psrr and ripple,
+# outside CI (recorded in doc/notes.md).
+macrosim: netlists
+	signoff sim outside/macro.toml osc trim psrr ripple --corner tt,ss_cold,ff_hot -j 3 \
+	  --out build/macrosim
 
 # Each block's shortest bench at the corners' crossings, outside CI, into doc/crossings.md.
 crossings: netlists

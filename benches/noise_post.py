@@ -107,7 +107,8 @@ def macro_blocks(path):
     """The block of each instance of the extracted macro in a netlist (instance name, case
     folded, to block), from the nets that it touches: a net of block B is named xB_... after
     the block's instance; a device on the core's nets alone is the core's; any other is the
-    macro's own."""
+    macro's own. Empty where the netlist has no macro: the decks then take the macro's
+    schematic, whose instances are named after their blocks."""
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
             text = handle.read()
@@ -117,9 +118,9 @@ def macro_blocks(path):
     for chunk in text.lower().split(".subckt ")[1:]:
         if chunk.split(None, 1)[0] == "ophlo_macro":
             body = chunk.split("\n.ends", 1)[0]
-    if body is None:
-        raise NoiseError(f"no subcircuit ophlo_macro in {path}")
     blocks = {}
+    if body is None:
+        return blocks
     for line in body.splitlines()[1:]:
         words = line.split()
         if not words or words[0].startswith(("*", "+", "c")):

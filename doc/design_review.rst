@@ -2,8 +2,9 @@ OPHLO review table
 ==================
 
 Every finding of the reviews of OPHLO in one table: design review 1 (D1-D17, the plan), the
-second plan review (P1, P2), design review 2 (R1-R10, the first circuit) and the review of
-amendment A1 (A1-1 to A1-3). Severity S marks a serious finding, which needs a test or a run of
+second plan review (P1, P2), design review 2 (R1-R10, the first circuit), the review of
+amendment A1 (A1-1 to A1-3), review 3 (R11-R17, the specification as built) and the review of
+amendment A2 (A2-1 to A2-5). Severity S marks a serious finding, which needs a test or a run of
 the project. "CI" means the whole ``signoff run`` of each configuration in signoff/ in the CI run
 that the README's results table names; its figures are in that table. Other runs are named where
 they are cited.
@@ -264,3 +265,95 @@ they are cited.
      - Mirror branches at 0.28-0.38 of I(M1); regulator <= 1.0 mA.
      - supply_current at tt; the regulator's current in the window table.
      - Regulator 0.76-0.80 mA (doc/window.md); supply current met in CI.
+   * - R11
+     - Capacitance-only extraction hid the bank's series resistance: unit Q 27.1-35.6 with wire
+       resistance against the row's 50.
+     - S
+     - The bank redrawn (fixed capacitor at the centre, seven-row via bands, TopMetal1 rows
+       under wide TopMetal2 halves) and its switch widened to 72.8 um; the bank's and the core's
+       own configurations extract with resistance (``parasitics = "rc"``), the whole circuit's
+       netlists stay capacitance-only (doc/notes.md, "Capacitor bank").
+     - unit_q (bank configuration) and core_gm_ratio (core configuration) at every corner with
+       resistance extracted, in CI; ``make tankrc`` (outside/tank.toml): the osc bench at every corner
+       and the trim bench at tt with the resistance-extracted bank and core.
+     - Met in CI (figures in the README). The tank's resistance in the whole circuit is recorded
+       in doc/notes.md, "The tank's wire resistance in the whole circuit".
+   * - R12
+     - ``make sim CORNER=ss_cold`` failed on a fresh clone: nothing had built the netlists it
+       reads.
+     - S
+     - ``make sim`` builds the drawn cells' netlists first; the README's use opens with the
+       commands that set up and run everything from a fresh clone.
+     - The README's commands run from a fresh clone with an empty HOME before the closing CI run
+       (named in the README).
+     - ``make sim CORNER=ss_cold`` ran on a fresh clone (README, "Using the IP").
+   * - R13
+     - A TRIM change while running empties the tank.
+     - S
+     - Answered by the accuracy work of amendment A2 (trim steps while running), not built yet.
+     - Listed in signoff/pending.
+     - Open.
+   * - R14
+     - The trim range has no margin for a real coil (L 3 % high, self-capacitance).
+     - S
+     - Answered by the accuracy work of amendment A2 (range for a real coil), not built yet.
+     - Listed in signoff/pending.
+     - Open.
+   * - R15
+     - The tail's headroom at the process crossings and at the ends of VREF's and IBIAS's
+       tolerances was unknown, and neither tolerance was stated.
+     - S
+     - VREF 0.45 V +-5 % and IBIAS 50 uA +-20 % stated in the datasheet; the osc bench measures
+       the tail device's saturation margin over the settled cycle (a replica of the tail device
+       driven from NB and TAIL); sf (1.14 V, 85 C) and fs (1.32 V, -40 C) joined ``make
+       crossings`` and ``make headroom`` (crossings/corners.toml).
+     - Own rows tail_headroom, startup_time, startup_amplitude and tail_headroom at both ends of
+       each tolerance (``*_vref_tolerance``, ``*_ibias_tolerance``) at every corner, in CI;
+       ``make crossings`` and ``make headroom`` outside CI.
+     - Met in CI at every corner; the least tail margin is at ff_hot (README). The crossings'
+       figures are in doc/crossings.md and doc/headroom.md where those runs were made (README,
+       "Outside CI").
+   * - R16
+     - CLK is neither glitch-free nor qualified.
+     - S
+     - Answered by the clock-control work of amendment A2 (ophlo_ctl), not built yet.
+     - Listed in signoff/pending.
+     - Open.
+   * - R17
+     - The model's spur lies 10.5 dB under the transistors' at ss_cold.
+     - S
+     - Answered by the accuracy work of amendment A2 (the model's amplitude path), not built yet.
+     - Listed in signoff/pending.
+     - Open.
+   * - A2-1
+     - A 4-bit fine bank cannot meet both of its rows.
+     - S
+     - Answered by the accuracy work (5 fine bits), not built yet.
+     - Listed in signoff/pending.
+     - Open.
+   * - A2-2
+     - The analog blocks were to be disabled before the clock gate could close.
+     - S
+     - Answered by the clock-control work (EN reaches only ophlo_ctl), not built yet.
+     - Listed in signoff/pending.
+     - Open.
+   * - A2-3
+     - The drift is bowed, so a linear compensation cannot reach 1000 ppm.
+     - S
+     - Answered by the accuracy work (drift split first, then compensation), not built yet.
+     - Listed in signoff/pending.
+     - Open.
+   * - A2-4
+     - Transistor-level logic would slow every whole-circuit transient with no CI budget.
+     - S
+     - Answered by the clock-control work (one transient timed first), not built yet. The macro's
+       own cost was measured the same way before it joined the whole circuit (doc/notes.md,
+       "Macro").
+     - Listed in signoff/pending.
+     - Open.
+   * - A2-5
+     - The clock control would be timed at the wrong frequency and pulse width.
+     - S
+     - Answered by the clock-control and accuracy work, not built yet.
+     - Listed in signoff/pending.
+     - Open.

@@ -307,3 +307,43 @@ def test_a_coil_that_cannot_be_read_fails(case):
 
 def test_the_committed_coil_carries_its_coefficient():
     assert "carries" in datasheet.coil_text()
+
+
+# the macro's LEF abstract
+
+def test_lef_size_and_pins_with_their_edges():
+    print("reading tests/cases/datasheet/macro.lef")
+    size, pins = datasheet.read_lef(os.path.join(CASE, "macro.lef"))
+    assert size == (500.0, 200.0)
+    assert [pin["name"] for pin in pins] == ["VDD", "TP", "VREF"]
+    # a pin's first port rectangle and layer, not a later one
+    assert pins[0]["layer"] == "Metal4"
+    assert pins[0]["rect"] == (349.5, 0.0, 350.5, 7.55)
+    assert [datasheet.pin_edge(pin["rect"], size) for pin in pins] == ["bottom", "right", "left"]
+    table = datasheet.pins_markdown(size, pins)
+    assert "| TP | TopMetal2 | right | 480.00 | 141.10 | 500.00 | 152.40 |" in table
+
+
+def test_a_pin_inside_the_macro_fails():
+    with pytest.raises(datasheet.DatasheetError, match="on no edge"):
+        datasheet.pin_edge((10.0, 10.0, 20.0, 20.0), (500.0, 200.0))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("SIZE 500.000 BY 200.000 ;", "", "no SIZE"),
+    ("RECT 0.000 52.150 33.500 52.650 ;", "RECT 0.000 52.150 x 52.650 ;", "unreadable"),
+    ("      LAYER Metal3 ;\n        RECT 0.000 52.150 33.500 52.650 ;\n", "", "no layer"),
+    ("  END VREF\n", "", "unreadable"),
+])
+def test_a_garbled_lef_fails(tmp_path, old, new, message):
+    text = open(os.path.join(CASE, "macro.lef"), encoding="ascii").read()
+    assert old in text
+    path = tmp_path / "macro.lef"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_lef(str(path))
+
+
+def test_a_missing_lef_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_lef(str(tmp_path / "none.lef"))

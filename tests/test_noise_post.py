@@ -115,7 +115,7 @@ C1 TP VSS 1f
 """
 
 
-def write_all(tmp_path, macro=SCHEMATIC_MACRO, **raw):
+def write_all(tmp_path, macro="", **raw):
     write_wave(tmp_path / "noise_wave.txt")
     write_tank(tmp_path / "noise_tank.txt")
     write_raw(tmp_path / "noise.raw", **raw)
@@ -294,6 +294,21 @@ def test_extracted_macro_by_its_nets(tmp_path):
     assert abs(fig["share_macro_pct"] - 1.0) < 1e-3
 
 
-def test_macro_missing_from_netlist_fails(tmp_path):
-    write_all(tmp_path, macro=".subckt other a b\nR1 a b 1k\n.ends other\n")
-    assert failed(run(tmp_path))
+def test_schematic_macro_in_the_netlist_keeps_the_names(tmp_path):
+    # the schematic's instances are named after their blocks, whatever the netlist holds
+    write_all(tmp_path, macro=SCHEMATIC_MACRO)
+    res = run(tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert abs(figures(res.stdout)["share_core_pct"] - 60.0) < 1e-3
+
+
+def test_extracted_names_without_their_netlist_fail(tmp_path):
+    # numbered devices with no macro to place them: no bank resistor is found, so it fails
+    shares = {"n.x1.xmacro.x0.nsg13_lv_nmos": 0.70, "r.x1.xcoil.r1": 0.10, "r.x1.xcoil.r2": 0.10,
+              "n.x1.xmacro.x72.nr1": 0.05, "n.x1.xmacro.x117.nr1": 0.05}
+    generators = {name: {"thermal": 1.0} for name in shares}
+    write_all(tmp_path, macro=".subckt other a b\nR1 a b 1k\n.ends other\n",
+              cols=raw_columns(shares=shares, generators=generators))
+    res = run(tmp_path)
+    assert failed(res)
+    assert "no kit resistor of the bank" in res.stderr

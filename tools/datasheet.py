@@ -22,9 +22,12 @@ from ophlo import measure, wave  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # the configurations whose rows the datasheet reports, the whole circuit's first
-CONFIGS = (("ophlo", "signoff/ophlo.toml"), ("ophlo_core", "signoff/ophlo_core.toml"),
-           ("ophlo_bank", "signoff/ophlo_bank.toml"), ("ophlo_tail", "signoff/ophlo_tail.toml"))
-LAYOUT_CELLS = ("ophlo_core", "ophlo_bank", "ophlo_tail")
+CONFIGS = (("ophlo", "signoff/ophlo.toml"), ("ophlo_macro", "signoff/ophlo_macro.toml"),
+           ("ophlo_fvf", "signoff/ophlo_fvf.toml"), ("ophlo_core", "signoff/ophlo_core.toml"),
+           ("ophlo_bank", "signoff/ophlo_bank.toml"), ("ophlo_tail", "signoff/ophlo_tail.toml"),
+           ("ophlo_buf", "signoff/ophlo_buf.toml"))
+LAYOUT_CELLS = ("ophlo_macro", "ophlo_fvf", "ophlo_core", "ophlo_bank", "ophlo_tail",
+                "ophlo_buf")
 
 # map the locked rows to the specification's items
 SPEC_ITEMS = {
@@ -197,6 +200,62 @@ def read_pending(path):
         else:
             rows[(fields[0], ":".join(fields[1:]))] = reason
     return rows, parts
+
+
+def read_lef(path):
+    """Size (width, height in um) and pins of a macro's LEF abstract: each pin's layer and its
+    first rectangle (x1, y1, x2, y2 in um), in the order of the file."""
+    words = read_text(path, "the macro's LEF").replace(";", " ; ").split()
+    size = None
+    pins = []
+    k = 0
+    try:
+        while k < len(words):
+            word = words[k]
+            if word == "SIZE":
+                size = (float(words[k + 1]), float(words[k + 3]))
+                if words[k + 2] != "BY":
+                    raise DatasheetError(f"{path}: SIZE without BY")
+            elif word == "PIN":
+                name, layer, rect = words[k + 1], None, None
+                k += 2
+                while not (words[k] == "END" and words[k + 1] == name):
+                    if words[k] == "LAYER" and layer is None:
+                        layer = words[k + 1]
+                    elif words[k] == "RECT" and rect is None:
+                        rect = tuple(float(w) for w in words[k + 1:k + 5])
+                    k += 1
+                if layer is None or rect is None:
+                    raise DatasheetError(f"{path}: pin {name} has no layer or rectangle")
+                pins.append({"name": name, "layer": layer, "rect": rect})
+            k += 1
+    except (IndexError, ValueError) as err:
+        raise DatasheetError(f"{path}: unreadable LEF ({err})") from err
+    if size is None or not pins:
+        raise DatasheetError(f"{path}: no SIZE or no PIN")
+    return size, pins
+
+
+def pin_edge(rect, size):
+    """The macro edge that a pin's rectangle touches: left, right, bottom or top."""
+    x1, y1, x2, y2 = rect
+    width, height = size
+    edges = [name for name, touches in (("left", x1 <= 0), ("right", x2 >= width),
+                                        ("bottom", y1 <= 0), ("top", y2 >= height)) if touches]
+    if not edges:
+        raise DatasheetError(f"a pin at {rect} lies inside the macro, on no edge")
+    return edges[0]
+
+
+def pins_markdown(size, pins):
+    """The macro's pins as a table: layer, edge and the rectangle on the edge."""
+    lines = ["| pin | layer | edge | x1 (um) | y1 (um) | x2 (um) | y2 (um) |",
+             "|---|---|---|---|---|---|---|"]
+    for pin in pins:
+        x1, y1, x2, y2 = pin["rect"]
+        lines.append(f"| {pin['name']} | {pin['layer']} | {pin_edge(pin['rect'], size)} "
+                     f"| {x1:.2f} | {y1:.2f} | {x2:.2f} | {y2:.2f} |")
+    return "\n".join(lines)
 
 
 def status_of(text, what="a status"):
@@ -754,9 +813,10 @@ def document(context):
         "",
         f"Every figure in this datasheet comes from the {run} (signoff's verdict on it: "
         f"SIGNOFF {c['verdict']}) or from the runs that `{c['command']}` makes, named beside "
-        "each one. In that run the blocks " + extracted + " were simulated from their "
-        "extracted layouts and the regulator, the buffer and the coil from their netlists. The "
-        "sign-off table marks such a mixed netlist as \"on the schematic\".",
+        "each one. In that run the cells " + extracted + " were simulated from their "
+        "extracted layouts (the whole circuit as the drawn macro, the benches of one block as "
+        "that block) and the coil from its netlist. The sign-off table marks a netlist with "
+        "any part not drawn, here the coil, as \"on the schematic\".",
         "",
         "## Pins",
         "",
@@ -898,8 +958,17 @@ def document(context):
         "",
         "## Layout",
         "",
-        "The core, the bank and the tail are drawn with the kit's generators. The regulator, "
-        "the buffer and the coil are not drawn.",
+        f"OPHLO is one drawn macro, ophlo_macro, {c['lef'][0][0]:g} um by {c['lef'][0][1]:g} um "
+        f"({c['lef'][0][0] * c['lef'][0][1] * 1e-6:.3f} mm2). Its five blocks are drawn with "
+        "the kit's generators and placed and strapped by one script: VDD and VSS as rings on "
+        "Metal5, VCT as a star from the regulator's pass to CT and to the bank's drivers, TP "
+        "and TN as mirrored TopMetal1 and TopMetal2 straps from the core past the bank. The "
+        "coil is not part of the macro: you place it beside the right edge and land its ends "
+        "on TP and TN and its centre tap on CT, all on TopMetal2. `make layout` writes the "
+        "macro's GDS and its LEF abstract (build/layout/ophlo_macro.gds and .lef). Pins, from "
+        "the LEF (the origin is the macro's lower left corner):",
+        "",
+        pins_markdown(*c["lef"]),
         "",
         *[f"![{cell} layout](layout_{cell}.png)" for cell in LAYOUT_CELLS],
         "",
@@ -920,7 +989,8 @@ def document(context):
         "waveforms, doc/crossings.md and signoff/pending, and reruns copies of the run's psrr "
         "decks for the rejection curves. You give the run's folder as SIGNOFF_RUN (by default "
         "build/signoff/ophlo). The drawn blocks' runs are read from the folders beside it "
-        "(ophlo_core, ophlo_bank, ophlo_tail). The figures come from these runs:",
+        "(ophlo_macro, ophlo_fvf, ophlo_core, ophlo_bank, ophlo_tail, ophlo_buf), and the "
+        "macro's pins from build/layout/ophlo_macro.lef. The figures come from these runs:",
         "",
         "| figure | from |",
         "|---|---|",
@@ -1152,6 +1222,7 @@ def gather(args):
     for corner in CORNERS:
         psrr_inputs(run_dir, corner)
     context["extracted"] = blocks_extracted(run_dir)
+    context["lef"] = read_lef(args.lef)
 
     # runs of the make target
     context["source"] = runs_source(args.runs_source)
@@ -1234,6 +1305,8 @@ def main(argv=None):
     parser.add_argument("--halfstep", default=None,
                         help="the folder of `make halfstep CORNER=tt`")
     parser.add_argument("--crossings", default=os.path.join(ROOT, "doc", "crossings.md"))
+    parser.add_argument("--lef", default=os.path.join(ROOT, "build", "layout", "ophlo_macro.lef"),
+                        help="the macro's LEF abstract (make layout)")
     parser.add_argument("--figures", default=os.path.join(ROOT, "doc"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "datasheet"))

@@ -10,16 +10,21 @@ differential-to-CMOS buffer on the raw rail gives the clock CLK.
 ## Block diagram
 
 ```
- VDD (raw) ---+-------------------------------------+--------------------------------+
-              |                                     |                                |
- VREF 0.45 -->[ ophlo_fvf  M1 -> MD => MN -> MPD => ]|                        [ ophlo_buf ]--> CLK
- EN --------->[  MPO -> XD = XG -> pass, Cc to VDD  ]-- VCT --> coil CT     pair, AC-coupled,
-              | NB      (sink and MN cascoded)        TP --- ophlo_coil --- TN  self-biased inverters
- IBIAS ------>[ ophlo_tail ]--NB--> fvf sink, buf tail  |  2 x 2.88 nH  |
- EN --------->[ ref diode, EN switch, mirror ]          +-[ ophlo_bank ]-+ <-- TRIM[3:0]
-              | TAIL                                    |                |
-              +--------------------[ ophlo_core ]-------+----------------+
-                                    cross-coupled NMOS
+ VDD VSS (rings)
+ +-------------------------------------- ophlo_macro (drawn) ----------------------------------+
+ |                                                                                             |
+ | VREF -->[ ophlo_fvf  M1 -> MD => MN -> MPD => MPO -> XD = XG -> pass ]-- VCT ----------+----|--> CT
+ | EN ---->[           sink and MN cascoded, Cc to VDD                   ]               |    |
+ |          ^ NB                                                                         |    |
+ | IBIAS ->[ ophlo_tail: ref diode, EN switch, 48:1 mirror ]--NB--> fvf sink, buf tail   |    |
+ | EN ---->[                                               ]--TAIL--+                    |    |
+ |                                                                  |                    |    |
+ |                               TP <------------------------[ ophlo_core ]--------------|----|--> TP
+ | TRIM[3:0] -->[ ophlo_bank, drivers on VCT ]-------------------- TP, TN ---------------|----|--> TN
+ |                               TN <------------------------[ ophlo_buf  ]--> CLK ------|----|--> CLK
+ +-------------------------------------------------------------------------------------------+
+                                                      TP ---[ ophlo_coil 2 x 2.88 nH ]--- TN
+                                                                      | CT
 ```
 
 The regulator is the current-mirror FVF: M1 (gate on VREF, source and n-well on VCT) drains into
@@ -30,13 +35,14 @@ are split only by the loop bench, which places Tian's probe between them.
 
 | block | file | job | drawn |
 |---|---|---|---|
-| ophlo_fvf | cells/ophlo_fvf.spice | current-mirror FVF: VCT ~ 0.9 V, regulator 0.76-0.80 mA, Cc 2.7 pF to VDD, 1.35 pF on VREF | no (schematic) |
+| ophlo_fvf | cells/ophlo_fvf.spice | current-mirror FVF: VCT ~ 0.9 V, regulator 0.76-0.81 mA, Cc 2.7 pF to VDD, 1.35 pF on VREF | layout/ophlo_fvf.tcl |
 | ophlo_core | cells/ophlo_core.spice | cross-coupled sg13_lv NMOS pair, 96 um/0.13 um each | layout/ophlo_core.tcl |
-| ophlo_bank | cells/ophlo_bank.spice | fixed MIM and 15 MIM-switch-MIM units (8-4-2-1), drivers on VCT | layout/ophlo_bank.tcl |
+| ophlo_bank | cells/ophlo_bank.spice | fixed MIM at the centre and 15 MIM-switch-MIM units (8-4-2-1), drivers on VCT | layout/ophlo_bank.tcl |
 | ophlo_tail | cells/ophlo_tail.spice | reference diode on IBIAS, EN switch, 48:1 tail mirror, NB bus | layout/ophlo_tail.tcl |
-| ophlo_buf | cells/ophlo_buf.spice | NMOS pair, AC-coupled self-biased inverters (off with EN), latch, CLK gated by EN | no (schematic) |
-| ophlo_coil | cells/ophlo_coil.spice | lumped coil: two 2.88 nH halves with their loss (Q = 10 at 1.2 GHz) | outside the core |
-| ophlo | cells/ophlo.spice | top level | |
+| ophlo_buf | cells/ophlo_buf.spice | NMOS pair, AC-coupled self-biased inverters (off with EN), latch, CLK gated by EN | layout/ophlo_buf.tcl |
+| ophlo_macro | cells/ophlo_macro.spice | every block but the coil, placed and strapped, with the coil's ports TP, TN and CT | layout/ophlo_macro.tcl |
+| ophlo_coil | cells/ophlo_coil.spice | lumped coil: two 2.88 nH halves with their loss (Q = 10 at 1.2 GHz) | outside the macro |
+| ophlo | cells/ophlo.spice | top level: the macro and the coil | |
 
 ## Status
 
@@ -138,12 +144,27 @@ Outside CI:
 
 ## Using the IP
 
+From a fresh clone, with ngspice 45, Magic, KLayout, netgen, OpenVAF, the `signoff` command and
+the ihp-sg13g2 kit under `$PDK_ROOT` on your machine, these commands set up and run everything:
+
+```
+python3 -m pip install -r requirements.txt   # numpy, pytest, matplotlib, Pillow
+make sim CORNER=ss_cold                      # draws and extracts the blocks and the macro, then the osc bench
+make test                                    # the project's own tests
+make check                                   # the tests, then signoff run on every configuration (CI's command)
+```
+
+`make sim` prints the osc bench's figures and where its run folder is; `make check` ends with
+each configuration's verdict. The macro's GDS and LEF abstract are in build/layout/ after
+`make layout` (the macro is 552 um by 184 um; its pins are in doc/datasheet.md, "Layout").
+
 | pin | direction | level | use |
 |---|---|---|---|
 | VDD | supply | 1.14-1.32 V | the digital rail; OPHLO draws about 3.7 mA running |
 | VSS | supply | 0 V | |
-| VREF | input | 0.45 V | reference for the regulator, from a source of at most 1 kohm |
-| IBIAS | input | 50 uA into the pin | bias current; the reference diode holds it even while disabled |
+| VREF | input | 0.45 V +-5 % | reference for the regulator, from a source of at most 1 kohm |
+| IBIAS | input | 50 uA +-20 % into the pin | bias current; the reference diode holds it even while disabled |
+| TP, TN, CT | coil | TopMetal2 at the macro's right edge | the coil's ends and its centre tap; the coil itself is outside the macro |
 | EN | input | logic at VDD | high runs the oscillator; low parks it (CLK low, under 1 uA at typical besides IBIAS) |
 | TRIM0..TRIM3 | input | logic at VDD | static frequency trim, TRIM3 the MSB; a higher code gives a higher frequency, 1.1-1.2 % a step |
 | CLK | output | CMOS at VDD | the clock, specified into a sg13g2_buf_4 and 20 fF of wire |
@@ -211,12 +232,13 @@ Required: `signoff`, the project's sign-off command. Its last line is the verdic
 |---|---|
 | `make check` | the project's tests, then `signoff run` on each configuration in `signoff/`; the test command that CI (`.ci/run`) calls |
 | `make test` | the project's own tests (measurements, the finger merge, the loop bench's wiring, Tian's probe on a known loop) |
-| `make layout` | draws the core, bank and tail with Magic from the kit's generators into `build/layout/`, and extracts them (C only) |
-| `make netlists` | signoff's extraction of each drawn block with its parallel fingers merged, for the whole circuit's benches |
-| `make sim CORNER=ss_cold` | the whole oscillator from enable at one corner (osc bench) |
+| `make layout` | draws the five blocks with Magic from the kit's generators, then places and straps them into the macro, with its LEF, into `build/layout/` |
+| `make netlists` | signoff's extraction of each drawn cell with its parallel fingers merged (wire resistors shorted), for the whole circuit's benches |
+| `make sim CORNER=ss_cold` | builds the netlists, then the whole oscillator from enable at one corner (osc bench) |
 | `make window` | the regulator's operating window at 1.14, 1.2 and 1.32 V, into `doc/window.md` |
-| `make headroom` | the tail's and the pair's headroom over one cycle, the tank's loss against VCT and the ripple bench at ss 85 C, into `doc/headroom.md` (not in CI) |
-| `make crossings` | each block's shortest bench at the corners' crossings, into `doc/crossings.md` (not in CI) |
+| `make headroom` | the tail's and the pair's headroom over one cycle (with the sf and fs crossings), the tank's loss against VCT and the ripple bench at ss 85 C, into `doc/headroom.md` (not in CI) |
+| `make crossings` | each block's shortest bench at the corners' crossings, the process crossings sf and fs included, into `doc/crossings.md` (not in CI) |
+| `make tankrc` | the osc bench at every corner and the trim bench at tt with the bank's and the core's wire resistance, against capacitance only (not in CI) |
 | `make pictures` | the layout pictures in `doc/` |
 | `make halfstep CORNER=tt` | the trim bench with its time step halved |
 | `make model` | compiles the Verilog-A model with OpenVAF |
@@ -227,11 +249,14 @@ Required: `signoff`, the project's sign-off command. Its last line is the verdic
 | `make tempdrift` | the whole oscillator from -40 to 85 C at the code trimmed at 27 C, at three corners (not in CI) |
 | `make datasheet RUN="..."` | runs tempdrift and halfstep, then writes `doc/datasheet.md` and its curves from the sign-off run in `SIGNOFF_RUN` (default `build/signoff/ophlo`), naming it as `RUN` says (not in CI) |
 
-Configurations: `signoff/ophlo.toml` (kind models: the whole circuit and every row of the
-specification, with the project's own rows), and `signoff/ophlo_core.toml`,
-`signoff/ophlo_bank.toml`, `signoff/ophlo_tail.toml` (kind analog: DRC, LVS and extraction of
-each drawn block, with one row on it). Benches are in `benches/`, measurement code in `ophlo/`
-and `tools/`, tests in `tests/`.
+Configurations: `signoff/ophlo.toml` (kind models: the whole circuit on the macro's extraction
+and every row of the specification, with the project's own rows), `signoff/ophlo_macro.toml`
+(kind analog: DRC, LVS, extraction and the LEF of the macro, its own row and fault 5), and
+`signoff/ophlo_fvf.toml`, `ophlo_core.toml`, `ophlo_bank.toml`, `ophlo_tail.toml`,
+`ophlo_buf.toml` (kind analog: DRC, LVS and extraction of each drawn block, with one row on it;
+the bank and the core with wire resistance). `crossings/` and `outside/` hold configurations for runs
+outside CI. Benches are in `benches/`, measurement code in `ophlo/` and `tools/`, tests in
+`tests/`.
 
 Documents: `doc/datasheet.md` (the datasheet, with its curves `doc/datasheet_*.png`),
 `doc/design_review.rst` (the review table), `doc/notes.md` (design failures, their causes and

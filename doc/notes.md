@@ -37,6 +37,19 @@ one corner with `signoff sim` while designing (not part of CI).
 The regulator is now the current-mirror FVF of amendment A1. The entries under "First circuit"
 below are the plain FVF's, kept for their causes.
 
+- **MN's three 5 um fingers could not be interdigitated with dummies** while drawing the regulator
+  (MD:MN, 8:3). Fix: MD and MN drawn as 2.5 um fingers (ng 16 and 6, widths unchanged), placed
+  AABAABAABAA about the centre; whole-circuit DC rejection at ss_cold and 1.14 V moved from
+  48.70 to 48.52 dB on the schematic.
+- **Faults 1 and 2 no longer reached the simulated netlist** once the whole circuit took the
+  regulator from its extraction: a patch of the schematic alone changed nothing that was
+  simulated. Fix: each patch makes the same slip in the layout script (M1's well ties strapped
+  to VDD; Cc's bottom plates strapped to the substrate ring), LVS of the patched copy passes,
+  and the fault entries rebuild the netlists. With the extracted regulator at ss_cold and
+  1.14 V (psrr bench on a scratch configuration): fault 1 gives 17.1 dB at DC and 16.7 dB at
+  10 MHz, fault 2 19.6 dB at 10 MHz, against 48.5 and 31.8 dB clean. Fault 2 misses its row by
+  0.4 dB only, and passes at 1.32 V.
+
 - **Mirror ratio wrong by a factor of two.** MN had one finger against MD's eight, so I(M1) was
   1.16 mA, VCT 0.963 V and the regulator drew 1.46 mA (window bench, tt, 1.2 V). Cause: fingers
   not counted against MD's. Fix: 3:8.
@@ -101,6 +114,33 @@ below are the plain FVF's, kept for their causes.
 - **The widest step is at wcs, not bcs as the plan says.** ss_cold 1.278 %, ff_hot 1.216 %
   (bank block bench). Cause: the core, buffer and wire capacitance do not scale with the MIM
   corner. No fix needed: under 1.5 % everywhere.
+
+- **Unit Q 27.1 at ss_cold with wire resistance extracted** (design review 3, R11: `parasitics =
+  "rc"` on the bank's configuration, bank_unit bench, 27.1-35.6 over the three corners against
+  54.4-78.0 with capacitance only). Cause, from a split of the all-on bank's real impedance over
+  its resistors at ss_cold (0.490 ohm): half was wiring, and 40 % of it was the 345 um by 7.6 um
+  TopMetal2 buses, because the fixed capacitor (62 % of the all-on current) sat at both ends
+  while the pins were in the middle; the units' single-row via stacks and straps added about
+  3.4 ohm a unit against the switch's ~27 ohm. Shorting the tank wires alone in a copy of the
+  netlist gave 48.2. Fix: the fixed capacitor at the centre as two 30 x 21.7 um plates in a Z of
+  both top metals, unit top plates joined into TopMetal1 rows under 16 um TopMetal2 halves,
+  seven-row via bands (189 cuts a level), pins on TopMetal2 between the fixed plates.
+- **The redraw alone left unit Q at 45.1 at ss_cold.** Cause: the 22 ohm switch alone sets Q near
+  54 with capacitance only. Fix: switch 72.8 um (15.2 ohm at tt), unit MIMs 10.9 um to hold the
+  LSB, fixed plates resized for code 8: unit_q 71.3 / 59.2 / 80.7 (tt / ss_cold / ff_hot) with
+  resistance, LSB 63.5 fF at tt, code-8 capacitance within 0.2 % of before (bank_unit bench).
+- **Tank pins on TopMetal1 gave unit Q 39.5 against 44.2 on TopMetal2** (an intermediate drawing).
+  Cause: the resistance extraction takes a TopMetal1 label through the Vmim-covered plate
+  badly. Fix: pins on TopMetal2.
+- **Four fixed half-plates sharing one pad read worse (44.3).** Cause: the pad's vias sat far
+  from each plate and the block grew by 64 um. Fix: two plates kept.
+- **The bench's reference MIMs stayed at 10.5 um** after the units grew, so unit_q read 7.8 %
+  low. Fix: the reference pair at the unit's own size.
+- **Resistance in the bank's configuration made the whole circuit's netlist resistive** (3046
+  resistors, 406 fingers left unmerged, `make netlists`). Fix: tools/fingers.py shorts the
+  extracted wire resistors (Rw) back into their nets before it merges fingers; against a true
+  capacitance-only extraction the code-8 capacitance agrees within 0.4 fF and the LSB within
+  0.05 fF.
 
 ## Buffer (ophlo_buf)
 
