@@ -48,14 +48,14 @@ XNEN ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XPEN ENB EN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 * stage 2
-* same P/N as stage 1; half its width keeps stage 1's load small
-XN2A ZA YA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XP2A ZA YA VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XN2B ZB YB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XP2B ZB YB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+* same P/N and width as stage 1, to pull Z's ~8 fF of wiring to the rails past the latch
+XN2A ZA YA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XP2A ZA YA VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XN2B ZB YB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XP2B ZB YB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 
 * weak latch
-* ~1/10 of stage 2's drive: aligns the edges without holding the latch
+* ~1/20 of stage 2's drive: aligns the edges without holding the latch
 XNLA ZB ZA VSS VSS sg13_lv_nmos w=0.2u l=0.26u ng=1
 XPLA ZB ZA VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
 XNLB ZA ZB VSS VSS sg13_lv_nmos w=0.2u l=0.26u ng=1

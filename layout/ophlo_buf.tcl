@@ -228,8 +228,8 @@ foreach side {-1 1} t {A B} o {B A} {
     mos_group $side p sg13_lv_pmos 3.0 0.13 1 4.335 [list W$t VDD] [list Z$t]
 
     # stage 2
-    mos_group $side n sg13_lv_nmos 1.0 0.13 1 5.865 [list Z$t VSS] [list Y$t]
-    mos_group $side p sg13_lv_pmos 1.5 0.13 1 5.865 [list Z$t VDD] [list Y$t]
+    mos_group $side n sg13_lv_nmos 2.0 0.13 1 5.865 [list Z$t VSS] [list Y$t]
+    mos_group $side p sg13_lv_pmos 3.0 0.13 1 5.865 [list Z$t VDD] [list Y$t]
 
     # gate with EN, the inner finger from W
     mos_group $side n sg13_lv_nmos 4.0 0.13 2 7.65 [list V$t - VSS] [list W$t EN]
