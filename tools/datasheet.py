@@ -813,10 +813,11 @@ def document(context):
         "",
         f"Every figure in this datasheet comes from the {run} (signoff's verdict on it: "
         f"SIGNOFF {c['verdict']}) or from the runs that `{c['command']}` makes, named beside "
-        "each one. In that run the cells " + extracted + " were simulated from their "
-        "extracted layouts (the whole circuit as the drawn macro, the benches of one block as "
-        "that block) and the coil from its netlist. The sign-off table marks a netlist with "
-        "any part not drawn, here the coil, as \"on the schematic\".",
+        "each one. In that run the blocks " + extracted + " were simulated from their "
+        "extracted layouts, the macro's straps between them from its schematic and the coil "
+        "from its netlist. The sign-off table marks such a netlist as \"on the schematic\". "
+        "The macro's own extraction is signed off in its own configuration (below, and in "
+        "Layout).",
         "",
         "## Pins",
         "",

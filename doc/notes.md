@@ -188,7 +188,15 @@ sine through 50 ohm, CLK loaded by a buf_4 and 20 fF).
   48.5-52.0 % on the schematic. Cause: the wiring on Y and Z cuts stage 1's and stage 2's swing
   at 1.2 GHz (Y 0.28-0.84 V, Z not to the rails), so the latch holds part of a cycle. Scaling the
   extracted Y and Z wiring by 0.7 brought the five worst samples of an earlier drawing within
-  50-56 %. Not fixed in the layout: the sizes are the designers'.
+  50-56 %. The whole circuit's row buffer_duty_mismatch then read 39.2 % at ss_cold (sample 23,
+  signoff run of commit c5a1647). Fix: stage 2 at stage 1's 2/3 um, so Z reaches the rails at
+  ss_cold (0 to 1.13 V against 0.02 to 1.07 V): 49.4-51.5, 47.3-56.0 and 48.9-50.9 % at tt,
+  ss_cold and ff_hot (`signoff sim signoff/ophlo.toml bufduty --samples 30` on the extracted
+  buffer). Split runs at ss_cold with mismatch in one group at a time put what remains on stage 1
+  (sigma 1.54 %) and stage 2 (1.62 %). A latch at minimum width or at L = 0.5 um changed nothing,
+  stage 2 at three times no better, and stage 1 at 1.25 times narrowed the worst samples to
+  48.6-53.3 % but drew 830 uA at ff_hot, over the 0.8 mA budget. The buffer now draws 569 / 478 /
+  776 uA (tt / ss_cold / ff_hot, bufduty circuit), 24 uA under its budget at ff_hot.
 - **The 60 um rhigh is drawn as four 15 um segments in series.** One bar would set the block's
   height, and Magic extracts the kit's snake geometry with a shorted terminal and a negative width.
   LVS merges the segments into the schematic's one 60 um device.
@@ -250,6 +258,73 @@ the block's configuration, or `signoff run --only drc,lvs` on it.
   on the schematics). Cause: the core's extracted wiring (42.6 fF from each tank node to TAIL,
   12.2 fF to VSS) is several times its old estimate of 4 fF. Not re-centred: the trim range
   (1104.8-1289.2 MHz at tt) covers every corner, and the trim bench chooses the code.
+
+## Macro (ophlo_macro)
+
+The macro's script reads the five blocks' GDS read-only, places them and draws the straps; each
+entry names the run that showed it (`make layout` and its Magic log, or `signoff run
+signoff/ophlo_macro.toml --only drc,lvs`, about 15 s).
+
+- **Two blocks' generated device cells share a name.** Magic warned that sg13_lv_nmos_YE6RLS
+  already existed when it read the buffer after the core. Cause: the generators name a device
+  cell after its parameters. The two copies are the same (equal size and shapes, a scratch
+  KLayout comparison), so Magic keeping the first is harmless; no fix.
+- **TopVia1 enclosure (TV1.d, 116 errors) on the core's tank pads.** Cause: the TopMetal1 plates
+  began at the Metal3 bus's edge while the via area began 0.2 um inside it; Magic cuts a via
+  area into cuts but does not widen the metal round it. Fix: the plates reach 0.3 um past the
+  buses, and every TopVia area lies at least 0.5 um inside both metals.
+- **TopMetal1 spacing (TM1.b) beside the regulator.** The VCT strap ran 1.6 um from the
+  regulator's MIM plates. Fix: moved 2 um away.
+- **LVS: the buffer's n-well apart from VDD, NB unmatched.** Cause: the buffer was redrawn while
+  the macro was written, and the script's table of its pins still had the old lines. Fix: the
+  table follows the buffer (its pins in the buffer's own coordinates at the top of the script).
+- **The whole circuit's transients on signoff's own extraction of the macro took about 9 min a
+  corner** (osc bench in the macro's configuration, 550 s for the three corners side by side),
+  against about 60 s before. Cause: 839 fingers as separate PSP instances and every wiring
+  capacitor. Fix: `make netlists` merges the macro's fingers too (96 devices, 1205 capacitors):
+  about 100 s an osc run (five runs of the osc bench at tt in 1 min 45 s on five cores). The
+  macro's own row uses the psrr bench (.ac), so its configuration runs in about 30 s.
+- **A listed macro hides its blocks from the locked rows.** With ophlo_macro in
+  signoff/ophlo.toml's cells, the first whole run (commit c5a1647) simulated every bench on
+  the macro's extraction, but every row whose cell is the regulator, the bank or the buffer
+  failed as "bench psrr holds only sg13g2_buf_4, ophlo_macro" (psrr_dc, psrr_10mhz and the
+  project's psrr rows, bank_step, spur_transistors, idd_disabled), and faults 1 and 2 then caught
+  nothing. Cause: a bench holds the listed cells it instantiates, and the macro's extraction is
+  flat. Not fixed in signoff (a tool row in signoff/pending): the whole circuit is judged with
+  each block from its own extraction and the macro's straps from its schematic, and the macro's
+  extraction by its own configuration and `make macrosim`.
+- **Command benches would have simulated the macro's schematic.** The trim, model, pushsplit and
+  tempdrift decks include $SIGNOFF_NETLIST and then the fixture, which includes
+  cells/ophlo_macro.spice; ngspice keeps the first of two definitions of a subcircuit and
+  ignores the second with a warning (a scratch deck). So a bench that lists the macro in its
+  cells simulates the extraction; outside/macro.toml does that for the trim bench.
+- **The noise bench's shares lost their blocks on the macro's extraction.** The extraction
+  numbers its devices (X72), so the post script found "no kit resistor of the bank in the noise
+  list" (noise bench at tt, commit 986333d). Fix: the post script reads the macro from the run's
+  netlist, when it is there, and gives each device the block whose instance names its nets
+  (xbank_b0), the core for devices on TP, TN, TAIL and VSS alone, and the macro for the rest.
+- **The whole circuit on the macro's extraction against the blocks alone.** The first whole run
+  with the macro listed (commit c5a1647, bank redrawn, the buffer before its stage 2 was
+  widened) against the CI run of commit 6373a3e (core, bank and tail extracted, regulator and
+  buffer from their schematics), tt / ss_cold / ff_hot:
+
+  | row | CI of 6373a3e | macro, run of c5a1647 |
+  |---|---|---|
+  | clock_typical (MHz) | 1199.1 | 1195.7 |
+  | clock_duty (%) | 50.6 / 51.5 / 50.0 | 52.3 / 53.4 / 50.7 |
+  | clock_swing (% of VDD) | 94.6 / 94.0 / 95.2 | 92.8 / 91.9 / 93.8 |
+  | startup_time (ns) | 63.3 / 86.1 / 43.5 | 65.6 / 91.8 / 44.3 |
+  | startup_amplitude (mV) | 635 / 794 / 556 | 640 / 804 / 559 |
+  | supply_current (mA) | 3.67 | 3.74 |
+  | freq_trim (%) | 0.04 / 0.48 / 0.46 | 0.24 / 0.35 / 0.04 |
+  | pushing (ppm) | 47.6 / 137.4 / 33.8 | 56.3 / 151.4 / 30.7 |
+  | phase_margin (deg) | 67.0 / 74.0 / 63.6 | 65.6 / 73.4 / 61.9 |
+  | spur, model (dBc) | -69.9 / -66.1 / -73.3 | -62.9 / -67.6 / -69.8 |
+  | model_agreement (%) | 0.031 / 0.201 / 0.114 | 0.045 / 0.288 / 0.102 |
+  | phase_noise, Leeson (dBc/Hz) | -126.1 / -130.0 / -123.4 | -126.2 / -130.1 / -123.5 |
+
+  The macro's straps lower code 8 by 0.28 % at tt; the drawn buffer's wiring costs 2 % of
+  swing and adds 1-2 % of duty; the tail's headroom (own row) is 82.7 / 136.9 / 25.4 mV.
 
 ## Spur from VDD ripple (whole circuit)
 
