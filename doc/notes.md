@@ -326,6 +326,30 @@ signoff/ophlo_macro.toml --only drc,lvs`, about 15 s).
   The macro's straps lower code 8 by 0.28 % at tt; the drawn buffer's wiring costs 2 % of
   swing and adds 1-2 % of duty; the tail's headroom (own row) is 82.7 / 136.9 / 25.4 mV.
 
+## The tank's wire resistance in the whole circuit
+
+`make tankrc` (outside/tank.toml, commit 2096510, the buffer before its stage 2 was widened)
+runs the whole circuit twice with every block from its own extraction: once with the bank's and
+the core's netlists from their own configurations, wire resistance included and fingers
+unmerged, and once with the capacitance-only netlists that CI simulates. Figures are C / RC:
+
+| corner | amplitude (mV) | CLK (MHz) | t90 (ns) | tail margin (mV) |
+|---|---|---|---|---|
+| tt | 635.6 / 629.2 | 1197.9 / 1197.6 | 65.57 / 65.57 | 78.9 / 77.5 |
+| ff_hot | 557.0 / 552.0 | 1249.2 / 1248.9 | 43.44 / 43.44 | 23.0 / 21.7 |
+
+- The redrawn tank's resistance costs about 1 % of amplitude and lowers the frequency by about
+  250 ppm; the start-up time does not move. Before the redraw, review 3 measured 6-7 % of
+  amplitude (599 against 635 mV at tt).
+- The core's gm ratio with its wire resistance (core configuration, `parasitics = "rc"`) is
+  1.75 / 1.97 / 1.61 (tt / ss_cold / ff_hot) against 1.74 / 1.96 / 1.60 with capacitance only.
+- **The osc bench at ss_cold did not run on the resistance-extracted tank**: the transient's
+  operating point failed ("timestep too small"). Not pursued.
+- **The trim bench at tt did not finish on it**: its first transient (code 9) passed the trim
+  bench's 600 s limit for one ngspice run. With capacitance only the bench chose code 8 at
+  0.055 % and 35.7 ppm of pushing; the 250 ppm shift above would move that error by about
+  0.025 %, far inside the 1 % of freq_trim.
+
 ## Spur from VDD ripple (whole circuit)
 
 Runs named "ripple bench" are benches/ripple.sp (20 mV at 10 MHz in series with VDD, code 8,
