@@ -310,9 +310,11 @@ they are cited.
      - Own rows tail_headroom, startup_time, startup_amplitude and tail_headroom at both ends of
        each tolerance (``*_vref_tolerance``, ``*_ibias_tolerance``) at every corner, in CI;
        ``make crossings`` and ``make headroom`` outside CI.
-     - Met in CI at every corner; the least tail margin is at ff_hot (README). The crossings'
-       figures are in doc/crossings.md and doc/headroom.md where those runs were made (README,
-       "Outside CI").
+     - Met in CI at every corner; the least margin is 1.8 mV at ff_hot with IBIAS 20 % high.
+       Open at the crossings (``make crossings`` and ``make headroom`` on commit fcdc447): the
+       tail leaves saturation by 21 mV at sf 85 C (39 mV at the tolerances' ends) and by up to
+       1.6 mV at ss 85 C with VREF low or IBIAS high, while start-up and amplitude hold; listed
+       in signoff/pending (doc/notes.md, "Tail headroom at the process crossings").
    * - R16
      - CLK is neither glitch-free nor qualified.
      - S

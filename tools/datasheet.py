@@ -827,13 +827,15 @@ def document(context):
         " while running |",
         "| VSS | supply | 0 V | ground |",
         "| EN | input | CMOS at VDD | high runs the oscillator, low parks it with CLK low |",
-        "| VREF | input | 0.45 V | the regulator's reference (a gate, no DC current) |",
-        "| IBIAS | input | 50 uA into the pin | bias current, taken by a diode that stays on "
-        "while disabled |",
+        "| VREF | input | 0.45 V +-5 % | the regulator's reference (a gate, no DC current) |",
+        "| IBIAS | input | 50 uA +-20 % into the pin | bias current, taken by a diode that stays "
+        "on while disabled |",
         "| TRIM0..TRIM3 | input | CMOS at VDD | static trim code with TRIM3 as the MSB (a "
         "higher code gives a higher frequency) |",
         "| CLK | output | CMOS at VDD | the clock, specified into a sg13g2_buf_4 and 20 fF of "
         "wire |",
+        "| TP, TN, CT | coil | TopMetal2 | the coil's two ends and its centre tap (CT is the "
+        "regulated centre tap VCT); the coil itself is outside the macro |",
         "",
         "## Operating conditions",
         "",
@@ -853,9 +855,9 @@ def document(context):
         "",
         "Start-up time, amplitude and the tail's saturation margin are held at both ends of each "
         "input tolerance, at every corner, by the rows startup_time_vref_tolerance, "
-        "startup_amplitude_vref_tolerance, tail_headroom_vref_tolerance and their IBIAS "
-        "twins (in Results). IBIAS sets the tail current, so the amplitude and the supply "
-        "current follow it (about 20 % each way).",
+        "startup_amplitude_vref_tolerance and tail_headroom_vref_tolerance, and by the three "
+        "rows that end in _ibias_tolerance (in Results). IBIAS sets the tail current, so the "
+        "amplitude and the supply current follow it (about 20 % each way).",
         "",
         "The corners of every result are these:",
         "",

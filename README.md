@@ -46,81 +46,105 @@ are split only by the loop bench, which places Tian's probe between them.
 
 ## Status
 
-Every block is transistors; the core, the bank and the tail are drawn and extracted, and the
-whole circuit simulates them from their extracted layouts (parallel fingers merged by
-`make netlists`), the regulator, the buffer and the coil from their netlists. Sign-off of the
-whole circuit, every row of the OPHLO specification with the project's own rows and the model's
-two rows: **SIGNOFF PASS**. The three drawn blocks: **SIGNOFF PASS** each (DRC with the kit's
-whole KLayout deck, LVS, extraction and their own rows). One item stays open in
-`signoff/pending`, which CI prints: the plan's budget of 3x critical gm for the pair, where the
-drawn pair reaches 1.74x at tt; the core's own row, 1.5x at every corner, is met (1.60x at
-ff_hot, 1.65x at the ss 85 C crossing). The attempts are in doc/attempts.md. The datasheet is doc/datasheet.md.
+OPHLO is one drawn macro, ophlo_macro (552 um by 184 um), that an integrator places as it is and
+lands the coil on. Its five blocks are drawn with the kit's generators, each signed off in its
+own configuration (DRC with the kit's whole KLayout deck, LVS, extraction and one row on that
+block; the bank and the core with their wire resistance extracted), and the macro is signed off
+in its configuration (DRC, LVS, extraction, its LEF abstract, the regulator's rejection on its
+own extraction and fault 5). The whole circuit, every row of the OPHLO specification with the
+project's own rows and the model's two rows, is signed off with every block simulated from its
+own extraction and the macro's straps from its schematic. The macro cannot be listed there:
+signoff then holds each bench to the macro alone, and the locked rows about the regulator, the
+bank and the buffer could not be judged (a tool row in `signoff/pending`). The whole circuit on
+the macro's own extraction is run by `make macrosim` and recorded in doc/notes.md ("Macro").
+
+`signoff/pending`, which CI prints, also holds the plan's budget of 3x critical gm for the pair
+(1.75x at tt; the core's own row, 1.5x at every corner, is met; attempts in doc/attempts.md) and
+the tail's headroom at the sf crossing (below, "Outside CI") and the parts of amendment A2
+that are not built yet (fine trim, trim steps while running, the coil's range, temperature
+compensation, the model's amplitude path, clock control). The datasheet is doc/datasheet.md.
+
+![ophlo_macro layout](doc/layout_ophlo_macro.png)
 
 ## Results
 
-All figures in this table are from one run: `.ci/run` on a clean clone of commit 916b310
-(2026-12-25, 764 s on 8 cores, empty HOME), `signoff run` of each configuration in `signoff/`.
-A local `make check` of commit e1408bd, the same circuit, gave the same figure for every row.
-The commits after 916b310 change documents, the datasheet generator, the tempdrift bench, and
-the model bench's coil reader and core fit, with no change to the circuit. `.ci/run` on a fresh
-clone of commit 6373a3e (2026-12-25, 885 s, empty HOME) gave the same figure in every cell of
-this table; the commits after 6373a3e change this README only.
-Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C).
-VREF through 1 kohm in every bench. Where a row is judged at both supply ends, the two figures
-are given as 1.14 V / 1.32 V.
+All figures in this table are from one run: `.ci/run` on a clean clone of commit fcdc447
+(2026-12-26, exit 0, `make check` 1412 s on 8 cores, empty HOME, ../shared beside the clone),
+`signoff run` of each configuration in `signoff/`. Every configuration ended SIGNOFF PASS. The
+commits after fcdc447 change documents (this README, doc/, the datasheet and its curves made from
+that run), the list in signoff/pending and the wording of two sentences and the pin table in
+the datasheet generator (tools/datasheet.py), with no change to a circuit, layout, bench or
+configuration. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
+(ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged at both ends
+of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V, VREF 0.4275 /
+0.4725 V, IBIAS 40 / 60 uA).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| clock_typical: CLK at code 8 | 1140-1260 MHz | 1199.1 | - | - |
-| clock_duty | 40-60 % | 50.6 | 51.5 | 50.0 |
-| clock_swing | >= 90 % of VDD | 94.6 | 94.0 | 95.2 |
-| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 63.3 | 86.1 | 43.5 |
-| startup_amplitude (R5): differential peak | >= 250 mV | 635 | 794 | 556 |
-| supply_current (R6), buffer and bias included | <= 5 mA | 3.67 | - | - |
-| freq_trim (R1): error at the chosen code | <= 1 % | 0.04 (code 8) | 0.48 (code 12) | 0.46 (code 3) |
-| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 47.6 | 137.4 | 33.8 |
-| pushing_goal (S2, stretch) | <= 200 ppm | 47.6 | 137.4 | 33.8 |
-| bank_step: largest step, 30 mismatch samples a corner | <= 2 % | 1.15-1.24 over the 90 runs, worst at ss_cold | | |
-| psrr_dc (R3) | >= 30 dB | 55.1 | 48.7 | 52.4 |
-| psrr_dc_supply_ends (own) | >= 30 dB | 59.4 / 54.5 | 48.7 / 64.1 | 50.5 / 52.4 |
-| psrr_dc_mismatch (own), 30 samples, both supply ends | >= 30 dB | 46.9 worst of the 180 runs (ss_cold, 1.14 V) | | |
-| psrr_10mhz (R3) | >= 20 dB | 37.9 | 31.8 | 39.8 |
-| psrr_10mhz_supply_ends (own) | >= 20 dB | 36.3 / 39.5 | 31.8 / 39.1 | 38.1 / 39.8 |
-| psrr_10mhz_vref_range (own), VREF at 1 ohm / 1 kohm | >= 20 dB | 38.0 / 37.9 | 31.8 / 31.8 | 39.8 / 39.8 |
-| phase_margin (R4) | >= 50 deg | 67.0 | 74.0 | 63.6 |
-| phase_margin_supply_ends (own) | >= 50 deg | 68.5 / 65.6 | 74.0 / 68.6 | 65.0 / 63.6 |
-| phase_margin_vref_range (own), VREF at 1 ohm / 1 kohm | >= 50 deg | 70.0 / 67.0 | 78.4 / 74.0 | 66.4 / 63.6 |
-| buffer_duty_mismatch (own), 30 samples | 40-60 % | 48.5-52.0 over the 90 runs | | |
-| buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.24 | 0.27 | 0.26 |
+| clock_typical: CLK at code 8 | 1140-1260 MHz | 1197.9 | - | - |
+| clock_duty | 40-60 % | 51.8 | 54.7 | 50.3 |
+| clock_swing | >= 90 % of VDD | 93.3 | 92.5 | 94.2 |
+| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 65.6 | 91.8 | 43.4 |
+| startup_amplitude (R5): differential peak | >= 250 mV | 636 | 796 | 557 |
+| supply_current (R6), buffer and bias included | <= 5 mA | 3.75 | - | - |
+| freq_trim (R1): error at the chosen code | <= 1 % | 0.055 | 0.57 | 0.26 |
+| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 36.3 | 100.7 | 22.2 |
+| pushing_goal (S2, stretch) | <= 200 ppm | 36.3 | 100.7 | 22.2 |
+| bank_step: largest step, 30 mismatch samples a corner | <= 2 % | 1.16-1.27 over the 90 runs | | |
+| psrr_dc (R3) | >= 30 dB | 55.1 | 48.5 | 52.2 |
+| psrr_dc_supply_ends (own) | >= 30 dB | 59.4 / 54.4 | 48.5 / 63.9 | 50.4 / 52.2 |
+| psrr_dc_mismatch (own), 30 samples, both supply ends | >= 30 dB | 46.4 worst of the 180 runs | | |
+| psrr_10mhz (R3) | >= 20 dB | 37.9 | 31.8 | 39.7 |
+| psrr_10mhz_supply_ends (own) | >= 20 dB | 36.3 / 39.4 | 31.8 / 39.0 | 38.1 / 39.7 |
+| psrr_10mhz_vref_range (own), VREF at 1 ohm / 1 kohm | >= 20 dB | 38.0 / 37.9 | 31.9 / 31.8 | 39.8 / 39.7 |
+| phase_margin (R4) | >= 50 deg | 65.5 | 73.4 | 61.9 |
+| phase_margin_supply_ends (own) | >= 50 deg | 67.3 / 63.7 | 73.4 / 66.4 | 63.6 / 61.9 |
+| phase_margin_vref_range (own), VREF at 1 ohm / 1 kohm | >= 50 deg | 68.1 / 65.5 | 77.5 / 73.4 | 64.2 / 61.9 |
+| buffer_duty_mismatch (own), 30 samples | 40-60 % | 47.3-56.0 over the 90 runs | | |
+| buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.17 | 0.21 | 0.18 |
 | idd_disabled (own): EN low, IBIAS's 50 uA not counted | <= 1 uA | 0.018 | - | - |
-| spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -66.2 | -55.6 | -67.8 |
-| spur (R7), model at the trimmed code | <= -40 dBc | -69.9 | -66.1 | -73.3 |
-| model_agreement: model against transistors at the trimmed code, 4 ps | <= 0.5 % | 0.031 | 0.201 | 0.114 |
+| spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -66.4 | -57.5 | -67.2 |
+| tail_headroom (own): tail Vds over Vdsat, least over the settled cycle | >= 0 mV | 78.9 | 130.9 | 23.0 |
+| startup_time at VREF's ends (own) | <= 300 ns | 67.2 / 64.0 | 94.3 / 89.3 | 44.2 / 42.7 |
+| startup_amplitude at VREF's ends (own) | >= 250 mV | 631 / 640 | 790 / 802 | 553 / 561 |
+| tail_headroom at VREF's ends (own) | >= 0 mV | 59.5 / 98.4 | 111.2 / 150.7 | 4.3 / 41.9 |
+| startup_time at IBIAS's ends (own) | <= 300 ns | 72.8 / 60.2 | 100.9 / 86.0 | 49.6 / 40.0 |
+| startup_amplitude at IBIAS's ends (own) | >= 250 mV | 504 / 759 | 639 / 940 | 440 / 666 |
+| tail_headroom at IBIAS's ends (own) | >= 0 mV | 98.9 / 59.4 | 148.0 / 113.4 | 45.6 / 1.8 |
+| spur (R7), model at the trimmed code | <= -40 dBc | -73.1 | -67.8 | -73.0 |
+| model_agreement: model against transistors at the trimmed code, 4 ps | <= 0.5 % | 0.002 | 0.154 | 0.059 |
 | phase_noise (S1, stretch), Leeson estimate at code 8 | <= -95 dBc/Hz | -126.1 | -130.0 | -123.4 |
-| core_gm_ratio (own, extracted core) | >= 1.5 x critical | 1.74 | 1.96 | 1.60 |
+| macro_psrr_dc (own, extracted macro with the coil) | >= 30 dB | 55.1 | 48.5 | 52.2 |
+| fvf_dc_rejection (own, extracted regulator alone at its load) | >= 36 dB | 58.9 / 54.0 | 48.3 / 63.0 | 50.1 / 51.8 |
+| core_gm_ratio (own, extracted core with wire resistance) | >= 1.5 x critical | 1.75 | 1.97 | 1.61 |
 | tail_current (own, extracted tail) | 2.0-2.4 mA | 2.27 | 2.23 | 2.29 |
-| nb_settling (own, extracted tail): NB after EN | <= 50 ns | 21.0 | 23.8 | 24.3 |
-| unit_q (own, extracted bank): one unit's Q at 1.2 GHz | >= 50 | 67.9 | 54.4 | 78.0 |
+| nb_settling (own, extracted tail): NB after EN | <= 50 ns | 21.1 | 23.8 | 24.3 |
+| unit_q (own, extracted bank with wire resistance): one unit's Q at 1.2 GHz | >= 50 | 71.3 | 59.2 | 80.7 |
+| buffer_duty (own, extracted buffer alone at 250 mV) | 40-60 % | 50.5 | 51.5 | 50.0 |
 
-The last four rows are the drawn blocks' own configurations, in the same CI run. The specification
-asks for freq_trim and pushing on the extracted layout: the bank, core and tail are extracted in
-those runs, while the regulator and the buffer, which the plan does not draw, stay schematics.
-Fault 1 (M1's n-well on VDD) is caught on psrr_dc and on psrr_10mhz, fault 2 (the regulator's
-Cc to VSS instead of VDD) on psrr_10mhz and its supply-end and VREF-range rows (19.7 dB at
-ss_cold, where the circuit gives 31.8 dB), and fault 3 (a dropped cross-coupling via in the
-core's layout script) on LVS, in that run.
+The last seven rows are the macro's and the drawn blocks' own configurations, in the same CI
+run; the rows above them simulate every block from its own extraction and the macro's straps
+from its schematic. The least margin is the tail's headroom at ff_hot with IBIAS 20 % high
+(1.8 mV over saturation). Fault 1 (M1's n-well on VDD) is caught on psrr_dc and psrr_10mhz,
+fault 2 (Cc to VSS) on psrr_10mhz and its supply-end and VREF-range rows, fault 3 (a dropped
+cross-coupling via in the core's script) on the core's LVS, and fault 5 (the macro's VCT strap to
+the bank left out) on the macro's LVS, in that run. Faults 1 and 2 patch the regulator's
+schematic and its layout script together, so the run rebuilds and extracts them.
 
 Outside CI:
 
 - The regulator's window (`make window` on commit fed811b, doc/window.md): every loop device
   saturated at every corner and at 1.14, 1.2 and 1.32 V, but for the pass at ss_cold and
   1.14 V, 15 mV into triode as planned; the regulator draws 0.76-0.80 mA.
-- The crossings (`make crossings` on commit aac2a1e, doc/crossings.md): every row of the whole
-  circuit and of the drawn blocks is met at ss 85 C, ff -40 C, ff 85 C at 1.14 V, ss -40 C at
-  1.32 V and with the passives' corner against the transistors' (ss with bcs, ff with wcs),
-  but for the disabled current, which is a typical-only row: 1.14 uA at ff 85 C and 1.14 V and
-  1.28 uA at ff with wcs (leakage of the 300 um pass, no DC path). Start-up at ss 85 C is
-  75.4 ns with 449 mV; the pair's gm there is 1.65x critical.
+- The crossings (`make crossings` on commit fcdc447, doc/crossings.md): every row of the whole
+  circuit, the macro and the drawn blocks is met at ss 85 C, ff -40 C, ff 85 C at 1.14 V, ss
+  -40 C at 1.32 V, with the passives' corner against the transistors' (ss with bcs, ff with wcs)
+  and at fs (1.32 V, -40 C), but for two kinds of row. The disabled current is a typical-only
+  row: 1.14 uA at ff 85 C and 1.14 V and 1.28 uA at ff with wcs (leakage of the 300 um pass, no
+  DC path). The tail's headroom is missed at sf (1.14 V, 85 C): -21 mV at the nominal inputs and
+  -39 mV at the ends of VREF's or IBIAS's tolerance, and -0.6 / -1.6 mV at ss 85 C with VREF 5 %
+  low or IBIAS 20 % high, while start-up and amplitude hold there (490 mV and 52 ns at sf). It
+  stays open in signoff/pending (doc/notes.md, "Tail headroom at the process crossings").
 - The model's spur against the transistors' (`make spurcheck CORNER=tt` on commit 731d8e9, the
   circuit as signed off): -69.9 dBc for the model, -66.2 dBc for the ripple bench, 3.6 dB apart,
   outside the 3 dB aimed for. The frequency parts
@@ -128,16 +152,27 @@ Outside CI:
   amplitude slopes from DC sweeps and leaves out the capacitive path from the supplies to NB at
   10 MHz (doc/notes.md, "The model's spur lies 3.6 dB under the transistors' at tt").
 - The tail's and the pair's headroom over one cycle, the tank's loss against VCT and the
-  ripple bench at the ss 85 C crossing (`make headroom` on commit fed811b, doc/headroom.md):
-  the tail stays saturated over the whole cycle at every run (least margin 18 mV at ss 85 C),
-  Rp moves by under 0.1 % per 10 mV of VCT, and the spur at ss 85 C is -60.0 dBc. Why the
-  first circuit's amplitude followed the supply, and what removed it, is in doc/notes.md
-  ("Spur from VDD ripple").
-- Frequency against temperature at the code trimmed at 27 C (`make tempdrift` on commit fed811b,
-  in doc/datasheet.md): from -40 to 85 C it moves by 4483, 5149 and 3393 ppm at the tt, ss_cold
-  and ff_hot process and supply, and stays within 0.48 % of 1.2 GHz. The same bench gave 1449,
-  1302 and 1624 ppm on commit 40d0bff, before the coil's resistance had the top metal's
-  temperature coefficient.
+  ripple bench at the ss 85 C crossing (`make headroom` on commit fcdc447, doc/headroom.md): the
+  tail stays saturated over the whole cycle at tt, ss_cold, ss 85 C (least margin 18 mV) and fs
+  -40 C, and leaves it by 20 mV at sf 85 C (VCT 0.830 V). Why the first circuit's amplitude
+  followed the supply, and what removed it, is in doc/notes.md ("Spur from VDD ripple").
+- Frequency against temperature at the code trimmed at 27 C (`make tempdrift` on commit fcdc447,
+  in doc/datasheet.md): from -40 to 85 C it moves by 4529, 5181 and 3498 ppm at the tt, ss_cold
+  and ff_hot process and supply (4483, 5149 and 3393 ppm on commit fed811b, before the bank was
+  redrawn and the regulator and buffer drawn).
+- The whole circuit on the macro's own extraction (`make macrosim` on commit fcdc447,
+  outside/macro.toml, doc/notes.md "Macro"): every figure inside its row's limit; CLK at code 8
+  1195.7 MHz at tt, trim codes 8 / 12 / 4 with 0.24 / 0.35 / 0.04 % error and 57.6 / 147.1 /
+  31.5 ppm of pushing, the transistors' spur -62.5 / -54.3 / -62.4 dBc, DC rejection
+  55.1 / 48.5 / 52.2 dB and 37.1 / 31.3 / 38.8 dB at 10 MHz (tt / ss_cold / ff_hot).
+- The tank's wire resistance (`make tankrc` on commit c5a1647, its target as committed in
+  2096510, doc/notes.md): the bank's and the core's resistance cost about 1 % of amplitude
+  (629 against 636 mV at tt) and 250 ppm of frequency, and leave the start-up time where it was.
+  The osc bench at ss_cold and the trim bench at tt did not complete on the resistance-extracted
+  netlists (a failed operating point; a transient over the trim bench's 600 s limit).
+- `make sim CORNER=ss_cold` from a fresh clone of commit fcdc447 with an empty HOME, after the
+  pip install above: the netlists built and the osc bench ran, in 3 min 6 s on 8 cores shared
+  with a CI run.
 - Pushing split by path (`make pushsplit CORNER=tt` on commit 5c6b2eb, doc/pushing_split.md,
   core, tail and bank extracted): VCT +21.7, buffer +21.8, bank +0.0, bias -1.5 ppm, all
   together +47.6 ppm, against budgets of 200, 100, 60 and 40 ppm.

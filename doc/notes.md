@@ -325,11 +325,42 @@ signoff/ophlo_macro.toml --only drc,lvs`, about 15 s).
 
   The macro's straps lower code 8 by 0.28 % at tt; the drawn buffer's wiring costs 2 % of
   swing and adds 1-2 % of duty; the tail's headroom (own row) is 82.7 / 136.9 / 25.4 mV.
+- **The whole circuit on the macro's extraction, as signed off.** `make macrosim` on commit
+  fcdc447 (outside/macro.toml: the merged extraction of the macro with the coil) against the CI
+  run of the same commit (every block from its own extraction, the straps from the schematic),
+  tt / ss_cold / ff_hot:
+
+  | figure | CI of fcdc447, blocks | make macrosim, macro |
+  |---|---|---|
+  | CLK at code 8 (MHz) | 1197.9 / - / - | 1195.7 / 1150.5 / 1246.2 |
+  | duty (%) | 51.8 / 54.7 / 50.3 | 52.1 / 54.5 / 50.5 |
+  | swing (% of VDD) | 93.3 / 92.5 / 94.2 | 92.8 / 91.9 / 93.8 |
+  | t90 (ns) | 65.6 / 91.8 / 43.4 | 65.6 / 91.8 / 44.3 |
+  | amplitude (mV) | 636 / 796 / 557 | 640 / 804 / 559 |
+  | supply current at tt (mA) | 3.75 | 3.76 |
+  | tail margin (mV) | 78.9 / 130.9 / 23.0 | 82.7 / 137.1 / 25.4 |
+  | trim code | 8 / 12 / 4 | 8 / 12 / 4 |
+  | freq_trim (%) | 0.055 / 0.57 / 0.26 | 0.24 / 0.35 / 0.04 |
+  | pushing (ppm) | 36.3 / 100.7 / 22.2 | 57.6 / 147.1 / 31.5 |
+  | psrr at DC / 10 MHz (dB), ss_cold | 48.5 / 31.8 | 48.5 / 31.3 |
+  | spur_transistors (dBc) | -66.4 / -57.5 / -67.2 | -62.5 / -54.3 / -62.4 |
+
+  Every figure stays inside its row's limit on the macro's extraction. The straps move the
+  frequency by -0.2 to -0.3 %, the trim bench's code absorbs it; pushing rises by 10-47 ppm and
+  the transistors' spur by 3-5 dB (the amplitude part; NB's 10 MHz ripple is 0.16-0.21 mV on the
+  macro), still 8 dB inside -46 dBc at ss_cold.
+- **The macro's own row is blind to its straps at DC.** macro_psrr_dc reads 55.06 / 48.52 /
+  52.24 dB on the macro's extraction (CI run of commit fcdc447), exactly the whole circuit's
+  psrr_dc with the blocks extracted one by one, because a capacitance-only extraction does not
+  move a DC figure. The same runs give 37.1 / 31.3 / 38.8 dB at 10 MHz on the macro against
+  37.9 / 31.8 / 39.7 dB with the blocks alone: the straps' capacitance costs up to 0.9 dB of the
+  10 MHz rejection, still 11 dB inside the 20 dB of psrr_10mhz. The row itself was kept at DC,
+  so it holds the macro's wiring to the regulator's DC operating point and no more.
 
 ## The tank's wire resistance in the whole circuit
 
-`make tankrc` (outside/tank.toml, commit 2096510, the buffer before its stage 2 was widened)
-runs the whole circuit twice with every block from its own extraction: once with the bank's and
+`make tankrc` (commit c5a1647 with the target as committed in 2096510, the buffer before its
+stage 2 was widened) runs the whole circuit twice with every block from its own extraction: once with the bank's and
 the core's netlists from their own configurations, wire resistance included and fingers
 unmerged, and once with the capacitance-only netlists that CI simulates. Figures are C / RC:
 
@@ -349,6 +380,20 @@ unmerged, and once with the capacitance-only netlists that CI simulates. Figures
   bench's 600 s limit for one ngspice run. With capacitance only the bench chose code 8 at
   0.055 % and 35.7 ppm of pushing; the 250 ppm shift above would move that error by about
   0.025 %, far inside the 1 % of freq_trim.
+
+## Tail headroom at the process crossings (R15)
+
+- **The tail leaves saturation at the sf crossing** (slow NMOS, fast PMOS, 1.14 V, 85 C). `make
+  headroom` on commit fcdc447 (schematics, device names): tail Vds 0.268-0.380 V against a
+  Vdsat of up to 0.294 V, least margin -20 mV, VCT 0.830 V, amplitude 524 mV, tail current
+  2.12-2.36 mA over the cycle. `make crossings` on the same commit (extracted blocks, the osc
+  bench's replica of the tail device): -21 mV at the nominal inputs, -39 mV with VREF 5 % low or
+  IBIAS 20 % high; at ss 85 C -0.6 mV (VREF low) and -1.6 mV (IBIAS high). Start-up and
+  amplitude still hold (490 mV and 52 ns at sf 85 C, 380 mV with IBIAS 20 % low), and fs at
+  -40 C keeps 168 mV. Cause: VCT = VREF + Vsg(M1) falls with fast PMOS while the hot, slow pair
+  and tail need more Vgs; both ends move the wrong way at sf. Not mended here (in
+  signoff/pending): the candidates are a wider tail mirror for a lower Vdsat (the tail's
+  current and layout change) or a centre tap referred to an NMOS Vgs (the regulator changes).
 
 ## Spur from VDD ripple (whole circuit)
 
