@@ -312,8 +312,8 @@ def test_the_committed_coil_carries_its_coefficient():
 # the macro's LEF abstract
 
 def test_lef_size_and_pins_with_their_edges():
-    print("reading tests/cases/datasheet/macro.lef")
-    size, pins = datasheet.read_lef(os.path.join(CASE, "macro.lef"))
+    print("reading tests/cases/datasheet/macro_lef.txt")
+    size, pins = datasheet.read_lef(os.path.join(CASE, "macro_lef.txt"))
     assert size == (500.0, 200.0)
     assert [pin["name"] for pin in pins] == ["VDD", "TP", "VREF"]
     # a pin's first port rectangle and layer, not a later one
@@ -336,9 +336,9 @@ def test_a_pin_inside_the_macro_fails():
     ("  END VREF\n", "", "unreadable"),
 ])
 def test_a_garbled_lef_fails(tmp_path, old, new, message):
-    text = open(os.path.join(CASE, "macro.lef"), encoding="ascii").read()
+    text = open(os.path.join(CASE, "macro_lef.txt"), encoding="ascii").read()
     assert old in text
-    path = tmp_path / "macro.lef"
+    path = tmp_path / "macro_lef.txt"
     path.write_text(text.replace(old, new))
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.read_lef(str(path))

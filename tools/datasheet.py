@@ -205,7 +205,8 @@ def read_pending(path):
 def read_lef(path):
     """Size (width, height in um) and pins of a macro's LEF abstract: each pin's layer and its
     first rectangle (x1, y1, x2, y2 in um), in the order of the file."""
-    words = read_text(path, "the macro's LEF").replace(";", " ; ").split()
+    lines = read_text(path, "the macro's LEF").splitlines()
+    words = " ".join(line.split("#", 1)[0] for line in lines).replace(";", " ; ").split()
     size = None
     pins = []
     k = 0

@@ -72,9 +72,9 @@ All figures in this table are from one run: `.ci/run` on a clean clone of commit
 (2026-12-26, exit 0, `make check` 1412 s on 8 cores, empty HOME, ../shared beside the clone),
 `signoff run` of each configuration in `signoff/`. Every configuration ended SIGNOFF PASS. The
 commits after fcdc447 change documents (this README, doc/, the datasheet and its curves made from
-that run), the list in signoff/pending and the wording of two sentences and the pin table in
-the datasheet generator (tools/datasheet.py), with no change to a circuit, layout, bench or
-configuration. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
+that run), the list in signoff/pending, and in the datasheet generator (tools/datasheet.py) two
+sentences, the pin table and the LEF reader's skipping of comments (with its test case), with no
+change to a circuit, layout, bench or configuration. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
 (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged at both ends
 of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V, VREF 0.4275 /
 0.4725 V, IBIAS 40 / 60 uA).
