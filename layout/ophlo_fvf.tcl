@@ -101,6 +101,16 @@ proc band_vias {columns y1 y2} {
     foreach x $columns {rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.1}] [expr {$x + 0.1}] [expr {$y2 - 0.1}]}
 }
 
+# Split a row's columns into the even and the odd ones
+proc alternate {columns} {
+    set even {}
+    set odd {}
+    foreach x $columns k [lsearch -all $columns *] {
+        if {$k % 2} {lappend odd $x} else {lappend even $x}
+    }
+    return [list $even $odd]
+}
+
 # Vertical Metal4 strap with via arrays onto Metal3 bands
 proc strap {x y1 y2 bands} {
     rect m4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
@@ -279,11 +289,7 @@ set vct_m1 [list [expr {$m1a_top - 1.85}] [expr {$m1b_bottom + 1.85}]]
 foreach band [list $dm_a $dm_b $vct_m1] {
     rect m3 [expr {$m1_first - 0.2}] [lindex $band 0] [expr {$m1_last + 0.2}] [lindex $band 1]
 }
-set odd {}
-set even {}
-foreach x $m1a k [lsearch -all $m1a *] {
-    if {$k % 2} {lappend odd $x} else {lappend even $x}
-}
+lassign [alternate $m1a] even odd
 band_vias $odd {*}$dm_a
 band_vias $odd {*}$dm_b
 band_vias $even [lindex $vct_m1 0] [expr {$m1a_top - 0.05}]
@@ -312,11 +318,7 @@ bar 1.3 [expr {$pass_last - 0.125}] $pass_top 1
 # Band VCT and VDD on Metal3 and Metal4 to the left edge
 set vct_band [list [expr {$pass_bottom + 0.15}] [expr {$pass_bottom + 2.35}]]
 set vdd_band [list [expr {$pass_bottom + 2.65}] [expr {$pass_top - 0.15}]]
-set drains {}
-set sources {}
-foreach x $pass k [lsearch -all $pass *] {
-    if {$k % 2} {lappend drains $x} else {lappend sources $x}
-}
+lassign [alternate $pass] sources drains
 band_vias $drains {*}$vct_band
 band_vias $sources {*}$vdd_band
 set band_end [expr {$pass_last + 0.2}]
