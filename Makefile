@@ -125,13 +125,13 @@ spurcheck: netlists model
 	$(PYTHON) tools/spurcheck.py build/spurcheck/$(CORNER) $(CORNER)
 
 # The osc bench at every corner and the trim bench at tt with the bank's and the core's wire
-# resistance extracted (their own configurations' netlists, fingers unmerged), against the same
-# runs on the whole circuit's capacitance-only netlists, outside CI (recorded in doc/notes.md).
+# resistance extracted (their own configurations' netlists as make netlists leaves them, fingers
+# unmerged), against the same runs on the whole circuit's capacitance-only netlists, outside CI
+# (recorded in doc/notes.md).
 tankrc: netlists
 	@mkdir -p build/tank_c build/tank_rc
 	@set -e; for c in ophlo_bank ophlo_core; do \
 	  cp build/layout/$$c.ext.spice build/tank_c/$$c.spice; \
-	  signoff extract signoff/$$c.toml $$c > build/tank_rc/$$c.log 2>&1; \
 	  cp build/extracted/$$c.spice build/tank_rc/$$c.spice; \
 	done
 	@set -e; for t in c rc; do \

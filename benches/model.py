@@ -61,10 +61,10 @@ def printed(log, name):
 
 
 def tank_deck(tb, vdd, code):
-    """A second macro (core, bank, tail, buffer and their straps) on a held VCT, driven
-    differentially about it: .ac C-V and conductance at each bias, DC sweeps of the core's
-    current, each again at VCT and VDD 10 mV either side. The whole circuit beside it gives
-    VCT's DC value; the second macro's regulator only meets the held VCT."""
+    """A second macro (core, bank, tail and buffer as the whole circuit simulates them) on a
+    held VCT, driven differentially about it: .ac C-V and conductance at each bias, DC sweeps
+    of the core's current, each again at VCT and VDD 10 mV either side. The whole circuit
+    beside it gives VCT's DC value; the second macro's regulator only meets the held VCT."""
     lines = [tb.deck_head(f"OPHLO model bench: tank C-V and core sweeps at code {code}",
                           vdd, code),
              "* the tank's blocks on their own bias, VCT held",
