@@ -73,8 +73,11 @@ All figures in this table are from one run: `.ci/run` on a clean clone of commit
 `signoff run` of each configuration in `signoff/`. Every configuration ended SIGNOFF PASS. The
 commits after fcdc447 change documents (this README, doc/, the datasheet and its curves made from
 that run), the list in signoff/pending, and in the datasheet generator (tools/datasheet.py) two
-sentences, the pin table and the LEF reader's skipping of comments (with its test case), with no
-change to a circuit, layout, bench or configuration. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
+sentences, the pin table and the LEF reader's skipping of comments (with its test case). The
+review commits after them move two column splits of the regulator's script into one proc (its
+GDS is the same on every layer, by a KLayout XOR), drop a repeated extraction from `make tankrc`
+and reword a docstring of the model bench, with no change to a circuit, a drawn shape, a bench's
+deck or a configuration. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
 (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged at both ends
 of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V, VREF 0.4275 /
 0.4725 V, IBIAS 40 / 60 uA).
