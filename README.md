@@ -77,7 +77,9 @@ sentences, the pin table and the LEF reader's skipping of comments (with its tes
 review commits after them move two column splits of the regulator's script into one proc (its
 GDS is the same on every layer, by a KLayout XOR), drop a repeated extraction from `make tankrc`
 and reword a docstring of the model bench, with no change to a circuit, a drawn shape, a bench's
-deck or a configuration. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
+deck or a configuration. `.ci/run` on a clean clone of commit 5db26f3 (2026-12-26, exit 0,
+`make check` 1243 s, empty HOME) gave every configuration SIGNOFF PASS and the same
+spec/values.csv in each, byte for byte. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
 (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged at both ends
 of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V, VREF 0.4275 /
 0.4725 V, IBIAS 40 / 60 uA).
