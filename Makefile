@@ -121,7 +121,9 @@ headroom: netlists
 # one corner, outside CI (recorded in doc/notes.md).
 spurcheck: netlists model
 	signoff sim signoff/ophlo.toml model --corner $(CORNER) --out build/spurcheck/$(CORNER)/model
-	signoff sim signoff/ophlo.toml ripple --corner $(CORNER) --out build/spurcheck/$(CORNER)/ripple
+	signoff sim signoff/ophlo.toml ripple --corner $(CORNER) \
+	  $$($(PYTHON) tools/spurcheck.py --at build/spurcheck/$(CORNER) $(CORNER)) \
+	  --out build/spurcheck/$(CORNER)/ripple
 	$(PYTHON) tools/spurcheck.py build/spurcheck/$(CORNER) $(CORNER)
 
 # The osc bench at every corner and the trim bench at tt with the bank's and the core's wire

@@ -30,6 +30,20 @@ Rt2 t2_s trim2 1k
 Rt1 t1_s trim1 1k
 Rt0 t0_s trim0 1k
 
+* fine trim logic
+* the fine bank's middle code 16 unless the deck sets tf0..tf4 after this file
+.param tf4=1 tf3=0 tf2=0 tf1=0 tf0=0
+Ef4 f4_s 0 vdd 0 {tf4}
+Ef3 f3_s 0 vdd 0 {tf3}
+Ef2 f2_s 0 vdd 0 {tf2}
+Ef1 f1_s 0 vdd 0 {tf1}
+Ef0 f0_s 0 vdd 0 {tf0}
+Rf4 f4_s ftrim4 1k
+Rf3 f3_s ftrim3 1k
+Rf2 f2_s ftrim2 1k
+Rf1 f1_s ftrim1 1k
+Rf0 f0_s ftrim0 1k
+
 * CLK load
 * a kit buf_4 on its own supply, not counted in i(Vdd), and 20 fF of estimated wire
 Vload vload 0 {vdd}

@@ -4,16 +4,18 @@ Venc enc 0 dc 1
 .include benches/fixture.inc
 
 * the top level with XD and XG brought out apart
-.subckt ophlo_loop VDD VSS EN VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 CLK XD XG
+.subckt ophlo_loop VDD VSS EN VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 FTRIM0 FTRIM1 FTRIM2 FTRIM3
++ FTRIM4 CLK XD XG
 xfvf VDD VSS EN VREF NB VCT XD XG ophlo_fvf
 xcore TP TN TAIL VSS ophlo_core
 xbank TP TN TRIM0 TRIM1 TRIM2 TRIM3 VCT VSS ophlo_bank
+xfine TP TN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 VCT VSS ophlo_fine
 xtail IBIAS EN TAIL NB VDD VSS ophlo_tail
 xbuf TP TN EN NB CLK VDD VSS ophlo_buf
 xcoil TP TN VCT ophlo_coil
 .ends ophlo_loop
 
-X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk xd xg ophlo_loop
+X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk xd xg ophlo_loop
 
 * Tian's probe: Vx from XD (+) to XG, Ix into XD
 Vx xd xg dc 0 ac 1

@@ -22,6 +22,9 @@ CV_FREQ = 1.2e9
 CORE_STEP = 0.01
 CORE_SPAN = 0.8
 STEP_V = 0.01
+# the second macro's bias and its relative step for the capacitance's tail-current slope
+IBIAS = 50e-6
+IT_STEP = 0.05
 # the regulator's transfer: fitted up to three times the ripple frequency
 H_FIT_MAX = 30e6
 
@@ -42,9 +45,10 @@ trim_bench = trim.bench_module
 
 
 def coil_values(path=COIL):
-    """The coil's total L, series R and the R's tc1 (coil package's reader)."""
+    """The coil's total L, series R, the R's tc1 and its self-capacitance (coil package's
+    reader)."""
     try:
-        return tank.read_values(path)
+        return tank.read_tank(path)
     except tank.TankError as err:
         raise BenchError(str(err)) from err
 
@@ -60,17 +64,18 @@ def printed(log, name):
     return value
 
 
-def tank_deck(tb, vdd, code):
+def tank_deck(tb, vdd, code, fine):
     """A second macro (core, bank, tail and buffer as the whole circuit simulates them) on a
     held VCT, driven differentially about it: .ac C-V and conductance at each bias, DC sweeps
     of the core's current, each again at VCT and VDD 10 mV either side. The whole circuit
     beside it gives VCT's DC value; the second macro's regulator only meets the held VCT."""
-    lines = [tb.deck_head(f"OPHLO model bench: tank C-V and core sweeps at code {code}",
-                          vdd, code),
+    lines = [tb.deck_head(f"OPHLO model bench: tank C-V and core sweeps at code {code}, "
+                          f"fine code {fine}", vdd, code, fine),
              "* the tank's blocks on their own bias, VCT held",
-             "Iib2 vdd ibias2 50u",
+             f"Iib2 vdd ibias2 {IBIAS:g}",
              "Rib2 vdd ibias2 10meg",
-             "xtank vdd 0 en vref ibias2 trim0 trim1 trim2 trim3 clk2 tp tn vct ophlo_macro",
+             "xtank vdd 0 en vref ibias2 trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk2 "
+             "tp tn vct ophlo_macro",
              "Cwire2 clk2 0 20f",
              "Vvct vct 0 dc 0.9",
              "",
@@ -124,6 +129,9 @@ def tank_deck(tb, vdd, code):
                          ("dd_hi", [f"alter vdd dc = {vdd_hi:g}"])]:
         cv_point(label, setup)
         sweep(label, [])
+    # the tank's capacitance against the tail current, IBIAS 5 % either side
+    cv_point("it_lo", [f"alter vdd dc = {vdd:g}", f"alter iib2 dc = {IBIAS * (1 - IT_STEP):g}"])
+    cv_point("it_hi", [f"alter iib2 dc = {IBIAS * (1 + IT_STEP):g}"])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -136,9 +144,9 @@ def core_curve(run_dir, label):
     return modelfit.core_fit(v, np.asarray(data["ib"]), CORE_SPAN)
 
 
-def tank_parameters(tb, run_dir, vdd, code):
-    """C0, C2, kct, kdd, gp, Gm, Imax and their slopes at this corner and code."""
-    log = tb.run_ngspice(run_dir, "tank", tank_deck(tb, vdd, code))
+def tank_parameters(tb, run_dir, vdd, code, fine):
+    """C0, C2, kct, kdd, kit, gp, Gm, Imax and their slopes at this corner and code."""
+    log = tb.run_ngspice(run_dir, "tank", tank_deck(tb, vdd, code, fine))
     p = {"vct0": printed(log, "vct0"), "vdd0": vdd}
     c = [printed(log, f"c_v{k}") for k in range(CV_POINTS.size)]
     g = [printed(log, f"g_v{k}") for k in range(CV_POINTS.size)]
@@ -146,6 +154,9 @@ def tank_parameters(tb, run_dir, vdd, code):
     p["kct"] = modelfit.relative_slope(printed(log, "c_ct_lo"), printed(log, "c_ct_hi"), STEP_V,
                                        p["c0"])
     p["kdd"] = modelfit.relative_slope(printed(log, "c_dd_lo"), printed(log, "c_dd_hi"), STEP_V,
+                                       p["c0"])
+    # per unit of relative tail current: the step is IT_STEP of it either side
+    p["kit"] = modelfit.relative_slope(printed(log, "c_it_lo"), printed(log, "c_it_hi"), IT_STEP,
                                        p["c0"])
     fits = {label: core_curve(run_dir, label)
             for label in ("base", "ct_lo", "ct_hi", "dd_lo", "dd_hi")}
@@ -162,7 +173,7 @@ def tank_parameters(tb, run_dir, vdd, code):
     return p
 
 
-def regulator_parameters(tb, run_dir, vdd, code):
+def regulator_parameters(tb, run_dir, vdd, code, fine):
     """h0, fz, fp of VCT against VDD from the psrr bench's deck (benches/psrr.sp), .ac from
     1 kHz to 1 GHz."""
     with open(os.path.join(ROOT, "benches", "psrr.sp"), encoding="ascii") as handle:
@@ -172,6 +183,7 @@ def regulator_parameters(tb, run_dir, vdd, code):
     if circuit.count(code_line) != 1:
         raise BenchError("the psrr deck's code line was not found")
     bits = " ".join(f"tb{b}={(code >> b) & 1}" for b in range(4))
+    fine_bits = " ".join(f"tf{b}={(fine >> b) & 1}" for b in range(tb.FINE_BITS))
     text = "\n".join([
         "* OPHLO model bench: the regulator's transfer (the psrr bench's circuit)",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -179,6 +191,8 @@ def regulator_parameters(tb, run_dir, vdd, code):
         f".include {tb.STDCELL}",
         f".param vdd={vdd}",
         circuit.replace(code_line, f".param {bits}"),
+        "* the fine code over the fixture's default",
+        f".param {fine_bits}",
         ".control",
         "set noaskquit",
         "alter @vdd[acmag]=1",
@@ -203,9 +217,67 @@ def regulator_parameters(tb, run_dir, vdd, code):
             "h_fit_10mhz_db": 20 * np.log10(abs(modelfit.transfer(h0, fz, fp, f[k])))}
 
 
+def replica_lines():
+    """The osc bench's tail replica (benches/osc.sp), from its label to the next blank line."""
+    with open(os.path.join(ROOT, "benches", "osc.sp"), encoding="ascii") as handle:
+        text = handle.read()
+    start = text.find("* tail replica")
+    if start < 0:
+        raise BenchError("the osc deck's tail replica was not found")
+    block = text[start:].split("\n\n", 1)[0]
+    if "Xtail_r" not in block:
+        raise BenchError("the osc deck's tail replica has no device")
+    return block
+
+
+def tail_parameters(tb, run_dir, vdd, code, fine):
+    """it_h0, it_fz, it_fp of the tail current's relative change against VDD: .ac of the osc
+    bench's tail replica, which follows NB and TAIL, on the whole circuit at this code, from
+    1 kHz to 1 GHz."""
+    text = tb.deck_head(f"OPHLO model bench: the tail current against VDD at code {code}, "
+                        f"fine code {fine}", vdd, code, fine)
+    text += "\n".join([
+        replica_lines(),
+        "* the replica's current",
+        "Vtail_r tail_r tail_rd 0",
+        "",
+        ".control",
+        "set noaskquit",
+        "op",
+        "let i0 = i(vtail_r)",
+        'set i0 = "$&i0"',
+        "alter @vdd[acmag]=1",
+        "ac dec 20 1k 1g",
+        "let h = i(vtail_r) / $i0",
+        "let hr = real(h)",
+        "let hi = imag(h)",
+        'echo "tail_a = $i0"',
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "wrdata tail.txt hr hi",
+        ".endc",
+        ".end", ""])
+    # the replica's drain goes through the current probe
+    text = text.replace("Xtail_r tail_r ", "Xtail_r tail_rd ", 1)
+    log = tb.run_ngspice(run_dir, "tail", text)
+    i0 = printed(log, "tail_a")
+    if not i0 > 0:
+        raise BenchError(f"the tail replica carries {i0:.3g} A")
+    data = wave.read_wrdata(os.path.join(run_dir, "tail.txt"), ["hr", "hi"])
+    f = np.asarray(data["scale"])
+    h = np.asarray(data["hr"]) + 1j * np.asarray(data["hi"])
+    h0, fz, fp, worst = modelfit.pole_zero_fit(f, h, H_FIT_MAX)
+    k = int(np.argmin(np.abs(f - F_RIPPLE)))
+    return {"it_h0": h0, "it_fz": fz, "it_fp": fp, "it_a": i0, "it_fit_worst_db": worst,
+            "it_10mhz_pct_per_v": 100 * abs(h[k]),
+            "it_fit_10mhz_pct_per_v": 100 * abs(modelfit.transfer(h0, fz, fp, f[k]))}
+
+
 def model_card(p):
     names = ["c0", "c2", "kct", "kdd", "gp", "l", "rs", "tc1", "imax", "gm", "imax_dd",
-             "imax_ct", "gm_dd", "gm_ct", "vdd0", "vct0", "h0", "fz", "fp"]
+             "imax_ct", "gm_dd", "gm_ct", "vdd0", "vct0", "h0", "fz", "fp", "it_h0", "it_fz",
+             "it_fp", "kit"]
     return ".model ophlo_model ophlo_osc " + " ".join(f"{n}={p[n]:.9g}" for n in names)
 
 
@@ -220,7 +292,9 @@ def model_deck(title, p, vdd, stop, step, ripple, wave_name):
              "* the tank floats: a high resistance gives it a DC reference",
              "Rref tn 0 1g",
              "Ikick tp tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)",
-             ".option method=gear reltol=1e-4" + (" trtol=1e6" if ripple else ""),
+             # the ripple bench's numerics under ripple, the trim bench's otherwise
+             (".option method=gear reltol=1e-4 trtol=1e6" if ripple
+              else f".option method={trim_bench().METHOD} reltol=1e-4"),
              ".control",
              "set noaskquit"]
     if ripple:
@@ -258,20 +332,23 @@ def main():
 
     # the trim bench's code; its transient is the reference, at the trim bench's numerics
     print("model: the trim bench's code and transient", file=sys.stderr)
-    code, tried = tb.trimmed_code(run_dir, vdd, tb.predict(run_dir, vdd))
-    f_transistors, a_transistors = tried[code]
+    code, fine, (f_transistors, a_transistors) = tb.trim_codes(run_dir, vdd)
 
     # parameters from the blocks at this corner
     print("model: tank C-V and core sweeps", file=sys.stderr)
-    p = tank_parameters(tb, run_dir, vdd, code)
+    p = tank_parameters(tb, run_dir, vdd, code, fine)
     print("model: regulator transfer", file=sys.stderr)
-    p.update(regulator_parameters(tb, run_dir, vdd, code))
-    p["l"], p["rs"], p["tc1"] = coil_values()
+    p.update(regulator_parameters(tb, run_dir, vdd, code, fine))
+    print("model: tail current against VDD", file=sys.stderr)
+    p.update(tail_parameters(tb, run_dir, vdd, code, fine))
+    p["l"], p["rs"], p["tc1"], p["c_coil"] = coil_values()
+    # the coil's self-capacitance lies across the tank with the blocks' c0
+    p["c0"] += p["c_coil"]
 
     # the model at the same numerics
     print("model: model transients", file=sys.stderr)
     t, vd = model_transient(tb, run_dir, "model", p, vdd, tb.T_STOP, tb.T_STEP, False)
-    f_model = measure.frequency(t, vd, 0.0, t_from=tb.T_MEAS)
+    f_model = measure.frequency(t, vd, 0.0, t_from=tb.T_MEAS, min_cycles=tb.MIN_CYCLES)
     a_model = measure.final_amplitude(t, vd, 20e-9)
 
     # spur from the model under ripple
@@ -281,6 +358,7 @@ def main():
     m, dev, _, _ = spur.am_fm(t, vd, F_RIPPLE, RIPPLE_FROM, RIPPLE_PERIODS)
 
     print(f"code = {code}")
+    print(f"fine_code = {fine}")
     scaled = {"c0": ("c0_pf", 1e12), "c2": ("c2_pf_per_v2", 1e12), "kct": ("kct_pct_per_v", 100),
               "kdd": ("kdd_pct_per_v", 100), "gp": ("gp_ms", 1e3), "gm": ("gm_ms", 1e3),
               "imax": ("imax_ma", 1e3), "gm_ct": ("gm_ct_pct_per_v", 100),
@@ -289,7 +367,12 @@ def main():
               "h0": ("h0", 1), "fz": ("fz_mhz", 1e-6), "fp": ("fp_mhz", 1e-6),
               "h_10mhz_db": ("h_10mhz_db", 1), "h_fit_10mhz_db": ("h_fit_10mhz_db", 1),
               "h_fit_worst_db": ("h_fit_worst_db", 1), "l": ("l_nh", 1e9), "rs": ("rs_ohm", 1),
-              "tc1": ("tc1_per_k", 1)}
+              "tc1": ("tc1_per_k", 1), "c_coil": ("c_coil_ff", 1e15),
+              "it_h0": ("it_h0_pct_per_v", 100), "kit": ("kit", 1), "it_fz": ("it_fz_mhz", 1e-6),
+              "it_fp": ("it_fp_mhz", 1e-6), "it_a": ("it_ua", 1e6),
+              "it_10mhz_pct_per_v": ("it_10mhz_pct_per_v", 1),
+              "it_fit_10mhz_pct_per_v": ("it_fit_10mhz_pct_per_v", 1),
+              "it_fit_worst_db": ("it_fit_worst_db", 1)}
     for key, (name, scale) in scaled.items():
         print(f"{name} = {p[key] * scale:.6g}")
     print(f"f_transistors_mhz = {f_transistors * 1e-6:.5f}")

@@ -7,7 +7,7 @@ Venc enc 0 dc 0
 
 * feed the VDD pin apart from IBIAS's source
 Vpin vdd vdd_pin 0
-X1 vdd_pin 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
+X1 vdd_pin 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk ophlo
 
 * 1 Tohm from every node to ground lets the all-off operating point converge when cold (~1 pA a node)
 .option method=gear reltol=1e-4 rshunt=1e12

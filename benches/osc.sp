@@ -4,7 +4,7 @@
 
 * enable at 20 ns with a 50 ps edge, from the real disabled state
 Venc enc 0 PWL(0 0 20n 0 20.05n 1)
-X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
+X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk ophlo
 
 * seed the tank with its thermal noise
 * sigma = sqrt(4kT/Rp / (2 x 100 ps)) = 0.54 uA for Rp = 280 ohm; trnoise cannot be seeded

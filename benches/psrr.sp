@@ -4,7 +4,7 @@
 
 * enabled at its DC point, code 8
 Venc enc 0 dc 1
-X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
+X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk ophlo
 
 .control
 set noaskquit

@@ -62,6 +62,7 @@ def deck(title, supply_levels, code, wave_file):
     """A transient deck of the split top level from a near-settled start."""
     bench = trim_bench()
     bits = " ".join(f"tb{b}={(code >> b) & 1}" for b in range(4))
+    bits += " " + " ".join(f"tf{b}={(bench.FINE_MID >> b) & 1}" for b in range(bench.FINE_BITS))
     values = " ".join(f"{name}={supply_levels[name]}" for name in ALL_LEVELS)
     step_ps = f"{bench.T_STEP * 1e12:g}p"
     return "\n".join([
@@ -76,7 +77,7 @@ def deck(title, supply_levels, code, wave_file):
         "",
         "* start near the settled amplitude (~0.3 V across the tank)",
         "Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)",
-        ".option method=gear reltol=1e-4",
+        f".option method={bench.METHOD} reltol=1e-4",
         ".save v(x1.tp) v(x1.tn)",
         ".control",
         f"tran {step_ps} {bench.T_STOP * 1e9:g}n 0 {step_ps}",
@@ -102,12 +103,13 @@ def transient(run_dir, name, supply_levels, code):
         raise SplitError(f"{name}: transient ended at {t[-1]:.3g} s")
     # check that the amplitude has settled
     measure.final_amplitude(t, vd, 20e-9)
-    return measure.frequency(t, vd, 0.0, t_from=bench.T_MEAS)
+    return measure.frequency(t, vd, 0.0, t_from=bench.T_MEAS, min_cycles=bench.MIN_CYCLES)
 
 
 def chosen_code(run_dir, vdd_corner):
-    """The trim bench's code at this corner, and the frequency of its transient with the real
-    top level (None when the code comes from OPHLO_PUSHSPLIT_CODE)."""
+    """The trim bench's coarse code at this corner, chosen at the fine middle, and the frequency
+    of its transient with the real top level (None when the code comes from
+    OPHLO_PUSHSPLIT_CODE)."""
     given = os.environ.get("OPHLO_PUSHSPLIT_CODE")
     if given is not None:
         if not re.fullmatch(r"\d{1,2}", given) or int(given) > 15:

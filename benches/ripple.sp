@@ -4,7 +4,7 @@
 
 * enabled from its DC point
 Venc enc 0 dc 1
-X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
+X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk ophlo
 
 * near-settled start: a 1 ns, 1 mA differential kick puts ~0.3 V across the tank
 Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)

@@ -4,7 +4,7 @@
 
 * the whole circuit sets VCT and drives TRIM
 Venc enc 0 dc 1
-X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
+X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk ophlo
 
 * a copy of the bank and coil on an ideal VCT, with 1 A ac into it
 xbank2 tp2 tn2 trim0 trim1 trim2 trim3 vct2 0 ophlo_bank

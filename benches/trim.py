@@ -11,10 +11,15 @@ sys.path.insert(0, ROOT)
 from ophlo import bank, measure, trim, wave  # noqa: E402
 
 PUSH_VDDS = (1.14, 1.18, 1.23, 1.28, 1.32)
-T_STOP = 120e-9
+# a 60 ns transient's frequency from 30 ns lies within 0.2 ppm of a 120 ns one's (doc/notes.md)
+T_STOP = 60e-9
 T_MEAS = 30e-9
+MIN_CYCLES = 30
 # Largest time step, the same at every supply (D13); halving it is a recorded run, not CI.
+# The trapezoidal rule's phase error at 4 ps moves f by 56 ppm when the step is halved, the
+# gear rule's by 222 ppm (doc/notes.md).
 T_STEP = float(os.environ.get("OPHLO_TRIM_STEP", "4e-12"))
+METHOD = "trap"
 PDK_ROOT = os.environ["PDK_ROOT"]
 # the CLK load (sg13g2_buf_4): the kit's cell netlist, which $SIGNOFF_NETLIST does not carry
 STDCELL = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -33,18 +38,35 @@ def spiceinit(run_dir):
         handle.write("\n".join(lines) + "\n")
 
 
-def deck_head(title, vdd, code):
+def header_parameters(path):
+    """The .param lines of signoff's header: a row's `at` values and the corner's own."""
+    with open(path, encoding="ascii") as handle:
+        return [line.rstrip() for line in handle if line.lower().startswith(".param ")]
+
+
+# fine code at which the coarse code is chosen: the fine bank's middle
+FINE_BITS = 5
+FINE_MID = 1 << (FINE_BITS - 1)
+
+
+def deck_head(title, vdd, code, fine=FINE_MID):
     bits = " ".join(f"tb{b}={(code >> b) & 1}" for b in range(4))
+    fine_bits = " ".join(f"tf{b}={(fine >> b) & 1}" for b in range(FINE_BITS))
+    header = os.environ["SIGNOFF_HEADER"]
     return "\n".join([
         f"* {title}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {header}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {STDCELL}",
         f".param vdd={vdd}",
         f".param {bits} rref=1k",
         "Venc enc 0 dc 1",
         ".include benches/fixture.inc",
-        "X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo",
+        "* the fine code and the header's parameters over the fixture's defaults",
+        f".param {fine_bits}",
+        *[line for line in header_parameters(header) if not line.startswith(".param vdd=")],
+        "X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk "
+        "ophlo",
         "",
     ])
 
@@ -80,13 +102,42 @@ def predict(run_dir, vdd):
     return [f * 1e6 for f in bank.parse_codes(log)]
 
 
-def transient(run_dir, name, vdd, code):
+def predict_fine(run_dir, vdd, code):
+    """Predicted resonance (Hz) of each fine code at coarse code `code`: the bank bench's .ac
+    over the fine bits."""
+    lines = [deck_head(f"OPHLO trim bench: .ac prediction of the fine codes at code {code}",
+                       vdd, code, 0),
+             "* 1 A differential ac current into the tank",
+             "Iac x1.tn x1.tp dc 0 ac 1",
+             ".control",
+             "set noaskquit"]
+    for fine in range(1 << FINE_BITS):
+        lines += [f"alterparam tf{b} = {(fine >> b) & 1}" for b in range(FINE_BITS)]
+        lines += ["reset",
+                  "ac lin 401 0.8g 1.8g",
+                  "let yim = imag(1/v(x1.tp,x1.tn))",
+                  "let fres = 0",
+                  "meas ac fres when yim=0 cross=1",
+                  "if fres > 0",
+                  "  let fmhz = fres/1e6",
+                  f'  echo "f_code{fine} = $&fmhz"',
+                  "else",
+                  f'  echo "f_code{fine} = none"',
+                  "end",
+                  "destroy"]
+    lines += [".endc", ".end", ""]
+    log = run_ngspice(run_dir, f"predict_fine{code}", "\n".join(lines))
+    return [f * 1e6 for f in bank.parse_codes(log, count=1 << FINE_BITS)]
+
+
+def transient(run_dir, name, vdd, code, fine=FINE_MID):
     """Frequency (Hz) and final differential amplitude (V) of a near-settled transient."""
-    text = deck_head(f"OPHLO trim bench: transient at code {code}, VDD {vdd} V", vdd, code)
+    text = deck_head(f"OPHLO trim bench: transient at code {code}, fine code {fine}, VDD {vdd} V",
+                     vdd, code, fine)
     text += "\n".join([
         "* near-settled start: a 1 ns, 1 mA differential kick puts ~0.3 V across the tank",
         "Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)",
-        ".option method=gear reltol=1e-4",
+        f".option method={METHOD} reltol=1e-4",
         ".save v(x1.tp) v(x1.tn)",
         ".control",
         f"tran {T_STEP * 1e12:g}p {T_STOP * 1e9:g}n 0 {T_STEP * 1e12:g}p",
@@ -103,7 +154,7 @@ def transient(run_dir, name, vdd, code):
     if t[-1] < 0.99 * T_STOP:
         raise BenchError(f"{name}: transient ended at {t[-1]:.3g} s")
     vd = np.asarray(data["vd"])
-    freq = measure.frequency(t, vd, 0.0, t_from=T_MEAS)
+    freq = measure.frequency(t, vd, 0.0, t_from=T_MEAS, min_cycles=MIN_CYCLES)
     amp = measure.final_amplitude(t, vd, 20e-9)
     return freq, amp
 
@@ -126,26 +177,65 @@ def trimmed_code(run_dir, vdd, predicted):
     return code, tried
 
 
-def main():
-    # predict every code by .ac, then choose by transients (at most three)
+def trimmed_fine(run_dir, vdd, code, f_mid, predicted):
+    """The fine code at coarse code `code`, whose transient at the fine middle gave `f_mid`:
+    chosen from the fine codes' .ac prediction scaled to that transient, then at most two
+    transients. Returns the fine code and the frequency and amplitude of each fine code run."""
+    scale = f_mid / predicted[FINE_MID]
+    fine = trim.choose_code(predicted, scale=scale)
+    tried = {}
+    for attempt in range(2):
+        print(f"trim: transient at code {code}, fine code {fine}", file=sys.stderr, flush=True)
+        tried[fine] = transient(run_dir, f"code{code}_fine{fine}", vdd, code, fine)
+        new = trim.choose_code(predicted, scale=tried[fine][0] / predicted[fine])
+        if new == fine or new in tried:
+            break
+        fine = new
+    fine = min(tried, key=lambda k: (trim.freq_error_pct(tried[k][0]), k))
+    return fine, tried
+
+
+def trim_codes(run_dir, vdd):
+    """The coarse and the fine code that the part is trimmed to at this supply, and the
+    frequency and amplitude of their transient: the coarse code at the fine middle, then the
+    fine code. The fine middle stays when no fine code lies nearer the target."""
+    code, tried = trimmed_code(run_dir, vdd, predict(run_dir, vdd))
+    f_mid = tried[code]
+    predicted = predict_fine(run_dir, vdd, code)
+    for fine, f in enumerate(predicted):
+        print(f"f_ac_code{code}_fine{fine}_mhz = {f * 1e-6:.4f}")
+    fine, tried_fine = trimmed_fine(run_dir, vdd, code, f_mid[0], predicted)
+    if trim.freq_error_pct(f_mid[0]) <= trim.freq_error_pct(tried_fine[fine][0]):
+        return code, FINE_MID, f_mid
+    return code, fine, tried_fine[fine]
+
+
+def main(argv):
+    # predict every code by .ac, then choose by transients
+    codes_only = argv == ["--codes"]
+    if argv and not codes_only:
+        raise BenchError(f"unknown arguments {argv}; the only one is --codes")
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd_corner = float(os.environ["SIGNOFF_VDD"])
     spiceinit(run_dir)
-    predicted = predict(run_dir, vdd_corner)
-    for code, f in enumerate(predicted):
-        print(f"f_ac_code{code}_mhz = {f * 1e-6:.4f}")
-    code, tried = trimmed_code(run_dir, vdd_corner, predicted)
+    code, fine, (f_trimmed, _) = trim_codes(run_dir, vdd_corner)
+    if codes_only:
+        print(f"code = {code}")
+        print(f"fine_code = {fine}")
+        print(f"freq_error_pct = {trim.freq_error_pct(f_trimmed):.4f}")
+        return
     # pushing: the chosen code at five supplies and the corner's VDD, EN, TRIM and IBIAS's
     # source on the swept rail
     points = sorted(set(PUSH_VDDS) | {vdd_corner})
     # The chosen code's transient at the corner's VDD is already run (the same deck); the other
     # supplies run one at a time: signoff already runs the corners side by side, and more at
     # once overloads the cores (three at a time took up to 127 s a transient in CI).
-    freqs = {vdd_corner: tried[code][0]}
+    freqs = {vdd_corner: f_trimmed}
     for v in points:
         if v != vdd_corner:
-            freqs[v] = transient(run_dir, f"push_{v:.2f}", v, code)[0]
+            freqs[v] = transient(run_dir, f"push_{v:.2f}", v, code, fine)[0]
     print(f"code = {code}")
+    print(f"fine_code = {fine}")
     print(f"freq_error_pct = {trim.freq_error_pct(freqs[vdd_corner]):.4f}")
     print(f"pushing_ppm = {trim.pushing_ppm(freqs, vdd_corner):.2f}")
     for v in points:
@@ -154,7 +244,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, bank.BankError, measure.MeasureError, wave.WaveError, trim.TrimError,
             KeyError,
             OSError, subprocess.SubprocessError) as err:

@@ -2,7 +2,7 @@
 .param tb3=1 tb2=0 tb1=0 tb0=0 rref=1k
 Venc enc 0 dc 1
 .include benches/fixture.inc
-X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 clk ophlo
+X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk ophlo
 
 .control
 set noaskquit

@@ -10,6 +10,8 @@ module ophlo_osc(tp, tn, vdd);
     electrical il;
     // regulator state: vct - vct0 without the zero's feed-through
     electrical xr;
+    // tail state: the tail current's relative change without the zero's feed-through
+    electrical xt;
 
     // tank capacitance against the differential voltage, VCT and VDD
     parameter real c0 = 3.0e-12 from (0:inf);
@@ -42,7 +44,15 @@ module ophlo_osc(tp, tn, vdd);
     parameter real fz = 1.0e6 exclude 0;
     parameter real fp = 1.0e6 from (0:inf);
 
-    real v, vct, dvdd, dvct, r, c, i_max, g_m, wz, wp;
+    // tail current: relative change it_h0 (1 + s/wzt) / (1 + s/wpt) (vdd - vdd0), measured by
+    // .ac; the DC slopes above already hold its DC part, so only the rest is added
+    parameter real it_h0 = 0.0;
+    parameter real it_fz = 1.0e6 exclude 0;
+    parameter real it_fp = 1.0e6 from (0:inf);
+    // tank capacitance's change per unit of relative tail-current change
+    parameter real kit = 0.0;
+
+    real v, vct, dvdd, dvct, r, c, i_max, g_m, wz, wp, wzt, wpt, tail, excess;
 
     analog begin
         v = V(tp, tn);
@@ -55,8 +65,15 @@ module ophlo_osc(tp, tn, vdd);
         vct = vct0 + (1 - wp / wz) * V(xr) + (wp / wz) * h0 * dvdd;
         dvct = vct - vct0;
 
+        // tail current's coupling beyond DC
+        wzt = 2 * `M_PI * it_fz;
+        wpt = 2 * `M_PI * it_fp;
+        I(xt) <+ V(xt) + ddt(V(xt)) / wpt - it_h0 * dvdd;
+        tail = (1 - wpt / wzt) * V(xt) + (wpt / wzt) * it_h0 * dvdd;
+        excess = tail - it_h0 * dvdd;
+
         // tank charge q(v)
-        c = c0 * (1 + kct * dvct + kdd * dvdd);
+        c = c0 * (1 + kct * dvct + kdd * dvdd + kit * excess);
         I(tp, tn) <+ ddt(c * v + c2 * v * v * v / 3);
         I(tp, tn) <+ gp * v;
 
@@ -66,8 +83,9 @@ module ophlo_osc(tp, tn, vdd);
         I(il) <+ V(tp, tn) - r * V(il) - ddt(l * V(il));
 
         // core's saturating negative conductance
-        i_max = imax * (1 + imax_dd * dvdd + imax_ct * dvct);
-        g_m = gm * (1 + gm_dd * dvdd + gm_ct * dvct);
+        // A square-law pair's gm follows the root of its tail current, so half the excess.
+        i_max = imax * (1 + imax_dd * dvdd + imax_ct * dvct + excess);
+        g_m = gm * (1 + gm_dd * dvdd + gm_ct * dvct + 0.5 * excess);
         I(tp, tn) <+ -i_max * tanh(g_m * v / i_max);
     end
 endmodule

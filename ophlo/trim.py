@@ -52,6 +52,24 @@ def pushing_ppm(freq_by_vdd, reference_vdd):
     return 1e6 * (max(vals) - min(vals)) / freq_by_vdd[reference_vdd]
 
 
+def largest_distance_ppm(freq_by_point, reference):
+    """Largest |f - f(reference)| over the points, in ppm of f(reference), which must be one
+    of at least two points."""
+    if len(freq_by_point) < 2:
+        raise TrimError("a distance needs at least two points")
+    vals = _finite_positive(freq_by_point.values(), "frequencies")
+    if reference not in freq_by_point:
+        raise TrimError(f"reference {reference} is not among the points")
+    f_ref = freq_by_point[reference]
+    return 1e6 * max(abs(f - f_ref) for f in vals) / f_ref
+
+
+def largest_error_pct(freqs, target=F_TARGET):
+    """Largest |f - target| / target over the frequencies, in percent."""
+    vals = _finite_positive(list(freqs), "frequencies")
+    return max(freq_error_pct(f, target) for f in vals)
+
+
 @functools.lru_cache(maxsize=None)
 def bench_module():
     """The trim bench (benches/trim.py) as a module, for its decks, numerics and code choice."""

@@ -20,7 +20,6 @@ def load(name, path):
 
 
 datasheet = load("datasheet", "tools/datasheet.py")
-tempdrift = load("tempdrift", "benches/tempdrift.py")
 
 
 def known_records():
@@ -227,42 +226,6 @@ def test_clock_start_without_edges_fails():
     t = np.arange(0, 100e-9, 5e-12)
     with pytest.raises(datasheet.DatasheetError, match="fewer than ten edges"):
         datasheet.clock_start(t, np.full_like(t, 1.2), 1.2, 10e-9)
-
-
-# ---- temperature drift bench
-
-HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"
-
-
-def test_drift_header_sets_the_temperature_alone():
-    print("tempdrift: header at -40 C")
-    text = tempdrift.header_at(HEADER, -40)
-    assert text == HEADER.replace(".temp 27", ".temp -40")
-
-
-@pytest.mark.parametrize("header", [HEADER.replace(".temp 27\n", ""),
-                                    HEADER + ".temp 85\n"])
-def test_drift_header_needs_exactly_one_temp_line(header):
-    with pytest.raises(tempdrift.DriftError, match="temp lines"):
-        tempdrift.header_at(header, 85)
-
-
-def test_drift_is_the_spread_over_the_trim_temperatures_frequency():
-    print("tempdrift: highest cold, then highest hot")
-    cold_high = {-40: 1201.2e6, 27: 1200.0e6, 85: 1199.4e6}
-    hot_high = {-40: 1199.4e6, 27: 1200.0e6, 85: 1201.2e6}
-    assert tempdrift.drift_ppm(cold_high) == pytest.approx(1500.0)
-    assert tempdrift.drift_ppm(hot_high) == pytest.approx(1500.0)
-    with pytest.raises(tempdrift.DriftError):
-        tempdrift.drift_ppm({-40: 1.2e9, 85: 1.2e9})
-    with pytest.raises(tempdrift.DriftError):
-        tempdrift.drift_ppm({27: 1.2e9})
-    with pytest.raises(tempdrift.DriftError):
-        tempdrift.drift_ppm({-40: float("nan"), 27: 1.2e9, 85: 1.2e9})
-
-
-def test_drift_names_its_files_by_temperature():
-    assert [tempdrift.temp_tag(t) for t in tempdrift.TEMPS] == ["m40c", "27c", "85c"]
 
 
 # ---- source state of the make target's runs

@@ -18,13 +18,13 @@ def bench():
 
 
 def test_coil_with_model_tc():
-    l, r, tc1 = bench().coil_values(os.path.join(CASES, "coil_model_tc.spice"))
-    assert (l, r, tc1) == pytest.approx((5.0e-9, 4.0, 0.0038))
+    l, r, tc1, c_self = bench().coil_values(os.path.join(CASES, "coil_model_tc.spice"))
+    assert (l, r, tc1, c_self) == pytest.approx((5.0e-9, 4.0, 0.0038, 0.0))
 
 
 def test_coil_with_inline_tc():
-    l, r, tc1 = bench().coil_values(os.path.join(CASES, "coil_inline_tc.spice"))
-    assert (l, r, tc1) == pytest.approx((6.0e-9, 3.0, 2e-3))
+    l, r, tc1, c_self = bench().coil_values(os.path.join(CASES, "coil_inline_tc.spice"))
+    assert (l, r, tc1, c_self) == pytest.approx((6.0e-9, 3.0, 2e-3, 0.0))
 
 
 @pytest.mark.parametrize("case", ["coil_mixed_tc.spice", "coil_no_inductor.spice",
@@ -33,6 +33,13 @@ def test_coil_refused(case):
     module = bench()
     with pytest.raises((module.BenchError, OSError)):
         module.coil_values(os.path.join(CASES, case))
+
+
+def test_tail_replica_is_the_osc_benchs():
+    block = bench().replica_lines()
+    assert block.startswith("* tail replica")
+    assert "Xtail_r tail_r nb_r 0 0 sg13_lv_nmos" in block
+    assert "Enb_r" in block and "Etail_r" in block
 
 
 def test_printed_value_once():

@@ -15,7 +15,8 @@ OSDI = os.path.join(ROOT, "build", "model", "ophlo_osc.osdi")
 # a parallel tank: its loss all in gp, the core 8x critical
 BASE = {"c0": 3e-12, "c2": 0.0, "kct": 0.0, "kdd": 0.0, "gp": 2.5e-3, "l": 5.76e-9, "rs": 0.0,
         "tc1": 0.0, "imax": 1.2e-3, "gm": 20e-3, "imax_dd": 0.0, "imax_ct": 0.0, "gm_dd": 0.0,
-        "gm_ct": 0.0, "vdd0": 1.2, "vct0": 0.9, "h0": 0.0, "fz": 1e6, "fp": 1e6}
+        "gm_ct": 0.0, "vdd0": 1.2, "vct0": 0.9, "h0": 0.0, "fz": 1e6, "fp": 1e6,
+        "it_h0": 0.0, "it_fz": 1e6, "it_fp": 1e6, "kit": 0.0}
 
 
 def run_model(tmp_path, vdd=1.2, ripple=None, stop=150e-9, temp=27, **params):
@@ -104,3 +105,50 @@ def test_zero_sets_ripple_at_high_frequency(tmp_path):
     _, dev, _, f_mean = spur.am_fm(t, vd, 1e7, 100e-9, 8)
     h = abs(0.01 * (1 + 1j * 10) / (1 + 1j * 0.01))
     assert dev == pytest.approx(f_mean * 0.5 * 1.0 * h * 0.02, rel=0.1)
+
+
+def envelope_against_slope(t, vd):
+    """Correlation of the envelope with the ripple's slope, cos(2 pi 10 MHz (t - 20 ns))."""
+    times, peaks = spur.half_cycle_peaks(t, vd, 100e-9, 900e-9)
+    slope = np.cos(2 * np.pi * 1e7 * (times - 20e-9))
+    return float(np.corrcoef(peaks, slope)[0, 1])
+
+
+def test_tail_path_adds_nothing_at_dc(tmp_path):
+    # the DC slopes hold the tail's DC part: a 100 mV higher supply leaves the amplitude as is
+    _, a0, _, _ = run_model(tmp_path, vdd=1.3)
+    _, a1, _, _ = run_model(tmp_path, vdd=1.3, it_h0=0.5, it_fz=1e6, it_fp=1e9)
+    assert a1 == pytest.approx(a0, rel=1e-3)
+
+
+def test_tail_path_modulates_the_amplitude_at_10mhz(tmp_path):
+    # 0.1 (1 + s/wz)/(1 + s/wp) less its DC 0.1, fz = 1 MHz, fp = 1 GHz: |H - 0.1| = 1.0 /V at
+    # 10 MHz, so 20 mV moves the current limit, and the current-limited amplitude, by 2 %
+    args = dict(ripple=(0.02, 1e7), stop=920e-9, it_fz=1e6, it_fp=1e9)
+    _, _, t, vd = run_model(tmp_path, it_h0=0.1, **args)
+    m, _, _, _ = spur.am_fm(t, vd, 1e7, 100e-9, 8)
+    s = 1j * 1e7 / 1e6
+    excess = abs(0.1 * (1 + s) / (1 + s / 1e3) - 0.1)
+    assert m == pytest.approx(excess * 0.02, rel=0.15)
+    # the excess leads the supply by about 90 degrees: the envelope follows d(vdd)/dt
+    assert envelope_against_slope(t, vd) > 0.9
+    _, _, t, vd = run_model(tmp_path, it_h0=-0.1, **args)
+    m_neg, _, _, _ = spur.am_fm(t, vd, 1e7, 100e-9, 8)
+    assert m_neg == pytest.approx(m, rel=0.1)
+    assert envelope_against_slope(t, vd) < -0.9
+    _, _, t, vd = run_model(tmp_path, it_h0=0.0, **args)
+    m_none, _, _, _ = spur.am_fm(t, vd, 1e7, 100e-9, 8)
+    assert m_none < 0.1 * m
+
+
+def test_tail_path_moves_the_capacitance_at_10mhz(tmp_path):
+    # kit = 0.05 of the same excess (1.0 /V at 10 MHz, 20 mV): C moves by 0.1 %, f by 0.05 %
+    args = dict(ripple=(0.02, 1e7), stop=920e-9, it_h0=0.1, it_fz=1e6, it_fp=1e9)
+    _, _, t, vd = run_model(tmp_path, kit=0.05, **args)
+    _, dev, _, f_mean = spur.am_fm(t, vd, 1e7, 100e-9, 8)
+    s = 1j * 1e7 / 1e6
+    excess = abs(0.1 * (1 + s) / (1 + s / 1e3) - 0.1)
+    assert dev == pytest.approx(f_mean * 0.5 * 0.05 * excess * 0.02, rel=0.1)
+    _, _, t, vd = run_model(tmp_path, kit=0.0, **args)
+    _, dev_none, _, _ = spur.am_fm(t, vd, 1e7, 100e-9, 8)
+    assert dev_none < 0.1 * dev

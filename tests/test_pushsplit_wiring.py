@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ophlo import measure
-from wiring import MACRO, TOP, open_macro, read, subckt_lines
+from wiring import MACRO, TOP, joined, open_macro, read, subckt_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPLIT = os.path.join(ROOT, "benches", "pushsplit_top.spice")
@@ -80,7 +80,7 @@ def test_a_changed_line_is_seen(old, new):
 
 def fixture_elements():
     """Element lines of the fixture outside the subcircuit, by name."""
-    text = re.sub(r"^\.subckt.*?^\.ends.*?$", "", read(SPLIT), flags=re.M | re.S | re.I)
+    text = re.sub(r"^\.subckt.*?^\.ends.*?$", "", joined(read(SPLIT)), flags=re.M | re.S | re.I)
     lines = [line.split() for line in text.lower().splitlines()
              if line.strip() and not line.lstrip().startswith(("*", "."))]
     return {words[0]: words for words in lines}
@@ -97,9 +97,11 @@ def test_each_supply_feeds_its_path():
     # IBIAS's source and its shunt on the bias path's level
     assert elements["iib"][1:3] == [pushsplit.PATH_LEVELS["bias"], nets["ibias"]]
     assert elements["rib"][1:3] == [pushsplit.PATH_LEVELS["bias"], nets["ibias"]]
-    # every TRIM bit on the bank path's level
+    # every TRIM and FTRIM bit on the bank path's level
     for bit in range(4):
         assert elements[f"et{bit}"][3] == pushsplit.PATH_LEVELS["bank"]
+    for bit in range(5):
+        assert elements[f"ef{bit}"][3] == pushsplit.PATH_LEVELS["bank"]
 
 
 def test_every_level_has_its_own_source():

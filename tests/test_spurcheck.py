@@ -12,7 +12,7 @@ TOOL = os.path.join(ROOT, "tools", "spurcheck.py")
 
 
 def write_logs(folder, model_spur, ripple_spur, corner="tt", drop=None, garble=None):
-    model = {"code": 8, "spur_dbc": model_spur, "lower_dbc": model_spur - 1.6,
+    model = {"code": 12, "fine_code": 19, "spur_dbc": model_spur, "lower_dbc": model_spur - 1.6,
              "upper_dbc": model_spur, "am_dbc": -87.6, "fm_dbc": -70.7, "amp_model_mv": 616.7,
              "f_model_mhz": 1200.9}
     ripple = {"spur_dbc": ripple_spur, "lower_dbc": ripple_spur - 0.5, "upper_dbc": ripple_spur,
@@ -42,13 +42,16 @@ def run(folder, corner="tt"):
     # 1.8 dB, either way
     (-69.9, -68.1, "-1.80", "within"),
     (-68.1, -69.9, "+1.80", "within"),
+    # 2.5 dB, either way
+    (-69.9, -67.4, "-2.50", "outside"),
+    (-67.4, -69.9, "+2.50", "outside"),
 ])
 def test_difference_and_verdict(tmp_path, model_spur, ripple_spur, difference, verdict):
     write_logs(tmp_path, model_spur, ripple_spur)
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     last = done.stdout.strip().splitlines()[-1]
-    assert f"lies {verdict} 3 dB" in last
+    assert f"lies {verdict} 2 dB" in last
     assert f"({difference} dB)" in last
 
 
@@ -69,3 +72,21 @@ def test_a_garbled_figure_fails(tmp_path, which):
 def test_a_missing_log_fails(tmp_path):
     write_logs(tmp_path, -69.9, -66.3)
     assert run(tmp_path, corner="ss_cold").returncode != 0
+
+
+def test_the_ripple_bench_runs_at_the_models_codes(tmp_path):
+    # code 12 = 1100, fine code 19 = 10011
+    write_logs(tmp_path, -69.9, -66.3)
+    done = subprocess.run([sys.executable, TOOL, "--at", str(tmp_path), "tt"],
+                          capture_output=True, text=True, check=False, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["--at", "tb0=0", "--at", "tb1=0", "--at", "tb2=1", "--at",
+                                   "tb3=1", "--at", "tf0=1", "--at", "tf1=1", "--at", "tf2=0",
+                                   "--at", "tf3=0", "--at", "tf4=1"]
+    assert "code 12, fine code 19" in run(tmp_path).stdout
+
+
+def test_codes_without_a_model_log_fail(tmp_path):
+    done = subprocess.run([sys.executable, TOOL, "--at", str(tmp_path), "tt"],
+                          capture_output=True, text=True, check=False, cwd=ROOT)
+    assert done.returncode != 0

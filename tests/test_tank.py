@@ -14,11 +14,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 CHOSEN = ["square", "--dout", "321", "--turns", "3.75", "--width", "16.5", "--spacing", "1.9"]
 
-# the coil's series impedance from TP to CT at 1.2 GHz, at three temperatures
+# the coil's impedance from TP to CT at 1.2 GHz, TN on CT, at three temperatures
 IMPEDANCE_DECK = """* coil impedance at 1.2 GHz
 .include {cell}
 Vp tp 0 dc 0 ac 1
-Xcoil tp tn 0 ophlo_coil
+Xcoil tp 0 0 ophlo_coil
 .control
 set num_threads=1
 foreach t -40 27 85
@@ -53,7 +53,7 @@ def devices(text):
     """Name to (nodes and value words) of each device line, inline comments dropped."""
     found = {}
     for line in text.splitlines():
-        if line[:1] in ("L", "R"):
+        if line[:1] in ("L", "R", "C"):
             words = line.split("$", 1)[0].split()
             found[words[0]] = words[1:]
     return found
@@ -76,8 +76,8 @@ def test_no_path_of_this_machine_and_no_date(built):
 
 def test_halves_and_resistance(built):
     found = devices(built.read_text(encoding="ascii"))
-    assert found["L1"] == ["TP", "n1", "2.880n"]
-    assert found["L2"] == ["TN", "n2", "2.880n"]
+    assert found["L1"] == ["TP", "n1", "{2.880n", "*", "lscale}"]
+    assert found["L2"] == ["TN", "n2", "{2.880n", "*", "lscale}"]
     assert found["R1"] == ["n1", "CT", "2.1715", "coil_tm2"]
     assert found["R2"] == ["n2", "CT", "2.1715", "coil_tm2"]
     assert tank.half_resistance_ohm(2.88) == pytest.approx(2 * math.pi * 1.2e9 * 2.88e-9 / 10)
@@ -107,6 +107,12 @@ def test_q_and_resistance_against_temperature(built, tmp_path):
             figures.setdefault(temp, {})[m.group(1)] = float(m.group(2))
     assert sorted(figures) == [-40.0, 27.0, 85.0], result.stdout
 
+    # take the self-capacitance, which lies across L1 and R1 here, off the admittance
+    c_self = tank.read_tank(built)[3]
+    for fig in figures.values():
+        z = 1 / (1 / complex(fig["zr"], fig["zi"]) - 2j * math.pi * 1.2e9 * c_self)
+        fig["zr"], fig["zi"] = z.real, z.imag
+
     # check Q at 27 C and R's slope
     for t, fig in sorted(figures.items()):
         print(f"{t:g} C: R {fig['zr']:.4f} ohm, X {fig['zi']:.3f} ohm, Q {fig['zi'] / fig['zr']:.2f}")
@@ -126,6 +132,36 @@ def test_reader_gives_back_what_the_writer_wrote(built):
     assert inductance == pytest.approx(5.76e-9, rel=1e-6)
     assert resistance == pytest.approx(2 * tank.half_resistance_ohm(2.88), rel=1e-4)
     assert tc1 == pytest.approx(tank.TC1_TOPMETAL2)
+
+
+def test_self_capacitance_line(built):
+    found = devices(built.read_text(encoding="ascii"))
+    assert found["C1"][:3] == ["TP", "TN", "47.7f"]
+    assert tank.read_tank(built)[3] == pytest.approx(47.7e-15)
+
+
+def test_inductance_scale_is_a_global_parameter(built, tmp_path):
+    # 6 % more inductance moves the L1 branch's reactance by exactly 6 %
+    text = IMPEDANCE_DECK.format(cell=built).replace(
+        ".control", ".param lscale=1.06\n.control", 1)
+    deck = tmp_path / "scaled.sp"
+    deck.write_text(text, encoding="ascii")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    zr = [float(m) for m in re.findall(r"^zr = (\S+)", result.stdout, re.MULTILINE)]
+    zi = [float(m) for m in re.findall(r"^zi = (\S+)", result.stdout, re.MULTILINE)]
+    c_self = tank.read_tank(built)[3]
+    z = 1 / (1 / complex(zr[1], zi[1]) - 2j * math.pi * 1.2e9 * c_self)
+    assert z.imag == pytest.approx(1.06 * 2 * math.pi * 1.2e9 * 2.88e-9, rel=1e-4)
+
+
+def test_reader_refuses_a_capacitor_elsewhere(tmp_path):
+    path = tmp_path / "coil.spice"
+    path.write_text("* coil\n.subckt ophlo_coil TP TN CT\nL1 TP n1 2n\nR1 n1 CT 1\n"
+                    "C1 TP CT 10f\n.ends\n", encoding="ascii")
+    with pytest.raises(tank.TankError):
+        tank.read_tank(path)
 
 
 def test_reader_without_a_coefficient():

@@ -14,9 +14,15 @@ def read(path):
         return handle.read()
 
 
+def joined(text):
+    """A netlist's text with each continuation line ('+') joined to the line it continues."""
+    return re.sub(r"\n[ \t]*\+", " ", text)
+
+
 def subckt_lines(text, name):
     """Port list and instance lines (comments and blanks dropped, case folded) of subcircuit
     `name` in a netlist's text."""
+    text = joined(text)
     m = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     assert m, f"no subcircuit {name}"
     ports = [p.lower() for p in m.group(1).split()]

@@ -6,12 +6,26 @@ import sys
 from headroom_table import read_figures
 from window_table import commit
 
-MODEL = ["code", "spur_dbc", "lower_dbc", "upper_dbc", "am_dbc", "fm_dbc", "amp_model_mv",
+MODEL = ["code", "fine_code", "spur_dbc", "lower_dbc", "upper_dbc", "am_dbc", "fm_dbc", "amp_model_mv",
          "f_model_mhz"]
 RIPPLE = ["spur_dbc", "lower_dbc", "upper_dbc", "am_dbc", "fm_dbc", "amp_mv", "fout_mhz"]
-# the ripple bench runs code 8
-RIPPLE_CODE = 8
-AGREE_DB = 3.0
+AGREE_DB = 2.0
+FINE_BITS = 5
+
+
+def model_codes(folder, corner):
+    """The coarse and fine code of the model bench's run."""
+    model = read_figures(os.path.join(folder, "model", "spec", "model", corner, "command.log"),
+                         ["code", "fine_code"])
+    return int(model["code"]), int(model["fine_code"])
+
+
+def at_arguments(folder, corner):
+    """signoff sim's --at arguments that run the ripple bench at the model bench's codes."""
+    code, fine = model_codes(folder, corner)
+    bits = [f"tb{b}={(code >> b) & 1}" for b in range(4)]
+    bits += [f"tf{b}={(fine >> b) & 1}" for b in range(FINE_BITS)]
+    return " ".join(f"--at {bit}" for bit in bits)
 
 
 def main(folder, corner):
@@ -19,10 +33,8 @@ def main(folder, corner):
                          MODEL)
     ripple = read_figures(os.path.join(folder, "ripple", "spec", "ripple", corner, "post.log"),
                           RIPPLE)
-    print(f"spurcheck at {corner}, commit {commit()}: model bench (code {model['code']:.0f}) "
-          f"against the ripple bench (code {RIPPLE_CODE})")
-    if model["code"] != RIPPLE_CODE:
-        print(f"note: the codes differ ({model['code']:.0f} and {RIPPLE_CODE})")
+    print(f"spurcheck at {corner}, commit {commit()}: model bench against the ripple bench, "
+          f"both at code {model['code']:.0f}, fine code {model['fine_code']:.0f}")
     print(f"{'figure':<12}{'model':>10}{'transistors':>14}{'difference':>12}")
     for name in ("spur_dbc", "lower_dbc", "upper_dbc", "am_dbc", "fm_dbc"):
         print(f"{name:<12}{model[name]:>10.2f}{ripple[name]:>14.2f}"
@@ -35,6 +47,9 @@ def main(folder, corner):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: spurcheck.py BUILD_FOLDER CORNER")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) == 4 and sys.argv[1] == "--at":
+        print(at_arguments(sys.argv[2], sys.argv[3]))
+    elif len(sys.argv) == 3:
+        main(sys.argv[1], sys.argv[2])
+    else:
+        raise SystemExit("usage: spurcheck.py [--at] BUILD_FOLDER CORNER")

@@ -1,4 +1,4 @@
-"""OPHLO temperature drift bench"""
+"""OPHLO accuracy bench: one trim at 27 C against temperature and supply"""
 
 import os
 import re
@@ -10,11 +10,13 @@ sys.path.insert(0, ROOT)
 from ophlo import bank, measure, trim, wave  # noqa: E402
 
 TRIM_TEMP = 27
-TEMPS = (-40, 27, 85)
+TRIM_VDD = 1.2
+TEMPS = (-40, -10, 27, 55, 85)
+VDDS = (1.14, 1.2, 1.32)
 
 
 class DriftError(RuntimeError):
-    """A header, code or frequency that the drift run cannot make."""
+    """A header, code or frequency that the accuracy run cannot make."""
 
 
 trim_bench = trim.bench_module
@@ -23,6 +25,11 @@ trim_bench = trim.bench_module
 def temp_tag(temp):
     """A file-name tag for a temperature: m40c, 27c, 85c."""
     return f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
+
+
+def vdd_tag(vdd):
+    """A file-name tag for a supply in centivolts: 114, 120, 132."""
+    return f"{int(round(vdd * 100))}"
 
 
 def header_at(text, temp):
@@ -45,50 +52,37 @@ def use_header(run_dir, base_header, temp):
     os.environ["SIGNOFF_HEADER"] = path
 
 
-def trimmed_code(run_dir, vdd):
-    """The trim bench's choice at the current header: the .ac prediction, then at most three
-    transients. Returns the code and its transient frequency (Hz)."""
-    bench = trim_bench()
-    print("tempdrift: .ac prediction of the 16 codes", file=sys.stderr, flush=True)
-    code, tried = bench.trimmed_code(run_dir, vdd, bench.predict(run_dir, vdd))
-    return code, tried[code][0]
-
-
-def drift_ppm(freq_by_temp, reference_temp=TRIM_TEMP):
-    """Highest minus lowest frequency over the temperatures, in ppm of the frequency at the
-    trim temperature: the trim bench's pushing figure, taken over temperature."""
-    try:
-        return trim.pushing_ppm(freq_by_temp, reference_temp)
-    except trim.TrimError as err:
-        raise DriftError(f"drift over {sorted(freq_by_temp)} C, reference {reference_temp} C: "
-                         f"{err}") from err
-
-
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     base_header = os.environ["SIGNOFF_HEADER"]
     bench = trim_bench()
     bench.spiceinit(run_dir)
 
-    # choose the code at the trim temperature
+    # trim at 27 C and 1.2 V
     use_header(run_dir, base_header, TRIM_TEMP)
-    code, f_trim = trimmed_code(run_dir, vdd)
-    freqs = {TRIM_TEMP: f_trim}
+    print(f"accuracy: trim at {TRIM_TEMP} C and {TRIM_VDD} V", file=sys.stderr, flush=True)
+    code, fine, (f_trim, _) = bench.trim_codes(run_dir, TRIM_VDD)
+    freqs = {(TRIM_TEMP, TRIM_VDD): f_trim}
 
-    # run that code at each other temperature
+    # run those codes at each temperature and supply
     for temp in TEMPS:
-        if temp in freqs:
-            continue
-        print(f"tempdrift: code {code} at {temp} C", file=sys.stderr, flush=True)
         use_header(run_dir, base_header, temp)
-        freqs[temp] = bench.transient(run_dir, f"code{code}_{temp_tag(temp)}", vdd, code)[0]
+        for vdd in VDDS:
+            if (temp, vdd) in freqs:
+                continue
+            print(f"accuracy: code {code}, fine code {fine} at {temp} C and {vdd} V",
+                  file=sys.stderr, flush=True)
+            name = f"acc_{temp_tag(temp)}_{vdd_tag(vdd)}"
+            freqs[(temp, vdd)] = bench.transient(run_dir, name, vdd, code, fine)[0]
 
     print(f"code = {code}")
+    print(f"fine_code = {fine}")
     print(f"step_ps = {bench.T_STEP * 1e12:g}")
-    for temp in TEMPS:
-        print(f"f_{temp_tag(temp)}_mhz = {freqs[temp] * 1e-6:.5f}")
-    print(f"drift_ppm = {drift_ppm(freqs):.1f}")
+    for (temp, vdd), f in sorted(freqs.items()):
+        print(f"f_{temp_tag(temp)}_{vdd_tag(vdd)}_mhz = {f * 1e-6:.5f}")
+    at_trim_vdd = {temp: freqs[(temp, TRIM_VDD)] for temp in TEMPS}
+    print(f"drift_ppm = {trim.largest_distance_ppm(at_trim_vdd, TRIM_TEMP):.1f}")
+    print(f"accuracy_pct = {trim.largest_error_pct(freqs.values()):.4f}")
 
 
 if __name__ == "__main__":
@@ -97,5 +91,5 @@ if __name__ == "__main__":
     # the trim bench's BenchError is a RuntimeError too
     except (RuntimeError, bank.BankError, measure.MeasureError, wave.WaveError, trim.TrimError,
             KeyError, OSError, subprocess.SubprocessError) as err:
-        print(f"tempdrift: {err}", file=sys.stderr)
+        print(f"accuracy: {err}", file=sys.stderr)
         sys.exit(1)

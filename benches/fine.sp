@@ -1,0 +1,89 @@
+* OPHLO fine bench: the fine bank's steps and range against the coarse steps
+.param tb3=0 tb2=0 tb1=0 tb0=0 rref=1k
+Venc enc 0 dc 1
+.include benches/fixture.inc
+.param tf4=0 tf3=0 tf2=0 tf1=0 tf0=0
+X1 vdd 0 en vref ibias trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk ophlo
+
+* 1 A differential ac current into the tank
+Iac x1.tn x1.tp dc 0 ac 1
+
+.control
+set noaskquit
+* resonance with every unit on, then each bit alone turned off: the coarse bits at fine code 0,
+* the fine bits at coarse codes 0 and 15 (post script adds the bits' capacitances)
+let coarse = vector(16)
+let fine = vector(16)
+let coarse[1] = 1
+let coarse[2] = 2
+let coarse[3] = 4
+let coarse[4] = 8
+let fine[5] = 1
+let fine[6] = 2
+let fine[7] = 4
+let fine[8] = 8
+let fine[9] = 16
+let coarse[10] = 15
+let coarse[11] = 15
+let coarse[12] = 15
+let coarse[13] = 15
+let coarse[14] = 15
+let coarse[15] = 15
+let fine[11] = 1
+let fine[12] = 2
+let fine[13] = 4
+let fine[14] = 8
+let fine[15] = 16
+let coarse[0] = 0
+let fine[0] = 0
+let fine[1] = 0
+let fine[2] = 0
+let fine[3] = 0
+let fine[4] = 0
+let fine[10] = 0
+let coarse[5] = 0
+let coarse[6] = 0
+let coarse[7] = 0
+let coarse[8] = 0
+let coarse[9] = 0
+let run = 0
+while run < 16
+  let c = coarse[run]
+  let b0 = c - 2*floor(c/2)
+  let b1 = floor(c/2) - 2*floor(c/4)
+  let b2 = floor(c/4) - 2*floor(c/8)
+  let b3 = floor(c/8)
+  let k = fine[run]
+  let f0 = k - 2*floor(k/2)
+  let f1 = floor(k/2) - 2*floor(k/4)
+  let f2 = floor(k/4) - 2*floor(k/8)
+  let f3 = floor(k/8) - 2*floor(k/16)
+  let f4 = floor(k/16)
+  alterparam tb0 = $&b0
+  alterparam tb1 = $&b1
+  alterparam tb2 = $&b2
+  alterparam tb3 = $&b3
+  alterparam tf0 = $&f0
+  alterparam tf1 = $&f1
+  alterparam tf2 = $&f2
+  alterparam tf3 = $&f3
+  alterparam tf4 = $&f4
+  reset
+  set r = "$&run"
+  * 5 MHz points: the crossing's linear interpolation is good to a few ppm
+  ac lin 201 0.8g 1.8g
+  let yim = imag(1/v(x1.tp,x1.tn))
+  let fres = 0
+  meas ac fres when yim=0 cross=1
+  * echo keeps six digits, so print kHz above 1 GHz
+  if fres > 0
+    let khz = (fres - 1e9) / 1e3
+    echo "f_run$r = $&khz"
+  else
+    echo "f_run$r = none"
+  end
+  destroy
+  let run = run + 1
+end
+.endc
+.end
