@@ -2,25 +2,26 @@
 
 .subckt ophlo_fine_unit TP TN G B VSS
 * tank-side MIMs, top plates outward
-* 3.1 um square: a 5 fF step once the switch's Coff is taken off
-XC1 TP A cap_cmim w=3.1u l=3.1u
-* 9.6 um2 keeps MIM mismatch near 0.3 %, far under the LSB's tolerance
-XC2 TN C cap_cmim w=3.1u l=3.1u
+* 3.2 um square: a 4.8 fF step, 0.079 % of f, once the switch's Coff and the wiring are taken off
+XC1 TP A cap_cmim w=3.2u l=3.2u
+* 10 um2 keeps MIM mismatch near 0.3 %, far under the LSB's tolerance
+XC2 TN C cap_cmim w=3.2u l=3.2u
 
 * series switch, bulk on VSS
-* 6 um in five fingers: 190 ohm on, unit Q above 75 at every corner before the wiring
+* 6 um in five fingers: 190 ohm on, unit Q above 60 at every corner with the wiring extracted
 XS A G C VSS sg13_lv_nmos w=6u l=0.13u ng=5
 
 * discharge the switch nodes as the unit turns on
 * G rises while A and C still sit at VCT, which leaves the series switch at zero Vgs until the
-* 114 kohm resistors drain them. These pull A and C to VSS at once.
-* one finger each, drawn at the ends of the switch's row: 0.3 fF on the off unit
+* 114 kohm resistors drain them. These pull A and C to VSS at once, so a unit passes quickly
+* through partial conduction and a code step barely dips the amplitude.
+* one finger each at the ends of the switch's row: 0.3 fF off the LSB, more Q when on
 XD1 A G VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XD2 C G VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * bias the switch nodes
 * Off, B is at VCT and reverse-biases the junctions against the tank's swing on A and C.
-* 114 kohm: 31 off units load the tank at ~7 kohm
+* 114 kohm: 31 off units load the tank at 15 kohm or more
 XR1 A B VSS rhigh w=0.5u l=35u b=0
 XR2 C B VSS rhigh w=0.5u l=35u b=0
 .ends ophlo_fine_unit
