@@ -10,44 +10,30 @@ Iac x1.tn x1.tp dc 0 ac 1
 
 .control
 set noaskquit
-* resonance with every unit on, then each bit alone turned off: the coarse bits at fine code 0,
-* the fine bits at coarse codes 0 and 15 (post script adds the bits' capacitances)
-let coarse = vector(16)
-let fine = vector(16)
+* runs: every unit on; each coarse bit alone off at fine code 0; fine code 31 at coarse code 0;
+* coarse code 15; each fine bit alone off there (the post script adds the bits' capacitances)
+let coarse = vector(12)
+let fine = vector(12)
+let coarse = coarse * 0
+let fine = fine * 0
 let coarse[1] = 1
 let coarse[2] = 2
 let coarse[3] = 4
 let coarse[4] = 8
-let fine[5] = 1
-let fine[6] = 2
-let fine[7] = 4
-let fine[8] = 8
-let fine[9] = 16
+let fine[5] = 31
+let coarse[6] = 15
+let coarse[7] = 15
+let coarse[8] = 15
+let coarse[9] = 15
 let coarse[10] = 15
 let coarse[11] = 15
-let coarse[12] = 15
-let coarse[13] = 15
-let coarse[14] = 15
-let coarse[15] = 15
-let fine[11] = 1
-let fine[12] = 2
-let fine[13] = 4
-let fine[14] = 8
-let fine[15] = 16
-let coarse[0] = 0
-let fine[0] = 0
-let fine[1] = 0
-let fine[2] = 0
-let fine[3] = 0
-let fine[4] = 0
-let fine[10] = 0
-let coarse[5] = 0
-let coarse[6] = 0
-let coarse[7] = 0
-let coarse[8] = 0
-let coarse[9] = 0
+let fine[7] = 1
+let fine[8] = 2
+let fine[9] = 4
+let fine[10] = 8
+let fine[11] = 16
 let run = 0
-while run < 16
+while run < 12
   let c = coarse[run]
   let b0 = c - 2*floor(c/2)
   let b1 = floor(c/2) - 2*floor(c/4)
@@ -59,18 +45,18 @@ while run < 16
   let f2 = floor(k/4) - 2*floor(k/8)
   let f3 = floor(k/8) - 2*floor(k/16)
   let f4 = floor(k/16)
-  alterparam tb0 = $&b0
-  alterparam tb1 = $&b1
-  alterparam tb2 = $&b2
-  alterparam tb3 = $&b3
-  alterparam tf0 = $&f0
-  alterparam tf1 = $&f1
-  alterparam tf2 = $&f2
-  alterparam tf3 = $&f3
-  alterparam tf4 = $&f4
-  reset
+  * set the bits' sources, which the next analysis's operating point takes up
+  alter et0 gain = $&b0
+  alter et1 gain = $&b1
+  alter et2 gain = $&b2
+  alter et3 gain = $&b3
+  alter ef0 gain = $&f0
+  alter ef1 gain = $&f1
+  alter ef2 gain = $&f2
+  alter ef3 gain = $&f3
+  alter ef4 gain = $&f4
   set r = "$&run"
-  * 5 MHz points: the crossing's linear interpolation is good to a few ppm
+  * 5 MHz points: the crossing's linear interpolation is good to about 1 ppm
   ac lin 201 0.8g 1.8g
   let yim = imag(1/v(x1.tp,x1.tn))
   let fres = 0

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from ophlo import bank  # noqa: E402
 
-RUNS = 16
+RUNS = 12
 
 
 def main():

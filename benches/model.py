@@ -332,7 +332,10 @@ def main():
 
     # the trim bench's code; its transient is the reference, at the trim bench's numerics
     print("model: the trim bench's code and transient", file=sys.stderr)
-    code, fine, (f_transistors, a_transistors) = tb.trim_codes(run_dir, vdd)
+    # the coarse code at the fine middle: the model follows the tank at any code
+    code, tried = tb.trimmed_code(run_dir, vdd, tb.predict(run_dir, vdd))
+    fine = tb.FINE_MID
+    f_transistors, a_transistors = tried[code]
 
     # parameters from the blocks at this corner
     print("model: tank C-V and core sweeps", file=sys.stderr)

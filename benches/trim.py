@@ -199,7 +199,10 @@ def trim_codes(run_dir, vdd):
     """The coarse and the fine code that the part is trimmed to at this supply, and the
     frequency and amplitude of their transient: the coarse code at the fine middle, then the
     fine code. The fine middle stays when no fine code lies nearer the target."""
-    code, tried = trimmed_code(run_dir, vdd, predict(run_dir, vdd))
+    predicted = predict(run_dir, vdd)
+    for k, f in enumerate(predicted):
+        print(f"f_ac_code{k}_mhz = {f * 1e-6:.4f}")
+    code, tried = trimmed_code(run_dir, vdd, predicted)
     f_mid = tried[code]
     predicted = predict_fine(run_dir, vdd, code)
     for fine, f in enumerate(predicted):
@@ -212,18 +215,18 @@ def trim_codes(run_dir, vdd):
 
 def main(argv):
     # predict every code by .ac, then choose by transients
-    codes_only = argv == ["--codes"]
-    if argv and not codes_only:
-        raise BenchError(f"unknown arguments {argv}; the only one is --codes")
+    coarse_only = argv == ["--coarse"]
+    if argv and not coarse_only:
+        raise BenchError(f"unknown arguments {argv}; the only one is --coarse")
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd_corner = float(os.environ["SIGNOFF_VDD"])
     spiceinit(run_dir)
-    code, fine, (f_trimmed, _) = trim_codes(run_dir, vdd_corner)
-    if codes_only:
+    if coarse_only:
+        code, tried = trimmed_code(run_dir, vdd_corner, predict(run_dir, vdd_corner))
         print(f"code = {code}")
-        print(f"fine_code = {fine}")
-        print(f"freq_error_pct = {trim.freq_error_pct(f_trimmed):.4f}")
+        print(f"freq_error_pct = {trim.freq_error_pct(tried[code][0]):.4f}")
         return
+    code, fine, (f_trimmed, _) = trim_codes(run_dir, vdd_corner)
     # pushing: the chosen code at five supplies and the corner's VDD, EN, TRIM and IBIAS's
     # source on the swept rail
     points = sorted(set(PUSH_VDDS) | {vdd_corner})

@@ -104,21 +104,22 @@ def codes_from_bits(f_base, f_bits):
 
 
 def fine_figures(runs):
-    """The fine bench's figures from its 16 runs: 0 every unit on; 1-4 each coarse bit off at
-    fine code 0; 5-9 each fine bit off at coarse code 0; 10 coarse code 15; 11-15 each fine bit
-    off there. The fine range is smallest at coarse code 0 and the coarse steps widest at the
-    high codes, so the overlap takes the one over the other."""
-    if len(runs) != 16:
-        raise BankError(f"{len(runs)} runs, not 16")
+    """The fine bench's figures from its 12 runs: 0 every unit on; 1-4 each coarse bit off at
+    fine code 0; 5 fine code 31 at coarse code 0; 6 coarse code 15; 7-11 each fine bit off
+    there. The fine range is smallest at coarse code 0, where the tank is largest, and the
+    coarse and fine steps widest at the top, so the overlap takes the one over the other."""
+    if len(runs) != 12:
+        raise BankError(f"{len(runs)} runs, not 12")
     coarse = codes_from_bits(runs[0], runs[1:5])
-    fine_low = codes_from_bits(runs[0], runs[5:10])
-    fine_high = codes_from_bits(runs[10], runs[11:16])
+    fine_high = codes_from_bits(runs[6], runs[7:12])
+    for f in (runs[0], runs[5]):
+        if not (math.isfinite(f) and f > 0):
+            raise BankError(f"{f!r} is not a finite positive frequency")
     coarse_step = max(steps_pct(coarse))
-    fine_range = 100.0 * (fine_low[-1] - fine_low[0]) / fine_low[0]
-    lsb = max(max(steps_pct(fine_low)), max(steps_pct(fine_high)))
+    fine_range = 100.0 * (runs[5] - runs[0]) / runs[0]
     return {
-        "fine_lsb_max_pct": lsb,
-        "fine_lsb_min_pct": min(min(steps_pct(fine_low)), min(steps_pct(fine_high))),
+        "fine_lsb_max_pct": max(steps_pct(fine_high)),
+        "fine_lsb_min_pct": min(steps_pct(fine_high)),
         "fine_range_pct": fine_range,
         "coarse_step_max_pct": coarse_step,
         "overlap": fine_range / coarse_step,

@@ -92,10 +92,10 @@ def test_codes_refuse_bad_input():
 
 
 def fine_runs(coarse_lsb, fine_lsb_low, fine_lsb_high):
-    """The 16 runs of a bank whose units take the given capacitances (total 1 at code 0)."""
+    """The 12 runs of a bank whose units take the given capacitances (total 1 at code 0)."""
     runs = [resonance(1.0)]
     runs += [resonance(1.0 - coarse_lsb * (1 << b)) for b in range(4)]
-    runs += [resonance(1.0 - fine_lsb_low * (1 << b)) for b in range(5)]
+    runs += [resonance(1.0 - 31 * fine_lsb_low)]
     top = 1.0 - 15 * coarse_lsb
     runs += [resonance(top)]
     runs += [resonance(top - fine_lsb_high * (1 << b)) for b in range(5)]
@@ -109,19 +109,23 @@ def test_fine_figures_known_bank():
     # the fine range at code 0: 31 x 0.0015 off a capacitance of 1
     assert figs["fine_range_pct"] == pytest.approx(100 * ((1 / (1 - 0.0465)) ** 0.5 - 1))
     assert figs["overlap"] == pytest.approx(figs["fine_range_pct"] / figs["coarse_step_max_pct"])
-    # the widest fine step lies at code 15, on its smaller capacitance
+    # the widest fine step lies at the top of the fine codes, on code 15's smaller capacitance
     assert figs["fine_lsb_max_pct"] == pytest.approx(
         100 * (((0.70 - 0.0015 * 30) / (0.70 - 0.0015 * 31)) ** 0.5 - 1), rel=1e-6)
     assert figs["fine_lsb_min_pct"] < figs["fine_lsb_max_pct"]
 
 
-def test_fine_figures_see_a_wide_step_at_either_end():
-    # a fine bank twice as coarse at code 15 only, then at code 0 only
-    high = bank.fine_figures(fine_runs(0.02, 0.0015, 0.003))["fine_lsb_max_pct"]
-    low = bank.fine_figures(fine_runs(0.02, 0.003, 0.0015))["fine_lsb_max_pct"]
-    base = bank.fine_figures(fine_runs(0.02, 0.0015, 0.0015))["fine_lsb_max_pct"]
-    assert high > 1.9 * base
-    assert low > 1.4 * base
+def test_fine_figures_see_the_wide_steps_and_the_small_range():
+    base = bank.fine_figures(fine_runs(0.02, 0.0015, 0.0015))
+    # a fine bank twice as coarse at code 15: twice the LSB, the same range
+    wide = bank.fine_figures(fine_runs(0.02, 0.0015, 0.003))
+    assert wide["fine_lsb_max_pct"] > 1.9 * base["fine_lsb_max_pct"]
+    assert wide["fine_range_pct"] == pytest.approx(base["fine_range_pct"])
+    # half the fine range at code 0 halves the overlap
+    narrow = bank.fine_figures(fine_runs(0.02, 0.00075, 0.0015))
+    assert narrow["overlap"] == pytest.approx(base["overlap"] / 2, rel=0.02)
+    # a wider coarse step lowers it too
+    assert bank.fine_figures(fine_runs(0.025, 0.0015, 0.0015))["overlap"] < base["overlap"]
 
 
 def test_fine_runs_parse_and_refuse():
@@ -135,4 +139,4 @@ def test_fine_runs_parse_and_refuse():
     with pytest.raises(bank.BankError):
         bank.parse_runs(text, 17)
     with pytest.raises(bank.BankError):
-        bank.fine_figures(runs[:15])
+        bank.fine_figures(runs[:11])

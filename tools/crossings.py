@@ -28,6 +28,7 @@ RUNS = [
     ("signoff/ophlo_core.toml", "crossings/ophlo_core.toml", ["core"], False),
     ("signoff/ophlo_tail.toml", "crossings/ophlo_tail.toml", ["tail"], True),
     ("signoff/ophlo_bank.toml", "crossings/ophlo_bank.toml", ["bank_unit"], True),
+    ("signoff/ophlo_fine.toml", "crossings/ophlo_fine.toml", ["fine_unit"], True),
     ("signoff/ophlo_fvf.toml", "crossings/ophlo_fvf.toml", ["fvf"], True),
     ("signoff/ophlo_buf.toml", "crossings/ophlo_buf.toml", ["bufduty"], True),
     ("signoff/ophlo_macro.toml", "crossings/ophlo_macro.toml", ["psrr"], True),
