@@ -7,14 +7,14 @@ source [file join [file dirname [info script]] common.tcl]
 # after Magic wrote them stay in place.
 gds readonly true
 gds rescale false
-foreach block {ophlo_fvf ophlo_core ophlo_bank ophlo_tail ophlo_buf} {
+foreach block {ophlo_fvf ophlo_core ophlo_bank ophlo_fine ophlo_tail ophlo_buf} {
     gds read $block.gds
 }
 load ophlo_macro -silent
 puts "ophlo layout: drawing ophlo_macro"
 
 # Place a block with its origin at x y, turned by orient
-# orient is Magic's: 0, 90, 180, 270 turn clockwise; h mirrors x.
+# orient is Magic's: 0, 90, 180, 270 turn clockwise; h mirrors x, v mirrors y.
 proc place_block {cell name orient x y} {
     global placed
     box values 0 0 0 0
@@ -81,13 +81,17 @@ proc name_net {name layer box} {
 
 # Macro outline, supply rings and the blocks' places
 # The rings run on Metal5 round the edge, VSS outside; signal straps cross them lower down.
+# The fine bank lies upside down over the coarse bank's right end, TP bus downwards, so TP
+# joins without a crossing and only TN crosses the coil's TP strap. Its switch plates stay
+# clear of the coarse bank's bit lines below.
 set width 552.0
-set height 184.0
+set height 236.0
 set vss_ring {0 4}
 set vdd_ring {6 10}
 
 place_block ophlo_fvf xfvf 0 32 24
 place_block ophlo_bank xbank 0 72.5 114.5
+place_block ophlo_fine xfine v 302.9 213.0
 place_block ophlo_core xcore 180 483.91 133.6
 place_block ophlo_tail xtail 180 490 103.5
 place_block ophlo_buf xbuf 90 492 154.7
@@ -217,6 +221,50 @@ stack $pad_x1 116.2 $pad_x2 130.5 6 7
 rect m7 485.9 141.1 $width 152.4
 rect m7 485.9 114.2 $width 126.1
 
+puts "ophlo layout: fine bank"
+
+# Join the fine bank's TP bus to the TP strap over the core
+# The join covers the strap alone. Further left the two TP buses stay 6.1 um apart, over the
+# 5 um that long wide TopMetal2 lines need.
+lassign [area xfine 175.1 48.0 181.1 54.5] - fine_tp_y1 fine_tp_x2 -
+rect m7 426.0 152.0 $fine_tp_x2 [expr {$fine_tp_y1 + 0.5}]
+
+# Take TN from its landing down beside the core, under the TP strap, onto the core's TN pad
+# The riser stays on TopMetal1 where it passes under TopMetal2's TP strap, 1.7 um clear of
+# the TP landings on its left.
+lassign [area xfine 175.1 11.6 181.1 41.1] fine_tn_x1 fine_tn_y1 - fine_tn_y2
+set riser_x1 [expr {$fine_tp_x2 + 1.7}]
+set riser_x2 [expr {$riser_x1 + 5.0}]
+rect m6 $tn_x2 115.6 $riser_x2 [expr {$tn_y2 + 0.3}]
+rect m6 $riser_x1 115.6 $riser_x2 $fine_tn_y2
+rect m6 $fine_tn_x1 $fine_tn_y1 $riser_x2 $fine_tn_y2
+
+# Branch VCT from the top of the star's riser to the fine bank's drivers
+lassign [area xfine -33.5 35.55 -32.9 35.95] vct_x1 vct_y1 vct_x2 vct_y2
+set vct_y [expr {($vct_y1 + $vct_y2) / 2.0}]
+rect m2 [expr {$vct_x1 - 2.6}] $vct_y1 $vct_x2 $vct_y2
+square [expr {$vct_x1 - 2.0}] $vct_y 0.4 2 4
+vline m4 17 170 [expr {$vct_y + 0.5}] 2.0
+hline m4 16 [expr {$vct_x1 - 1.6}] $vct_y 1.0
+
+# Strap the fine bank's VSS up to the VSS ring
+lassign [area xfine -33.5 -0.1 -32.9 0.3] vss_x1 vss_y1 vss_x2 vss_y2
+set x [expr {$vss_x1 - 2.0}]
+rect m2 [expr {$vss_x1 - 2.6}] $vss_y1 $vss_x2 $vss_y2
+vline m2 $x $vss_y1 [expr {$height - 0.5}] 1.0
+square $x [expr {$height - 2.0}] 1.4 2 5
+
+# Raise each FTRIM stub above the bank, then run it to the left edge
+# Each bit runs 0.9 um above the bit on its left, so no line crosses another bit's stub.
+for {set bit 0} {$bit < 5} {incr bit} {
+    lassign [point xfine [expr {-5.85 + $bit}] -11.5] x y_edge
+    set y_run [expr {$y_edge + 1.1 + 0.9 * $bit}]
+    vline m2 $x [expr {$y_edge - 0.2}] [expr {$y_run + 0.2}] 0.3
+    square $x $y_run 0.4 2 3
+    hline m3 0 [expr {$x + 0.2}] $y_run 0.4
+    dict set ftrim_y $bit $y_run
+}
+
 puts "ophlo layout: tail"
 
 # Strap the tail's TAIL bus up to the core's
@@ -294,12 +342,12 @@ hline m3 489.7 529.3 94.9 0.5
 
 # Take the buffer's VSS and VDD lines up to their rings
 set x [dict get $line_x VSS]
-vline m3 $x [expr {$buf_top - 0.2}] 183.5 0.3
-rect m3 [expr {$x - 0.5}] 180.5 [expr {$x + 0.5}] 183.5
-stack [expr {$x - 0.5}] 180.5 [expr {$x + 0.5}] 183.5 3 5
+vline m3 $x [expr {$buf_top - 0.2}] [expr {$height - 0.5}] 0.3
+rect m3 [expr {$x - 0.5}] [expr {$height - 3.5}] [expr {$x + 0.5}] [expr {$height - 0.5}]
+stack [expr {$x - 0.5}] [expr {$height - 3.5}] [expr {$x + 0.5}] [expr {$height - 0.5}] 3 5
 set x [dict get $line_x VDD]
-vline m3 $x [expr {$buf_top - 0.2}] 177.5 0.6
-stack [expr {$x - 0.5}] 174.5 [expr {$x + 0.5}] 177.5 3 5
+vline m3 $x [expr {$buf_top - 0.2}] [expr {$height - 6.5}] 0.6
+stack [expr {$x - 0.5}] [expr {$height - 9.5}] [expr {$x + 0.5}] [expr {$height - 6.5}] 3 5
 
 puts "ophlo layout: pins"
 
@@ -321,10 +369,14 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set y_run [expr {109.3 - 0.9 * $bit}]
     pin TRIM$bit m3 [expr {6 + $bit}] 0 [expr {$y_run - 0.2}] 1 [expr {$y_run + 0.2}]
 }
-pin CLK m4 10 [expr {$width - 1}] [expr {$buf_clk_y - 0.5}] $width [expr {$buf_clk_y + 0.5}]
-pin TP m7 11 [expr {$width - 5}] 141.1 $width 152.4
-pin TN m7 12 [expr {$width - 5}] 114.2 $width 126.1
-pin CT m7 13 [expr {$width - 5}] 131.1 $width 136.1
+for {set bit 0} {$bit < 5} {incr bit} {
+    set y_run [dict get $ftrim_y $bit]
+    pin FTRIM$bit m3 [expr {10 + $bit}] 0 [expr {$y_run - 0.2}] 1 [expr {$y_run + 0.2}]
+}
+pin CLK m4 15 [expr {$width - 1}] [expr {$buf_clk_y - 0.5}] $width [expr {$buf_clk_y + 0.5}]
+pin TP m7 16 [expr {$width - 5}] 141.1 $width 152.4
+pin TN m7 17 [expr {$width - 5}] 114.2 $width 126.1
+pin CT m7 18 [expr {$width - 5}] 131.1 $width 136.1
 name_net XD m4 {28.6 45 29.4 46}
 
 # Write the GDS and the LEF abstract
