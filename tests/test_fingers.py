@@ -132,3 +132,19 @@ def test_wire_resistors_are_shorted_back_into_nets():
 def test_wire_resistor_between_two_nets_fails():
     with pytest.raises(fingers.FingerError):
         fingers.merge(EXTRACTED_RC.replace("Rw5 B B__a_4t0 1", "Rw5 G B__a_4t0 1"))
+
+
+def test_parallel_capacitors_are_summed_in_either_order():
+    text = ("* caps\n.subckt cell A B C\nC1 A B 1f\nC2 B A 2f\nC3 A C 0.5f\nC4 A B 4e-15\n"
+            "X0 A B C C sg13_lv_nmos w=1u l=0.13u\n.ends cell\n")
+    out = fingers.merge(text)[0]
+    caps = [line for line in out.splitlines() if line.startswith("C")]
+    assert caps == ["C1 A B 7e-15", "C3 A C 0.5f"]
+
+
+def test_capacitors_of_two_cells_stay_apart():
+    text = ("* two\n.subckt one A B\nC1 A B 1f\nX0 A B B B sg13_lv_nmos w=1u l=0.13u\n.ends one\n"
+            ".subckt two A B\nC1 A B 2f\nC2 A B 3f\nX0 A B B B sg13_lv_nmos w=1u l=0.13u\n"
+            ".ends two\n")
+    caps = [line for line in fingers.merge(text)[0].splitlines() if line.startswith("C")]
+    assert caps == ["C1 A B 1f", "C1 A B 5e-15"]
