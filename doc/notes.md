@@ -142,6 +142,28 @@ below are the plain FVF's, kept for their causes.
   capacitance-only extraction the code-8 capacitance agrees within 0.4 fF and the LSB within
   0.05 fF.
 
+## Fine bank (ophlo_fine)
+
+- **LVS: top plates open from TP and TN.** A 1.7 um TopVia2 box over each 4.3 um plate got no
+  cut from Magic. Fix: a larger via area, and TopMetal1 rows carried out to the landings.
+- **Extracted LSB 14 % under the schematic's, unit Q 62 against 73.** Cause: full-width via
+  bands on five metals (about 2 fF each on A and on C), the rhigh bodies' capacitance on A and C,
+  and 0.9 fF between the paired resistors' bodies. Fix: smaller A and C metal, the resistors in
+  separate rings, and 3.2 um MIMs.
+- **Unit Q 50.6 at ss_cold with TopMetal1 buses.** The buses' resistance is shared by all 31
+  units and weighs 31 times on one unit's Q, and two-cut via stacks added about 18 ohm. Fix:
+  TopMetal2 buses over the array and 8 to 12 cuts a via level.
+- **LSB down to 3.96 fF.** The A and C heads sat side by side and A's bias line ran on Metal5
+  half a micron from the TN plates (2.45 fF from A to C). Fix: separate rings, A's line on Metal3.
+- **LVS: 31 floating source/drain stripes.** The last VSS stripe of the switch row has an odd
+  index and was drawn as an A stripe. Fix: an explicit end-stripe test in the stripe loop.
+- **DRC Slt.c.TM2, M1.b, M2.b, M2.e.** A 41 um wide TN bus needed slits; notches where the VSS
+  pads met the ring; 0.235 um from the G riser to the C bar. Fix: the bus at 29.5 um, the pads
+  on the ring's row, the riser at 0.27 um.
+- **The schematic misses the LSB rows at ss_cold.** Without the wiring the schematic's LSB reads
+  6.37 fF (0.108 %) at ss_cold against 5.43 fF (0.092 %) drawn. The whole circuit simulates the
+  drawn bank's extraction, never its schematic.
+
 ## Buffer (ophlo_buf)
 
 All figures in this section are from the buffer block bench (tank nodes driven by a 1.2 GHz
@@ -357,6 +379,13 @@ signoff/ophlo_macro.toml --only drc,lvs`, about 15 s).
   10 MHz rejection, still 11 dB inside the 20 dB of psrr_10mhz. The row itself was kept at DC,
   so it holds the macro's wiring to the regulator's DC operating point and no more.
 
+- **The fine bank's place.** Below the straps it would have needed a TP join of more than
+  100 um, across the TN strap, past the tail and across the VCT channel. It sits over the coarse
+  bank instead, mirrored so that its TP bus faces the coarse TP bus, 6 um higher than the
+  closest fit so that its Metal5 switch plates keep off the coarse bank's Metal3 bit lines. The
+  macro grew from 552 x 184 um to 552 x 236 um, and the other blocks stayed where they were. The
+  first `make netlists` failed because the macro's configuration did not list ophlo_fine yet.
+
 ## The tank's wire resistance in the whole circuit
 
 `make tankrc` (commit c5a1647 with the target as committed in 2096510, the buffer before its
@@ -556,3 +585,20 @@ CI's figures are in the README.
   designer's run of `make halfstep`): up to 127 s a transient against about 50-70 s alone.
   Fix: the trim bench runs its transients one at a time (CI of b0d81b7: 40-51 s each), and no
   longer runs the chosen code's transient at the corner's VDD twice.
+- **The trim bench's frequency moved 222 ppm with its step.** The gear rule's phase error at a
+  4 ps largest step: code 8 at tt read 1199.3395 MHz at 4 ps and 1199.6065 MHz at 2 ps (the code-8
+  deck that an earlier `make halfstep` left in build/halfstep, on the netlists of the drawn macro
+  before the fine bank, rerun by hand with each rule and step). The trapezoidal rule read 1199.6067 MHz at
+  4 ps and 1199.6733 MHz at 2 ps, 56 ppm apart, in the same time (67 s against 70 s). Fix: the
+  trim bench and every bench that takes its transient run the trapezoidal rule at 4 ps; the
+  ripple benches keep the gear rule at their fixed step. A 60 ns transient read from 30 ns
+  gives the frequency of a 120 ns one read from 30 ns to 0.12 ppm (25 to 45 ns: 0.08 ppm, 15 to
+  35 ns: 4.9 ppm), so the trim transients stop at 60 ns.
+- **The whole circuit ran 4.5 times slower with the drawn fine bank.** 100 ns of the ripple deck
+  at ss_cold took 177 s against 39 s without the fine bank and 54 s with its schematic. Cause:
+  101 floating nets (metal joined to no device, which the extraction ties to ground through
+  1e15 ohm) in the two banks. Dropping them took the run to 54 s but moved f by 477 ppm. Fix:
+  tools/fingers.py folds each floating net into the nets round it (c_ik c_jk / C_k between each
+  pair of its neighbours, exact for a node that only capacitors reach) and sums parallel
+  capacitors: 77 s, with the same frequency to 0.005 ppm and the same amplitude.
+
