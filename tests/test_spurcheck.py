@@ -11,7 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL = os.path.join(ROOT, "tools", "spurcheck.py")
 
 
-def write_logs(folder, model_spur, ripple_spur, corner="tt", drop=None, garble=None):
+def write_logs(folder, model_spur, ripple_spur, corner="tt", drop=None, garble=None,
+               ripple_run=None):
     model = {"code": 12, "fine_code": 19, "spur_dbc": model_spur, "lower_dbc": model_spur - 1.6,
              "upper_dbc": model_spur, "am_dbc": -87.6, "fm_dbc": -70.7, "amp_model_mv": 616.7,
              "f_model_mhz": 1200.9}
@@ -19,7 +20,8 @@ def write_logs(folder, model_spur, ripple_spur, corner="tt", drop=None, garble=N
               "am_dbc": -69.4, "fm_dbc": -69.4, "amp_mv": 637.0, "fout_mhz": 1199.4}
     for name, figures, path in [
             ("model", model, os.path.join("model", "spec", "model", corner, "command.log")),
-            ("ripple", ripple, os.path.join("ripple", "spec", "ripple", corner, "post.log"))]:
+            ("ripple", ripple, os.path.join("ripple", "spec", "ripple", ripple_run or corner,
+                                            "post.log"))]:
         lines = [f"{key} = {value}" for key, value in figures.items() if key != drop]
         if garble == name:
             lines = [line if not line.startswith("spur_dbc ") else "spur_dbc = -6x.2"
@@ -90,3 +92,16 @@ def test_codes_without_a_model_log_fail(tmp_path):
     done = subprocess.run([sys.executable, TOOL, "--at", str(tmp_path), "tt"],
                           capture_output=True, text=True, check=False, cwd=ROOT)
     assert done.returncode != 0
+
+
+def test_the_ripple_run_named_after_its_codes_is_read(tmp_path):
+    write_logs(tmp_path, -69.9, -68.1, ripple_run="tt_tb0_0.0_tb1_0.0_tb2_1.0_tb3_1.0_tf0_1.0")
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "(-1.80 dB)" in done.stdout
+
+
+def test_two_ripple_runs_at_one_corner_fail(tmp_path):
+    write_logs(tmp_path, -69.9, -68.1, ripple_run="tt_tb0_0.0")
+    write_logs(tmp_path, -69.9, -68.1, ripple_run="tt_tb0_1.0")
+    assert run(tmp_path).returncode != 0

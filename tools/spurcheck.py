@@ -1,5 +1,6 @@
 """Model spur against the transistors' under the same ripple (make spurcheck)."""
 
+import glob
 import os
 import sys
 
@@ -11,6 +12,17 @@ MODEL = ["code", "fine_code", "spur_dbc", "lower_dbc", "upper_dbc", "am_dbc", "f
 RIPPLE = ["spur_dbc", "lower_dbc", "upper_dbc", "am_dbc", "fm_dbc", "amp_mv", "fout_mhz"]
 AGREE_DB = 2.0
 FINE_BITS = 5
+
+
+def ripple_log(folder, corner):
+    """The ripple bench's post log of the one run at this corner, which signoff names after the
+    corner and the --at values."""
+    runs = os.path.join(folder, "ripple", "spec", "ripple")
+    found = sorted(glob.glob(os.path.join(runs, f"{corner}_tb*"))
+                   + glob.glob(os.path.join(runs, corner)))
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} ripple runs at {corner} under {runs}, not one")
+    return os.path.join(found[0], "post.log")
 
 
 def model_codes(folder, corner):
@@ -31,8 +43,7 @@ def at_arguments(folder, corner):
 def main(folder, corner):
     model = read_figures(os.path.join(folder, "model", "spec", "model", corner, "command.log"),
                          MODEL)
-    ripple = read_figures(os.path.join(folder, "ripple", "spec", "ripple", corner, "post.log"),
-                          RIPPLE)
+    ripple = read_figures(ripple_log(folder, corner), RIPPLE)
     print(f"spurcheck at {corner}, commit {commit()}: model bench against the ripple bench, "
           f"both at code {model['code']:.0f}, fine code {model['fine_code']:.0f}")
     print(f"{'figure':<12}{'model':>10}{'transistors':>14}{'difference':>12}")
