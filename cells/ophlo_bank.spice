@@ -17,6 +17,14 @@ XS A G C VSS sg13_lv_nmos w=72.8u l=0.13u ng=26
 * 114 kohm: 15 off units load the tank at ~15 kohm
 XR1 A B VSS rhigh w=0.5u l=35u b=0
 XR2 C B VSS rhigh w=0.5u l=35u b=0
+
+* empty the switch nodes as G rises
+* Through 114 kohm alone, A and C stay near VCT for tens of ns after G rises, and the switch
+* lingers in lossy partial conduction long enough to empty the tank. With the unit on, the two
+* devices only parallel the switch. With it off, their gates sit at 0 V.
+* 2 um: A and C fall below 0.1 V within 2 ns of the TRIM edge, for 0.5 fF off the LSB
+XDA A G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XDC C G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 .ends ophlo_bank_unit
 
 .subckt ophlo_bank TP TN TRIM0 TRIM1 TRIM2 TRIM3 VCT VSS
@@ -30,21 +38,22 @@ XCF2 TN TP cap_cmim w=30u l=21.7u
 * drive each bit from VCT
 * TRIM high turns a bit's units off, so the frequency rises with the code. TRIM at VDD sits above
 * VCT, so it turns the first PMOS hard off without a level shifter.
-* static loads: minimum size
-XNA0 G0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPA0 G0 TRIM0 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
+* inverter a, 2 um and 4 um: G3 and its eight switch gates reach half of VCT in 1.2 ns
+* inverter b, minimum size: its load is the bias resistors alone
+XNA0 G0 TRIM0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPA0 G0 TRIM0 VCT VCT sg13_lv_pmos w=4u l=0.13u ng=1
 XNB0 B0 G0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPB0 B0 G0 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
-XNA1 G1 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPA1 G1 TRIM1 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
+XNA1 G1 TRIM1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPA1 G1 TRIM1 VCT VCT sg13_lv_pmos w=4u l=0.13u ng=1
 XNB1 B1 G1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPB1 B1 G1 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
-XNA2 G2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPA2 G2 TRIM2 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
+XNA2 G2 TRIM2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPA2 G2 TRIM2 VCT VCT sg13_lv_pmos w=4u l=0.13u ng=1
 XNB2 B2 G2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPB2 B2 G2 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
-XNA3 G3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPA3 G3 TRIM3 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
+XNA3 G3 TRIM3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPA3 G3 TRIM3 VCT VCT sg13_lv_pmos w=4u l=0.13u ng=1
 XNB3 B3 G3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPB3 B3 G3 VCT VCT sg13_lv_pmos w=1u l=0.13u ng=1
 

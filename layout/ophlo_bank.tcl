@@ -36,6 +36,9 @@ file delete -force ophlo_bank.mag ophlo_bank_unit.mag
 set unit_mim 10.9
 set fingers 26
 set finger_width 2.8
+
+# fixed capacitor, each of its two plates: resize it here
+# The width stays at the generator's 30 um limit, so the height sets the value.
 set fixed_w 30.0
 set fixed_l 21.7
 
@@ -48,6 +51,12 @@ set plate_size [expr {$unit_mim + 1.2}]
 set plate_x [expr {$switch_x + ($switch_width - $plate_size) / 2.0}]
 set tn_plate_y 0.3
 set tp_plate_y [expr {37.6 - $plate_size}]
+
+# discharge devices under the plates, A's above band A and C's below band C
+set discharge_width 2.0
+set discharge_x 5.0
+set discharge_a_y 25.2
+set discharge_c_y 10.5
 
 load ophlo_bank_unit
 box values 0 0 0 0
@@ -112,6 +121,38 @@ rect m1 3.85 [expr {$switch_y + 0.07}] [expr {$switch_x + 0.3}] [expr {$switch_y
 rect m1 3.85 [expr {$switch_y - 0.1}] 4.25 [expr {$switch_y + 0.3}]
 rect via1 3.95 [expr {$switch_y}] 4.15 [expr {$switch_y + 0.2}]
 rect m2 3.9 [expr {$switch_y - 0.05}] 4.2 38.4
+
+# discharge A and C to VSS from G
+# Gate contacts face away from the bands, so each drain reaches its band on a short strap.
+place sg13g2::sg13_lv_nmos xda $discharge_x $discharge_a_y w $discharge_width l 0.13 nf 1 \
+    guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+place sg13g2::sg13_lv_nmos xdc $discharge_x $discharge_c_y w $discharge_width l 0.13 nf 1 \
+    guard 0 topc 0 botc 1 viasrc 0 viadrn 0
+set source_left [expr {$discharge_x + 0.02}]
+set source_right [expr {$discharge_x + 0.28}]
+set drain_left [expr {$discharge_x + 0.53}]
+set drain_right [expr {$discharge_x + 0.79}]
+set gate_right [expr {$discharge_x + 0.505}]
+
+# join A's drain to band A, its source to the ring, its gate to G
+set a_strip_bottom [expr {$discharge_a_y + 0.25}]
+set a_gate_bottom [expr {$discharge_a_y + $discharge_width + 0.255}]
+rect m1 $drain_left [expr {$band_a_top - 0.02}] $drain_right [expr {$a_strip_bottom + 0.15}]
+rect m1 3.0 $a_strip_bottom $source_right [expr {$a_strip_bottom + 0.3}]
+rect m2 3.9 $a_gate_bottom $gate_right [expr {$a_gate_bottom + 0.29}]
+
+# join C's drain to a Metal2 tab under band C, its source and gate likewise
+# The tab keeps Via1 clear of the band's Via2 array.
+set c_strip_top [expr {$discharge_c_y + $discharge_width + 0.3}]
+set c_source_y [expr {$discharge_c_y + 0.7}]
+set c_gate_bottom [expr {$discharge_c_y + 0.005}]
+set tab_bottom [expr {$band_c_bottom - 0.55}]
+rect m1 $drain_left [expr {$c_strip_top - 0.1}] $drain_right [expr {$tab_bottom + 0.35}]
+rect via1 [expr {$drain_left + 0.03}] [expr {$tab_bottom + 0.1}] [expr {$drain_right - 0.03}] [expr {$tab_bottom + 0.3}]
+rect m2 [expr {$drain_left - 0.02}] $tab_bottom [expr {$drain_right + 0.02}] [expr {$band_c_bottom + 0.02}]
+rect m1 3.0 $c_source_y $source_right [expr {$c_source_y + 0.3}]
+rect m2 3.9 $c_gate_bottom $gate_right [expr {$c_gate_bottom + 0.29}]
+rect m2 3.9 $c_gate_bottom 4.2 [expr {$switch_y - 0.05}]
 
 # tie the guard ring to the VSS rail
 rect m1 0 -0.4 $column_pitch 0.6
@@ -247,6 +288,8 @@ puts "ophlo_bank: bit drivers"
 set driver_x -32.5
 set channel_g_x -16.5
 set channel_b_x -11.5
+array set width_n {a 2.0 b 0.5}
+array set width_p {a 4.0 b 1.0}
 for {set bit 0} {$bit < 4} {incr bit} {
     set y [expr {4.0 + 7.0 * $bit}]
     set yg [lindex $bus_g_y $bit]
@@ -257,9 +300,9 @@ for {set bit 0} {$bit < 4} {incr bit} {
     foreach {stage dx} {b 0.0 a 8.0} {
         set xn [expr {$driver_x + $dx}]
         set xp [expr {$xn + 3.2}]
-        place sg13g2::sg13_lv_nmos XN$stage$bit $xn $y w 0.5 l 0.13 nf 1 guard 1 \
+        place sg13g2::sg13_lv_nmos XN$stage$bit $xn $y w $width_n($stage) l 0.13 nf 1 guard 1 \
             viasrc 0 viadrn 0
-        place sg13g2::sg13_lv_pmos XP$stage$bit $xp $y w 1 l 0.13 nf 1 guard 1 \
+        place sg13g2::sg13_lv_pmos XP$stage$bit $xp $y w $width_p($stage) l 0.13 nf 1 guard 1 \
             viasrc 0 viadrn 0
 
         # sources to their rings
@@ -274,8 +317,10 @@ for {set bit 0} {$bit < 4} {incr bit} {
         }
 
         # drains up to the output line, clear of both gate pads
+        # Each device grows upwards from its bottom gate pad, so only the top pad follows W.
         set top [expr {$stage eq "a" ? 3.7 : 4.6}]
-        foreach xd [list $xn $xp] drain_y [list 1.2 1.45] gate_top [list 1.625 2.125] {
+        set gate_tops [list [expr {1.125 + $width_n($stage)}] [expr {1.125 + $width_p($stage)}]]
+        foreach xd [list $xn $xp] drain_y [list 1.2 1.45] gate_top $gate_tops {
             set y1 [expr {$y + $drain_y}]
             rect via1 [expr {$xd + 0.845}] $y1 [expr {$xd + 1.045}] [expr {$y1 + 0.2}]
             rect m2 [expr {$xd + 0.4}] [expr {$y1 - 0.01}] [expr {$xd + 1.09}] [expr {$y1 + 0.215}]
@@ -334,12 +379,14 @@ foreach dx {0.0 8.0} {
 }
 
 # VCT: the PMOS rings
-set vct_y [expr {4.0 + 21.0 + 3.6}]
+# The rail runs over the top NMOS of inverter a, so it clears that ring, and it ends on the
+# left side of the last PMOS ring, short of that PMOS's drain.
+set vct_y [expr {4.0 + 21.0 + 4.0}]
 foreach dx {3.2 11.2} {
     set xr [expr {$driver_x + $dx}]
     rect m1 [expr {$xr + 1.83}] 4.4 [expr {$xr + 2.07}] [expr {$vct_y + 0.3}]
 }
-rect m1 [expr {$driver_x + 3.2 + 1.83}] $vct_y [expr {$driver_x + 11.2 + 2.07}] [expr {$vct_y + 0.3}]
+rect m1 [expr {$driver_x + 3.2 + 1.83}] $vct_y [expr {$driver_x + 11.2 + 0.62}] [expr {$vct_y + 0.3}]
 
 puts "ophlo_bank: ports"
 
