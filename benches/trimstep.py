@@ -11,14 +11,17 @@ sys.path.insert(0, ROOT)
 from ophlo import measure, trim, trimstep, wave  # noqa: E402
 
 # bit nets of each bank at the ophlo instance, least significant first
-BANKS = {"trim": ("trim0", "trim1", "trim2", "trim3")}
-START = {"trim": 7}
+BANKS = {"trim": ("trim0", "trim1", "trim2", "trim3"),
+         "fine": ("ftrim0", "ftrim1", "ftrim2", "ftrim3", "ftrim4")}
+START = {"trim": 7, "fine": 15}
 
 # steps in order: bank, from code, to code
-STEPS = (("trim", 7, 8), ("trim", 8, 7))
+# The coarse middle step, then the fine bank's largest, where every fine unit changes state.
+STEPS = (("trim", 7, 8), ("trim", 8, 7), ("fine", 15, 16), ("fine", 16, 15))
 
 # the ophlo instance, a bit net's name standing for its pin
-INSTANCE = "X1 vdd 0 en vref ibias {trim0} {trim1} {trim2} {trim3} clk ophlo"
+INSTANCE = ("X1 vdd 0 en vref ibias {trim0} {trim1} {trim2} {trim3} {ftrim0} {ftrim1} {ftrim2} "
+            "{ftrim3} {ftrim4} clk ophlo")
 
 # step timing
 # The amplitude settles within 1 % in 40 ns. Units that turned off are then still recharging
@@ -67,6 +70,7 @@ def deck(times, t_stop):
     step = bench.T_STEP * 1e12
     # the fixture's own trim sources drive its trim nets, which this instance leaves unused
     start = trimstep.bit_levels(START["trim"], 4)
+    fine = trimstep.bit_levels(START["fine"], len(BANKS["fine"]))
     return "\n".join([
         "* OPHLO trim-step bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -76,6 +80,7 @@ def deck(times, t_stop):
         ".param " + " ".join(f"tb{b}={level}" for b, level in enumerate(start)) + " rref=1k",
         "Venc enc 0 dc 1",
         ".include benches/fixture.inc",
+        ".param " + " ".join(f"tf{b}={level}" for b, level in enumerate(fine)),
         INSTANCE.format(**nets),
         "",
         "* drive the stepped bits",
@@ -83,6 +88,7 @@ def deck(times, t_stop):
         "",
         "* near-settled start, as in the trim bench",
         "Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)",
+        "* the gear rule through the steps' edges; no frequency is read here",
         ".option method=gear reltol=1e-4",
         ".save v(x1.tp) v(x1.tn) v(clk)",
         ".control",

@@ -29,11 +29,12 @@ XDC C G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 .subckt ophlo_bank TP TN TRIM0 TRIM1 TRIM2 TRIM3 VCT VSS
 * fixed capacitor, one plate each way
-* code 8 at 1.2 GHz with the 5.76 nH coil, counting the drawn bank's wiring
-* 30 um wide, 21.7 um tall: the bottom plate's current crosses the short side to its pad
-XCF1 TP TN cap_cmim w=30u l=21.7u
+* 1.2 GHz near code 7.5 at tt with the fine bank at its middle and the coil's own capacitance,
+* so the codes reach a coil 6 % high at ss_cold and 3 % low at ff_hot with 1.7 codes to spare
+* 30 um wide, 18 um tall: the bottom plate's current crosses the short side to its pad
+XCF1 TP TN cap_cmim w=30u l=18u
 * two halves: the generator stops at 30 um
-XCF2 TN TP cap_cmim w=30u l=21.7u
+XCF2 TN TP cap_cmim w=30u l=18u
 
 * drive each bit from VCT
 * TRIM high turns a bit's units off, so the frequency rises with the code. TRIM at VDD sits above

@@ -40,7 +40,7 @@ set finger_width 2.8
 # fixed capacitor, each of its two plates: resize it here
 # The width stays at the generator's 30 um limit, so the height sets the value.
 set fixed_w 30.0
-set fixed_l 21.7
+set fixed_l 18.0
 
 # unit cell geometry, in microns from the column's lower-left corner
 set switch_x 4.72
@@ -215,7 +215,7 @@ puts "ophlo_bank: fixed capacitor"
 # place the fixed capacitor at the centre
 # XCF1 has TP on top and XCF2 has TN on top. Each bottom plate leaves on the side where its own
 # net's strip passes, so the two nets interlock in a Z on both top metals and never cross. The
-# plates lie 30 um wide and 21.7 um tall, so a bottom plate's current crosses the short side.
+# plates lie 30 um wide and 18 um tall, so a bottom plate's current crosses the short side.
 set cf1_x [expr {$fixed_x + 1.0}]
 set cf1_y [expr {37.6 - $cf_height}]
 set cf2_x [expr {$cf1_x + $cf_width + 1.0}]

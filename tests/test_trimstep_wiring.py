@@ -52,6 +52,16 @@ def test_drive_steps_the_right_bits(bench):
     low = pwl_points(sources["Vlevel_trim0"])
     assert low[0] == (0.0, 1.0)
     assert np.allclose(low[-1], (times[1] + bench.T_EDGE, 1), rtol=0, atol=1e-13)
+    # fine code 15 to 16 and back: the fine bank's top bit rises at the third step, its lowest
+    # bit falls there and rises again at the fourth
+    fine_top = pwl_points(sources["Vlevel_ftrim4"])
+    assert fine_top[0] == (0.0, 0.0)
+    assert np.allclose(fine_top[1:], [(times[2], 0), (times[2] + bench.T_EDGE, 1), (times[3], 1),
+                                      (times[3] + bench.T_EDGE, 0)], rtol=0, atol=1e-13)
+    fine_low = pwl_points(sources["Vlevel_ftrim0"])
+    assert fine_low[0] == (0.0, 1.0)
+    assert np.allclose(fine_low[1:3], [(times[2], 1), (times[2] + bench.T_EDGE, 0)], rtol=0,
+                       atol=1e-13)
     # VDD-referred, through 1 kohm to the pin
     assert sources["Bdrive_trim2"].endswith("V = v(vdd) * v(level_trim2)")
     assert sources["Rdrive_trim2"].split()[1:] == ["drive_trim2", "step_trim2", "1k"]
