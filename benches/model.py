@@ -22,9 +22,9 @@ CV_FREQ = 1.2e9
 CORE_STEP = 0.01
 CORE_SPAN = 0.8
 STEP_V = 0.01
-# the second macro's bias and its relative step for the capacitance's tail-current slope
+# the amplitude-to-frequency slope: IBIAS and the model's current limit 10 % either side
 IBIAS = 50e-6
-IT_STEP = 0.05
+AF_STEP = 0.1
 # the regulator's transfer: fitted up to three times the ripple frequency
 H_FIT_MAX = 30e6
 
@@ -72,7 +72,7 @@ def tank_deck(tb, vdd, code, fine):
     lines = [tb.deck_head(f"OPHLO model bench: tank C-V and core sweeps at code {code}, "
                           f"fine code {fine}", vdd, code, fine),
              "* the tank's blocks on their own bias, VCT held",
-             f"Iib2 vdd ibias2 {IBIAS:g}",
+             "Iib2 vdd ibias2 50u",
              "Rib2 vdd ibias2 10meg",
              "xtank vdd 0 en vref ibias2 trim0 trim1 trim2 trim3 ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 clk2 "
              "tp tn vct ophlo_macro",
@@ -129,9 +129,6 @@ def tank_deck(tb, vdd, code, fine):
                          ("dd_hi", [f"alter vdd dc = {vdd_hi:g}"])]:
         cv_point(label, setup)
         sweep(label, [])
-    # the tank's capacitance against the tail current, IBIAS 5 % either side
-    cv_point("it_lo", [f"alter vdd dc = {vdd:g}", f"alter iib2 dc = {IBIAS * (1 - IT_STEP):g}"])
-    cv_point("it_hi", [f"alter iib2 dc = {IBIAS * (1 + IT_STEP):g}"])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -145,7 +142,7 @@ def core_curve(run_dir, label):
 
 
 def tank_parameters(tb, run_dir, vdd, code, fine):
-    """C0, C2, kct, kdd, kit, gp, Gm, Imax and their slopes at this corner and code."""
+    """C0, C2, kct, kdd, gp, Gm, Imax and their slopes at this corner and code."""
     log = tb.run_ngspice(run_dir, "tank", tank_deck(tb, vdd, code, fine))
     p = {"vct0": printed(log, "vct0"), "vdd0": vdd}
     c = [printed(log, f"c_v{k}") for k in range(CV_POINTS.size)]
@@ -154,9 +151,6 @@ def tank_parameters(tb, run_dir, vdd, code, fine):
     p["kct"] = modelfit.relative_slope(printed(log, "c_ct_lo"), printed(log, "c_ct_hi"), STEP_V,
                                        p["c0"])
     p["kdd"] = modelfit.relative_slope(printed(log, "c_dd_lo"), printed(log, "c_dd_hi"), STEP_V,
-                                       p["c0"])
-    # per unit of relative tail current: the step is IT_STEP of it either side
-    p["kit"] = modelfit.relative_slope(printed(log, "c_it_lo"), printed(log, "c_it_hi"), IT_STEP,
                                        p["c0"])
     fits = {label: core_curve(run_dir, label)
             for label in ("base", "ct_lo", "ct_hi", "dd_lo", "dd_hi")}
@@ -274,10 +268,40 @@ def tail_parameters(tb, run_dir, vdd, code, fine):
             "it_fit_10mhz_pct_per_v": 100 * abs(modelfit.transfer(h0, fz, fp, f[k]))}
 
 
+def transistor_af_slope(tb, run_dir, vdd, code, fine, reference):
+    """d(ln f)/d(ln A) of the whole circuit: the trim bench's transient with IBIAS AF_STEP
+    either side of its 50 uA, against the reference (f, A) at 50 uA."""
+    base = os.environ["SIGNOFF_HEADER"]
+    with open(base, encoding="ascii") as handle:
+        header = handle.read()
+    points = []
+    try:
+        for sign, tag in ((-1, "lo"), (1, "hi")):
+            path = os.path.join(run_dir, f"header_ibias_{tag}.spice")
+            with open(path, "w", encoding="ascii") as handle:
+                handle.write(header + f".param ibias={IBIAS * (1 + sign * AF_STEP):g}\n")
+            os.environ["SIGNOFF_HEADER"] = path
+            points.append(tb.transient(run_dir, f"ibias_{tag}", vdd, code, fine))
+    finally:
+        os.environ["SIGNOFF_HEADER"] = base
+    return modelfit.log_slope(points[0], points[1], reference)
+
+
+def model_af_slope(tb, run_dir, p, vdd, reference):
+    """The model's own d(ln f)/d(ln A), its current limit AF_STEP either side."""
+    points = []
+    for sign, tag in ((-1, "lo"), (1, "hi")):
+        q = dict(p, imax=p["imax"] * (1 + sign * AF_STEP))
+        t, vd = model_transient(tb, run_dir, f"model_{tag}", q, vdd, tb.T_STOP, tb.T_STEP, False)
+        points.append((measure.frequency(t, vd, 0.0, t_from=tb.T_MEAS, min_cycles=tb.MIN_CYCLES),
+                       measure.final_amplitude(t, vd, 20e-9)))
+    return modelfit.log_slope(points[0], points[1], reference)
+
+
 def model_card(p):
     names = ["c0", "c2", "kct", "kdd", "gp", "l", "rs", "tc1", "imax", "gm", "imax_dd",
              "imax_ct", "gm_dd", "gm_ct", "vdd0", "vct0", "h0", "fz", "fp", "it_h0", "it_fz",
-             "it_fp", "kit"]
+             "it_fp", "kaf", "a0"]
     return ".model ophlo_model ophlo_osc " + " ".join(f"{n}={p[n]:.9g}" for n in names)
 
 
@@ -348,6 +372,26 @@ def main():
     # the coil's self-capacitance lies across the tank with the blocks' c0
     p["c0"] += p["c_coil"]
 
+    # amplitude to frequency: the transistors' slope less the model's own, at the model's
+    # amplitude
+    print("model: amplitude to frequency", file=sys.stderr)
+    p["kaf"], p["a0"] = 0.0, 1.0
+    p["k_transistors"] = transistor_af_slope(tb, run_dir, vdd, code, fine,
+                                             (f_transistors, a_transistors))
+    t, vd = model_transient(tb, run_dir, "model_plain", p, vdd, tb.T_STOP, tb.T_STEP, False)
+    plain = (measure.frequency(t, vd, 0.0, t_from=tb.T_MEAS, min_cycles=tb.MIN_CYCLES),
+             measure.final_amplitude(t, vd, 20e-9))
+    p["k_model"] = model_af_slope(tb, run_dir, p, vdd, plain)
+    # f moves by -1/2 of C's relative change
+    p["kaf"] = -2.0 * (p["k_transistors"] - p["k_model"])
+    # a0 is the stored energy's amplitude, which the harmonics put a little over the peak: take
+    # it where the model's frequency stays at the plain model's
+    p["a0"] = plain[1]
+    if p["kaf"] != 0.0:
+        t, vd = model_transient(tb, run_dir, "model_a0", p, vdd, tb.T_STOP, tb.T_STEP, False)
+        shift = measure.frequency(t, vd, 0.0, t_from=tb.T_MEAS, min_cycles=tb.MIN_CYCLES) / plain[0]
+        p["a0"] = plain[1] * (1.0 - 2.0 * (shift - 1.0) / p["kaf"])
+
     # the model at the same numerics
     print("model: model transients", file=sys.stderr)
     t, vd = model_transient(tb, run_dir, "model", p, vdd, tb.T_STOP, tb.T_STEP, False)
@@ -371,7 +415,8 @@ def main():
               "h_10mhz_db": ("h_10mhz_db", 1), "h_fit_10mhz_db": ("h_fit_10mhz_db", 1),
               "h_fit_worst_db": ("h_fit_worst_db", 1), "l": ("l_nh", 1e9), "rs": ("rs_ohm", 1),
               "tc1": ("tc1_per_k", 1), "c_coil": ("c_coil_ff", 1e15),
-              "it_h0": ("it_h0_pct_per_v", 100), "kit": ("kit", 1), "it_fz": ("it_fz_mhz", 1e-6),
+              "it_h0": ("it_h0_pct_per_v", 100), "kaf": ("kaf", 1), "a0": ("a0_mv", 1e3),
+              "k_transistors": ("af_transistors", 1), "k_model": ("af_model", 1), "it_fz": ("it_fz_mhz", 1e-6),
               "it_fp": ("it_fp_mhz", 1e-6), "it_a": ("it_ua", 1e6),
               "it_10mhz_pct_per_v": ("it_10mhz_pct_per_v", 1),
               "it_fit_10mhz_pct_per_v": ("it_fit_10mhz_pct_per_v", 1),

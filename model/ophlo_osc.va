@@ -49,10 +49,12 @@ module ophlo_osc(tp, tn, vdd);
     parameter real it_h0 = 0.0;
     parameter real it_fz = 1.0e6 exclude 0;
     parameter real it_fp = 1.0e6 from (0:inf);
-    // tank capacitance's change per unit of relative tail-current change
-    parameter real kit = 0.0;
+    // amplitude to frequency: the tank capacitance's relative change per relative change of the
+    // amplitude from a0, beyond what c2 and the core's current limit give
+    parameter real kaf = 0.0;
+    parameter real a0 = 0.6 from (0:inf);
 
-    real v, vct, dvdd, dvct, r, c, i_max, g_m, wz, wp, wzt, wpt, tail, excess;
+    real v, vct, dvdd, dvct, r, c, i_max, g_m, wz, wp, wzt, wpt, tail, excess, amp;
 
     analog begin
         v = V(tp, tn);
@@ -72,8 +74,12 @@ module ophlo_osc(tp, tn, vdd);
         tail = (1 - wpt / wzt) * V(xt) + (wpt / wzt) * it_h0 * dvdd;
         excess = tail - it_h0 * dvdd;
 
+        // amplitude from the tank's stored energy, C v^2 + L i^2 = C A^2, smooth within a cycle;
+        // 1 mV under the root keeps its slope finite at rest
+        amp = sqrt(v * v + l / c0 * V(il) * V(il) + 1e-6);
+
         // tank charge q(v)
-        c = c0 * (1 + kct * dvct + kdd * dvdd + kit * excess);
+        c = c0 * (1 + kct * dvct + kdd * dvdd + kaf * (amp / a0 - 1));
         I(tp, tn) <+ ddt(c * v + c2 * v * v * v / 3);
         I(tp, tn) <+ gp * v;
 

@@ -131,3 +131,18 @@ def transfer(h0, fz, fp, f):
     """H at frequency f of the fitted regulator transfer."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     return h0 * (1 + s / (2 * np.pi * fz)) / (1 + s / (2 * np.pi * fp))
+
+
+def log_slope(low, high, reference):
+    """d(ln f)/d(ln A) from two (f, A) points either side of a reference point, each taken
+    against the reference: the mean of the two one-sided slopes."""
+    slopes = []
+    for point in (low, high):
+        for x in list(point) + list(reference):
+            if not (np.isfinite(x) and x > 0):
+                raise FitError(f"log slope: {x!r} is not a finite positive value")
+        da = np.log(point[1] / reference[1])
+        if abs(da) < 1e-4:
+            raise FitError("log slope: the amplitude did not move")
+        slopes.append(np.log(point[0] / reference[0]) / da)
+    return float(np.mean(slopes))

@@ -16,7 +16,7 @@ OSDI = os.path.join(ROOT, "build", "model", "ophlo_osc.osdi")
 BASE = {"c0": 3e-12, "c2": 0.0, "kct": 0.0, "kdd": 0.0, "gp": 2.5e-3, "l": 5.76e-9, "rs": 0.0,
         "tc1": 0.0, "imax": 1.2e-3, "gm": 20e-3, "imax_dd": 0.0, "imax_ct": 0.0, "gm_dd": 0.0,
         "gm_ct": 0.0, "vdd0": 1.2, "vct0": 0.9, "h0": 0.0, "fz": 1e6, "fp": 1e6,
-        "it_h0": 0.0, "it_fz": 1e6, "it_fp": 1e6, "kit": 0.0}
+        "it_h0": 0.0, "it_fz": 1e6, "it_fp": 1e6, "kaf": 0.0, "a0": 0.6}
 
 
 def run_model(tmp_path, vdd=1.2, ripple=None, stop=150e-9, temp=27, **params):
@@ -141,14 +141,26 @@ def test_tail_path_modulates_the_amplitude_at_10mhz(tmp_path):
     assert m_none < 0.1 * m
 
 
-def test_tail_path_moves_the_capacitance_at_10mhz(tmp_path):
-    # kit = 0.05 of the same excess (1.0 /V at 10 MHz, 20 mV): C moves by 0.1 %, f by 0.05 %
+def test_amplitude_moves_the_capacitance(tmp_path):
+    # current-limited at (4/pi) 1.2 mA / 2.5 mS = 611 mV; kaf = 0.1 with a0 at 10 % under it
+    # adds 1 % to C, so f falls 0.5 %; the stored energy's amplitude carries the harmonics and
+    # lies 1.4 % over the peak, so a0 at the peak still moves f by -0.07 %
+    f0, a_plain, _, _ = run_model(tmp_path)
+    f1, _, _, _ = run_model(tmp_path, kaf=0.1, a0=a_plain / 1.1)
+    assert (f1 - f0) / f0 == pytest.approx(-0.005, rel=0.2)
+    f2, _, _, _ = run_model(tmp_path, kaf=0.1, a0=a_plain)
+    assert -1e-3 < (f2 - f0) / f0 < -3e-4
+    f3, _, _, _ = run_model(tmp_path, kaf=-0.1, a0=a_plain / 1.1)
+    assert (f3 - f0) / f0 == pytest.approx(0.005, rel=0.2)
+
+
+def test_amplitude_turns_am_into_fm(tmp_path):
+    # the tail path's 2 % AM at 10 MHz (as above) with kaf = 0.5: C moves 1 %, f 0.5 % x 2 %
     args = dict(ripple=(0.02, 1e7), stop=920e-9, it_h0=0.1, it_fz=1e6, it_fp=1e9)
-    _, _, t, vd = run_model(tmp_path, kit=0.05, **args)
-    _, dev, _, f_mean = spur.am_fm(t, vd, 1e7, 100e-9, 8)
-    s = 1j * 1e7 / 1e6
-    excess = abs(0.1 * (1 + s) / (1 + s / 1e3) - 0.1)
-    assert dev == pytest.approx(f_mean * 0.5 * 0.05 * excess * 0.02, rel=0.1)
-    _, _, t, vd = run_model(tmp_path, kit=0.0, **args)
+    _, a_plain, _, _ = run_model(tmp_path)
+    _, _, t, vd = run_model(tmp_path, kaf=0.5, a0=a_plain, **args)
+    m, dev, _, f_mean = spur.am_fm(t, vd, 1e7, 100e-9, 8)
+    assert dev == pytest.approx(f_mean * 0.5 * 0.5 * m, rel=0.15)
+    _, _, t, vd = run_model(tmp_path, kaf=0.0, a0=a_plain, **args)
     _, dev_none, _, _ = spur.am_fm(t, vd, 1e7, 100e-9, 8)
-    assert dev_none < 0.1 * dev
+    assert dev_none < 0.2 * dev

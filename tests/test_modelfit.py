@@ -119,3 +119,23 @@ def test_pole_zero_fit_refuses_bad_data():
         modelfit.pole_zero_fit(f, h, 1e9)
     with pytest.raises(modelfit.FitError):
         modelfit.pole_zero_fit(f[:3], h[:3], 1e9)
+
+
+def test_log_slope_of_a_power_law():
+    # f ~ A^-0.01 on both sides, the high point twice as far out as the low one
+    ref = (1.2e9, 0.8)
+    low = (1.2e9 * 0.9 ** -0.01, 0.8 * 0.9)
+    high = (1.2e9 * 1.2 ** -0.01, 0.8 * 1.2)
+    assert modelfit.log_slope(low, high, ref) == pytest.approx(-0.01, rel=1e-9)
+    assert modelfit.log_slope(high, low, ref) == pytest.approx(-0.01, rel=1e-9)
+    # a rising frequency gives a positive slope
+    assert modelfit.log_slope((1.2e9 * 0.9 ** 0.02, 0.72), (1.2e9 * 1.1 ** 0.02, 0.88),
+                              ref) == pytest.approx(0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [((1.2e9, 0.8), (1.2e9, 0.8)),
+                                       ((float("nan"), 0.7), (1.2e9, 0.9)),
+                                       ((1.2e9, -0.7), (1.2e9, 0.9))])
+def test_log_slope_refuses(low, high):
+    with pytest.raises(modelfit.FitError):
+        modelfit.log_slope(low, high, (1.2e9, 0.8))
