@@ -7,7 +7,7 @@ PYTHON ?= python3
 MODEL_OSDI := build/model/ophlo_osc.osdi
 
 .PHONY: all sim test check signoff model spurcheck window headroom halfstep pushsplit layout \
-	netlists pictures crossings coil tank tempdrift datasheet tankrc macrosim clean
+	netlists pictures crossings coil tank uncompensated datasheet tankrc macrosim clean
 
 all: test
 
@@ -75,25 +75,28 @@ window:
 halfstep:
 	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
 
-# Frequency against temperature at the code trimmed at 27 C, at each corner's process and supply,
-# outside CI (tempdrift bench).
-TEMPDRIFT_SIM = signoff sim signoff/ophlo.toml tempdrift --corner tt,ss_cold,ff_hot -j 2
-tempdrift: netlists
-	$(TEMPDRIFT_SIM) --out build/datasheet/tempdrift
-
 # The datasheet, doc/datasheet.md and its curves, from a sign-off run that you name:
 # make datasheet RUN="signoff run of commit abc1234" [SIGNOFF_RUN=build/signoff/ophlo]
-# It runs the tempdrift bench and the trim bench with its step halved first, outside CI.
+# It runs the trim bench with its step halved first, outside CI, and takes the curves without
+# the temperature compensation from `make uncompensated` when that run is there.
 SIGNOFF_RUN ?= build/signoff/ophlo
+UNCOMPENSATED = build/datasheet/uncompensated
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet: name the sign-off run, e.g. RUN="signoff run of commit abc1234"'; exit 1; }
 	@test -f "$(SIGNOFF_RUN)/spec/table.md" || { echo "make datasheet: no sign-off run in $(SIGNOFF_RUN) (signoff run signoff/ophlo.toml)"; exit 1; }
 	$(PYTHON) tools/datasheet.py --record-source build/datasheet/source.txt
-	$(MAKE) tempdrift
 	$(MAKE) halfstep CORNER=tt
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" --signoff "$(SIGNOFF_RUN)" \
-	  --tempdrift build/datasheet/tempdrift --halfstep build/halfstep/tt \
-	  --runs-source build/datasheet/source.txt
+	  --halfstep build/halfstep/tt --runs-source build/datasheet/source.txt \
+	  $(if $(wildcard $(UNCOMPENSATED)/spec),--uncompensated $(UNCOMPENSATED) \
+	  --uncompensated-source $(UNCOMPENSATED)_source.txt)
+
+# The accuracy bench at every corner on the commit that you check out, recorded with its source
+# state: run it on a commit before the temperature compensation joined the macro for the
+# datasheet's curves without it (outside CI).
+uncompensated: netlists
+	$(PYTHON) tools/datasheet.py --record-source $(UNCOMPENSATED)_source.txt
+	signoff sim signoff/ophlo.toml accuracy --corner tt,ss_cold,ff_hot -j 3 --out $(UNCOMPENSATED)
 
 # Pushing of each path alone and of all together at one corner, outside CI, into
 # doc/pushing_split.md.

@@ -152,7 +152,6 @@ def make_outputs(tmp_path):
 def run_generator(tmp_path, run_dir, extra=()):
     figures, out = make_outputs(tmp_path)
     code = datasheet.main(["--run", "signoff run of a test", "--signoff", str(run_dir),
-                           "--tempdrift", str(tmp_path / "no_tempdrift"),
                            "--figures", str(figures), "--out", str(out),
                            "--work", str(tmp_path / "work"), *extra])
     written = sorted(p.name for p in figures.iterdir() if not p.name.startswith("layout_"))
@@ -310,3 +309,25 @@ def test_a_garbled_lef_fails(tmp_path, old, new, message):
 def test_a_missing_lef_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_lef(str(tmp_path / "none.lef"))
+
+
+# ---- the accuracy bench's figures
+
+def test_accuracy_figures_are_read_by_temperature_and_supply(tmp_path):
+    folder = tmp_path / "spec" / "accuracy" / "tt"
+    folder.mkdir(parents=True)
+    lines = ["code = 7", "fine_code = 19", "drift_ppm = 1234.5", "accuracy_pct = 0.2100"]
+    for temp in datasheet.ACCURACY_TEMPS:
+        for vdd in datasheet.ACCURACY_VDDS:
+            value = 1200 + temp / 100 + (vdd - 1.2)
+            lines.append(f"f_{datasheet.temp_tag(temp)}_{int(round(vdd * 100))}_mhz = {value:.5f}")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    acc = datasheet.accuracy_figures(str(tmp_path), "tt")
+    assert (acc["code"], acc["fine"]) == (7, 19)
+    assert acc["freqs"][(-40, 1.14)] == pytest.approx(1199.54)
+    assert acc["freqs"][(85, 1.32)] == pytest.approx(1200.97)
+    assert acc["drift_ppm"] == pytest.approx(1234.5)
+    # one grid point missing
+    (folder / "command.log").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.accuracy_figures(str(tmp_path), "tt")

@@ -24,10 +24,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # the configurations whose rows the datasheet reports, the whole circuit's first
 CONFIGS = (("ophlo", "signoff/ophlo.toml"), ("ophlo_macro", "signoff/ophlo_macro.toml"),
            ("ophlo_fvf", "signoff/ophlo_fvf.toml"), ("ophlo_core", "signoff/ophlo_core.toml"),
-           ("ophlo_bank", "signoff/ophlo_bank.toml"), ("ophlo_tail", "signoff/ophlo_tail.toml"),
-           ("ophlo_buf", "signoff/ophlo_buf.toml"))
-LAYOUT_CELLS = ("ophlo_macro", "ophlo_fvf", "ophlo_core", "ophlo_bank", "ophlo_tail",
-                "ophlo_buf")
+           ("ophlo_bank", "signoff/ophlo_bank.toml"), ("ophlo_fine", "signoff/ophlo_fine.toml"),
+           ("ophlo_tail", "signoff/ophlo_tail.toml"), ("ophlo_buf", "signoff/ophlo_buf.toml"))
+LAYOUT_CELLS = ("ophlo_macro", "ophlo_fvf", "ophlo_core", "ophlo_bank", "ophlo_fine",
+                "ophlo_tail", "ophlo_buf")
 
 # map the locked rows to the specification's items
 SPEC_ITEMS = {
@@ -404,7 +404,7 @@ def trim_figures(run_dir, corner):
     """The trim bench's printed figures at a corner: the .ac prediction of every code, the code
     and the frequencies at the supply points."""
     path = os.path.join(run_dir, "spec", "trim", corner, "command.log")
-    figures = read_figures(path, ["code", "freq_error_pct", "pushing_ppm"] +
+    figures = read_figures(path, ["code", "fine_code", "freq_error_pct", "pushing_ppm"] +
                            [f"f_ac_code{k}_mhz" for k in range(16)])
     supply = {int(m.group(1)) / 100: value for name, value in figures.items()
               if (m := re.fullmatch(r"f_(\d{3})_mhz", name))}
@@ -412,6 +412,7 @@ def trim_figures(run_dir, corner):
         raise DatasheetError(f"{path}: fewer than two f_<vdd>_mhz figures")
     return {
         "code": int(figures["code"]),
+        "fine": int(figures["fine_code"]),
         "predicted": [figures[f"f_ac_code{k}_mhz"] for k in range(16)],
         "supply": dict(sorted(supply.items())),
         "error_pct": figures["freq_error_pct"],
@@ -419,15 +420,25 @@ def trim_figures(run_dir, corner):
     }
 
 
-def tempdrift_figures(folder, corner):
-    """The tempdrift bench's printed figures at a corner."""
-    path = os.path.join(folder, "spec", "tempdrift", corner, "command.log")
-    figures = read_figures(path, ["code", "step_ps", "f_m40c_mhz", "f_27c_mhz", "f_85c_mhz",
-                                  "drift_ppm"])
-    return {"code": int(figures["code"]), "step_ps": figures["step_ps"],
-            "freqs": {-40: figures["f_m40c_mhz"], 27: figures["f_27c_mhz"],
-                      85: figures["f_85c_mhz"]},
-            "drift_ppm": figures["drift_ppm"]}
+ACCURACY_TEMPS = (-40, -10, 27, 55, 85)
+ACCURACY_VDDS = (1.14, 1.2, 1.32)
+
+
+def temp_tag(temp):
+    return f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
+
+
+def accuracy_figures(folder, corner):
+    """The accuracy bench's printed figures at a corner: its codes, the frequency at each
+    temperature and supply, the drift and the accuracy."""
+    path = os.path.join(folder, "spec", "accuracy", corner, "command.log")
+    names = {(temp, vdd): f"f_{temp_tag(temp)}_{int(round(vdd * 100))}_mhz"
+             for temp in ACCURACY_TEMPS for vdd in ACCURACY_VDDS}
+    figures = read_figures(path, ["code", "fine_code", "drift_ppm", "accuracy_pct"]
+                           + list(names.values()))
+    return {"code": int(figures["code"]), "fine": int(figures["fine_code"]),
+            "freqs": {point: figures[name] for point, name in names.items()},
+            "drift_ppm": figures["drift_ppm"], "accuracy_pct": figures["accuracy_pct"]}
 
 
 def corner_settings(corners):
@@ -610,12 +621,13 @@ def finish(plt, figure, axes, path, xlabel, ylabel, title, note, legend=None, gr
 
 def plot_ppm(plt, series, xlabel, ylabel, title, note, path):
     """Each corner's frequencies against a swept quantity, in ppm of its own reference
-    frequency: series holds (corner, xs, frequencies, reference, label)."""
+    frequency: series holds (corner, xs, frequencies, reference, label[, line style])."""
     figure = new_figure(plt)
     axes = figure.add_axes([0.12, 0.24, 0.84, 0.66])
-    for corner, xs, freqs, reference, label in series:
+    for corner, xs, freqs, reference, label, *style in series:
         ppm = [1e6 * (f - reference) / reference for f in freqs]
-        axes.plot(xs, ppm, "-o", ms=3, color=COLOURS[corner], label=label)
+        axes.plot(xs, ppm, (style[0] if style else "-") + "o", ms=3, color=COLOURS[corner],
+                  label=label)
     finish(plt, figure, axes, path, xlabel, ylabel, title, note)
 
 
@@ -732,17 +744,21 @@ def plot_psrr(plt, curves, run, path):
            legend={"loc": "lower left"}, grid="both")
 
 
-def plot_temperature(plt, drifts, run_text, path):
+def plot_temperature(plt, accuracies, before, run_text, path):
+    """The frequency at 1.2 V against temperature from its 27 C value, with compensation (the
+    run) and, where given, without it (dashed)."""
     series = []
-    for corner in CORNERS:
-        drift = drifts[corner]
-        temps = sorted(drift["freqs"])
-        series.append((corner, temps, [drift["freqs"][temp] for temp in temps],
-                       drift["freqs"][27],
-                       f"{corner} process and supply: code {drift['code']}, "
-                       f"{drift['freqs'][27]:.2f} MHz at 27 C, {drift['drift_ppm']:.0f} ppm"))
+    for label, figures, style in [("", accuracies, "-"), (" without compensation", before, "--")]:
+        if not figures:
+            continue
+        for corner in CORNERS:
+            acc = figures[corner]
+            freqs = {temp: acc["freqs"][(temp, 1.2)] for temp in ACCURACY_TEMPS}
+            series.append((corner, list(ACCURACY_TEMPS), [freqs[t] for t in ACCURACY_TEMPS],
+                           freqs[27], f"{corner}{label}: codes {acc['code']}/{acc['fine']}, "
+                           f"{acc['drift_ppm']:.0f} ppm", style))
     plot_ppm(plt, series, "temperature (C)", "frequency change from 27 C (ppm)",
-             "Frequency against temperature at the code trimmed at 27 C", run_text, path)
+             "Frequency at 1.2 V against temperature, trimmed once at 27 C", run_text, path)
 
 
 # ---- the document
@@ -781,7 +797,7 @@ def document(context):
     c = context
     run = c["run"]
     values = c["values"]["ophlo"]
-    trims, drifts, osc = c["trims"], c["drifts"], c["osc"]
+    trims, acc, osc = c["trims"], c["accuracy"], c["osc"]
     settings = c["corners"]
     rref = sorted({parse_where(where)[1]["rref"] for where, _ in
                    values.get("phase_margin_vref_range", []) if "rref" in parse_where(where)[1]})
@@ -806,8 +822,8 @@ def document(context):
         "# OPHLO datasheet",
         "",
         "OPHLO is a 1.2 GHz LC clock oscillator IP for a crystal-less microcontroller on IHP "
-        "SG13G2. A tail-biased cross-coupled NMOS pair drives a 5.76 nH coil (Q = 10) and a "
-        "4-bit MIM trim bank. The coil's centre tap is fed by a local flipped-voltage-follower "
+        "SG13G2. A tail-biased cross-coupled NMOS pair drives a 5.76 nH coil (Q = 10), a "
+        "4-bit coarse and a 5-bit fine MIM trim bank. The coil's centre tap is fed by a local flipped-voltage-follower "
         "regulator instead of the digital rail, so that the rail's 1.14 to 1.32 V swing moves "
         f"the frequency by {c['pushing_text']}. A differential-to-CMOS buffer on the rail gives "
         "you the clock on CLK.",
@@ -831,8 +847,10 @@ def document(context):
         "| VREF | input | 0.45 V +-5 % | the regulator's reference (a gate, no DC current) |",
         "| IBIAS | input | 50 uA +-20 % into the pin | bias current, taken by a diode that stays "
         "on while disabled |",
-        "| TRIM0..TRIM3 | input | CMOS at VDD | static trim code with TRIM3 as the MSB (a "
+        "| TRIM0..TRIM3 | input | CMOS at VDD | coarse trim code with TRIM3 as the MSB (a "
         "higher code gives a higher frequency) |",
+        "| FTRIM0..FTRIM4 | input | CMOS at VDD | fine trim code with FTRIM4 as the MSB, in "
+        "steps of at most 0.1 % (a higher code gives a higher frequency) |",
         "| CLK | output | CMOS at VDD | the clock, specified into a sg13g2_buf_4 and 20 fF of "
         "wire |",
         "| TP, TN, CT | coil | TopMetal2 | the coil's two ends and its centre tap (CT is the "
@@ -847,8 +865,8 @@ def document(context):
         f"| VREF | 0.45 V +-5 % (0.4275 to 0.4725 V), from a source impedance {rref_text} |",
         "| IBIAS | 50 uA +-20 % (40 to 60 uA) from a current source on VDD (the benches put "
         "10 Mohm across it) |",
-        "| EN, TRIM0..TRIM3 | driven to VDD or VSS (the benches drive them through 1 kohm with "
-        "real edges) |",
+        "| EN, TRIM0..TRIM3, FTRIM0..FTRIM4 | driven to VDD or VSS (the benches drive them "
+        "through 1 kohm with real edges) |",
         "",
         "VREF and IBIAS must be valid before EN rises. EN and TRIM have no keepers, so they must "
         "always be driven. Without VREF the centre tap sits at one PMOS Vsg, the core is starved "
@@ -866,16 +884,26 @@ def document(context):
         "",
         "## Trim",
         "",
-        "You choose the trim code once for each part with a frequency measurement. The figure "
-        "shows the .ac prediction of every code at each corner and the transient frequency "
-        "of the code that the trim bench chose there.",
+        "You choose the coarse and the fine code once for each part with a frequency "
+        "measurement: the coarse code with the fine code at its middle (16), then the fine "
+        "code. The coarse codes reach 1.2 GHz with a coil from 3 % under to 6 % over its "
+        "5.76 nH (row freq_trim_coil_range), and the fine range spans the widest coarse step "
+        "with room to spare (row fine_overlap), so every frequency between the codes can be "
+        "reached. The figure shows the .ac prediction of every coarse code at each corner and "
+        "the transient frequency of the codes that the trim bench chose there.",
         "",
         f"![Frequency against trim code]({FIGURES['trim']})",
         "",
-        "| corner | code | frequency at the corner's VDD | error |",
-        "|---|---|---|---|",
-        *[f"| {name} | {trims[name]['code']} | {trims[name]['supply'][trims[name]['vdd']]:.2f} "
-          f"MHz | {trims[name]['error_pct']:.2f} % |" for name in CORNERS],
+        "| corner | coarse code | fine code | frequency at the corner's VDD | error |",
+        "|---|---|---|---|---|",
+        *[f"| {name} | {trims[name]['code']} | {trims[name]['fine']} | "
+          f"{trims[name]['supply'][trims[name]['vdd']]:.2f} MHz | "
+          f"{trims[name]['error_pct']:.3f} % |" for name in CORNERS],
+        "",
+        "You may step the codes while the clock runs. A step of the coarse code from 7 to 8 "
+        "and back, and of the fine code from 15 to 16 and back, with 100 ps edges, keeps the "
+        "tank's amplitude and CLK's phases within the rows trimstep_amplitude and "
+        "trimstep_phase (in Results) at every corner.",
         "",
         "## Results",
         "",
@@ -934,15 +962,21 @@ def document(context):
         "",
         f"![Frequency against temperature]({FIGURES['temperature']})",
         "",
-        "| process and supply | code at 27 C | -40 C | 27 C | 85 C | change | farthest from "
-        "1.2 GHz |",
+        "| corner's process | codes at 27 C, 1.2 V | -40 C | 27 C | 85 C | largest distance "
+        "from 27 C (1.2 V) | largest error from 1.2 GHz (all supplies) |",
         "|---|---|---|---|---|---|---|",
-        *[f"| {name} ({settings[name].get('process')}, {settings[name]['vdd']:g} V) | "
-          f"{drifts[name]['code']} | {drifts[name]['freqs'][-40]:.2f} MHz | "
-          f"{drifts[name]['freqs'][27]:.2f} MHz | {drifts[name]['freqs'][85]:.2f} MHz | "
-          f"{drifts[name]['drift_ppm']:.0f} ppm | "
-          f"{max(abs(f / TARGET_MHZ - 1) for f in drifts[name]['freqs'].values()) * 100:.2f} % |"
+        *[f"| {name} ({settings[name].get('process')}) | {acc[name]['code']} / "
+          f"{acc[name]['fine']} | {acc[name]['freqs'][(-40, 1.2)]:.2f} MHz | "
+          f"{acc[name]['freqs'][(27, 1.2)]:.2f} MHz | {acc[name]['freqs'][(85, 1.2)]:.2f} MHz | "
+          f"{acc[name]['drift_ppm']:.0f} ppm | {acc[name]['accuracy_pct']:.3f} % |"
           for name in CORNERS],
+        *(["", "Without the temperature compensation (" + c["before_text"] + "):", "",
+           "| corner | codes | largest distance from 27 C | largest error from 1.2 GHz |",
+           "|---|---|---|---|",
+           *[f"| {name} | {c['before'][name]['code']} / {c['before'][name]['fine']} | "
+             f"{c['before'][name]['drift_ppm']:.0f} ppm | "
+             f"{c['before'][name]['accuracy_pct']:.3f} % |" for name in CORNERS]]
+          if c["before"] else []),
         "",
         "## Time step of the frequency figures",
         "",
@@ -963,10 +997,11 @@ def document(context):
         "## Layout",
         "",
         f"OPHLO is one drawn macro, ophlo_macro, {c['lef'][0][0]:g} um by {c['lef'][0][1]:g} um "
-        f"({c['lef'][0][0] * c['lef'][0][1] * 1e-6:.3f} mm2). Its five blocks are drawn with "
+        f"({c['lef'][0][0] * c['lef'][0][1] * 1e-6:.3f} mm2). Its blocks ("
+        + ", ".join(LAYOUT_CELLS[1:]) + ") are drawn with "
         "the kit's generators and placed and strapped by one script: VDD and VSS as rings on "
-        "Metal5, VCT as a star from the regulator's pass to CT and to the bank's drivers, TP "
-        "and TN as mirrored TopMetal1 and TopMetal2 straps from the core past the bank. The "
+        "Metal5, VCT as a star from the regulator's pass to CT and to the banks' drivers, TP "
+        "and TN as mirrored TopMetal1 and TopMetal2 straps from the core past the banks. The "
         "coil is not part of the macro: you place it beside the right edge and land its ends "
         "on TP and TN and its centre tap on CT, all on TopMetal2. `make layout` writes the "
         "macro's GDS and its LEF abstract (build/layout/ophlo_macro.gds and .lef). Pins, from "
@@ -987,14 +1022,16 @@ def document(context):
         "",
         "## How this datasheet is made",
         "",
-        f"`{c['command']}` runs the tempdrift bench (`make tempdrift`) and the trim bench with "
-        "its step halved (`make halfstep CORNER=tt`), then tools/datasheet.py, which reads the "
+        f"`{c['command']}` runs the trim bench with its step halved (`make halfstep "
+        "CORNER=tt`), then tools/datasheet.py, which reads the "
         "sign-off run's spec/table.md, spec/values.csv and report.json, its bench logs and "
         "waveforms, doc/crossings.md and signoff/pending, and reruns copies of the run's psrr "
         "decks for the rejection curves. You give the run's folder as SIGNOFF_RUN (by default "
         "build/signoff/ophlo). The drawn blocks' runs are read from the folders beside it "
-        "(ophlo_macro, ophlo_fvf, ophlo_core, ophlo_bank, ophlo_tail, ophlo_buf), and the "
-        "macro's pins from build/layout/ophlo_macro.lef. The figures come from these runs:",
+        "(ophlo_macro, ophlo_fvf, ophlo_core, ophlo_bank, ophlo_fine, ophlo_tail, ophlo_buf), "
+        "and the macro's pins from build/layout/ophlo_macro.lef. The curves without the "
+        "temperature compensation come from `make uncompensated`, the accuracy bench on a "
+        "commit before the compensation joined the macro. The figures come from these runs:",
         "",
         "| figure | from |",
         "|---|---|",
@@ -1003,7 +1040,8 @@ def document(context):
         f"| {FIGURES['startup']} | {run}, osc bench at tt (spec/osc/tt/osc_wave.txt) |",
         f"| {FIGURES['psrr']} | {run}, psrr decks (spec/psrr/CORNER/run.sp) rerun with a wrdata "
         "by tools/datasheet.py |",
-        f"| {FIGURES['temperature']} | `{c['tempdrift_command']}` at {c['source']} |",
+        f"| {FIGURES['temperature']} | {run}, accuracy bench (spec/accuracy/CORNER/command.log)"
+        + (f"; dashed, {c['before_text']}" if c["before"] else "") + " |",
         *([f"| time step (text) | `make halfstep CORNER=tt` at {c['source']}, against the "
            f"{run} |"] if c["halfstep_made"] else []),
         "| layout_*.png | `make pictures` |",
@@ -1103,11 +1141,17 @@ def noise_text(run, values, table_has_row):
             "tank and the tank's Q, since ngspice has no periodic noise analysis.")
 
 
-def temperature_text(coil_text, tempdrift_command, source):
-    return (
-        "A part trimmed at 27 C keeps its code over temperature. The figure runs the trim "
-        "bench's transient at the code chosen at 27 C, at -40, 27 and 85 C, with each corner's "
-        f"process and supply (`{tempdrift_command}`, {source}). {coil_text}")
+def temperature_text(coil_text, run, before_text):
+    text = ("A part is trimmed once, at 27 C and 1.2 V, and keeps its coarse and fine codes over "
+            "temperature and supply. The accuracy bench of the " + run + " chooses both codes "
+            "there, then runs the trim bench's transient at those codes at -40, -10, 27, 55 "
+            "and 85 C and at 1.14, 1.2 and 1.32 V, with each corner's process. The rows "
+            "drift_one_trim (the largest distance from the 27 C frequency at 1.2 V) and "
+            "accuracy_one_trim (the largest distance from 1.2 GHz over every temperature and "
+            "supply) read it. " + coil_text)
+    if before_text:
+        text += " The dashed curves are " + before_text + "."
+    return text
 
 
 def coil_text(path=os.path.join(ROOT, "cells", "ophlo_coil.spice")):
@@ -1230,8 +1274,14 @@ def gather(args):
 
     # runs of the make target
     context["source"] = runs_source(args.runs_source)
-    context["tempdrift_command"] = "make tempdrift"
-    context["drifts"] = {corner: tempdrift_figures(args.tempdrift, corner) for corner in CORNERS}
+    context["accuracy"] = {corner: accuracy_figures(run_dir, corner) for corner in CORNERS}
+    context["before"] = None
+    context["before_text"] = ""
+    if args.uncompensated:
+        context["before"] = {corner: accuracy_figures(args.uncompensated, corner)
+                             for corner in CORNERS}
+        context["before_text"] = (f"the accuracy bench without the temperature compensation "
+                                  f"(`make uncompensated` at {runs_source(args.uncompensated_source)})")
     halfstep = None
     if args.halfstep:
         halfstep = trim_figures(args.halfstep, "tt")
@@ -1254,9 +1304,8 @@ def gather(args):
             "(every period within 10 % of the settled one) before you use CLK.")
     context["halfstep_made"] = halfstep is not None
     context["step_text"] = step_text(context["run"], trims, halfstep, context["osc_all"])
-    context["temperature_text"] = temperature_text(coil_text(),
-                                                   context["tempdrift_command"],
-                                                   context["source"])
+    context["temperature_text"] = temperature_text(coil_text(), context["run"],
+                                                   context["before_text"])
     crossings = read_crossings(args.crossings)
     context["crossings_text"] = crossings_text(crossings)
     off_about = next((record["about"] for record in context["records"]
@@ -1293,9 +1342,10 @@ def make_figures(context, run_dir, work, stage):
     curves = {corner: run_psrr_curve(run_dir, corner, work) for corner in CORNERS}
     plot_psrr(plt, curves, run, os.path.join(stage, FIGURES["psrr"]))
     print("datasheet: frequency against temperature", flush=True)
-    plot_temperature(plt, context["drifts"],
-                     f"{context['tempdrift_command']} (tempdrift bench, "
-                     f"spec/tempdrift/CORNER/command.log) at {context['source']}",
+    note = f"{run}: accuracy bench (spec/accuracy/CORNER/command.log)"
+    if context["before"]:
+        note += f"; dashed: {context['before_text']}"
+    plot_temperature(plt, context["accuracy"], context["before"], note,
                      os.path.join(stage, FIGURES["temperature"]))
 
 
@@ -1304,8 +1354,12 @@ def main(argv=None):
     parser.add_argument("--run", help="the sign-off run's name")
     parser.add_argument("--signoff", default=os.path.join(ROOT, "build", "signoff", "ophlo"),
                         help="the run's folder (signoff run signoff/ophlo.toml)")
-    parser.add_argument("--tempdrift", default=os.path.join(ROOT, "build", "datasheet",
-                                                            "tempdrift"))
+    parser.add_argument("--uncompensated", default=None,
+                        help="the folder of `make uncompensated`, the accuracy bench without "
+                             "the temperature compensation")
+    parser.add_argument("--uncompensated-source", default=None,
+                        help="the file that holds that run's source state, from "
+                             "--record-source")
     parser.add_argument("--halfstep", default=None,
                         help="the folder of `make halfstep CORNER=tt`")
     parser.add_argument("--crossings", default=os.path.join(ROOT, "doc", "crossings.md"))
@@ -1315,7 +1369,7 @@ def main(argv=None):
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "datasheet"))
     parser.add_argument("--runs-source", default=None,
-                        help="a file that holds the source state of the tempdrift and halfstep "
+                        help="a file that holds the source state of the halfstep "
                              "runs, from --record-source")
     parser.add_argument("--record-source", metavar="FILE",
                         help="write the worktree's source state into FILE and stop")
