@@ -515,6 +515,28 @@ CI's figures are in the README.
   -66.7 dBc against -69.9 dBc, with 1.84 mV of VCT ripple. The limit of -40 dBc is far off, so
   the fault's entries are on psrr_10mhz and its supply-end and VREF-range rows only.
 
+- **The model's spur lay 10.5 dB under the transistors' at ss_cold (R17).** Two paths were
+  missing. (1) The tail current's coupling to VDD is 18 times stronger at 10 MHz than at DC
+  (5.9 against 0.33 %/V at ss_cold, 3.7 against 0.13 at tt, from an .ac of the osc bench's tail
+  replica), through capacitance into NB; the DC sweeps saw only the DC part. With that path the
+  model's AM matched (-63.6 against -64.4 dBc) but its FM did not (-71.8 against -63.0 dBc at
+  code 15). (2) The transistors turn amplitude into frequency: IBIAS 10 % either side moved f by
+  -0.0097 of the amplitude's relative change at ss_cold (-0.0024 at tt, -0.0006 at ff_hot), the
+  model itself by +0.0004; 0.12 % of AM then gives the 12 ppm of FM that was missing. Fix: the
+  model's current limit and gm follow the tail's fitted transfer beyond its DC part, and its
+  capacitance follows the stored energy's amplitude with the transistors' slope less its own.
+  An earlier try took the capacitance's slope against the tail current at zero swing (kit,
+  0.0022 at ss_cold): eight times too small, since the effect is a large-signal one. `make
+  spurcheck` (commit 026b009, both benches at the model bench's codes) then gave model against
+  transistors -66.10 / -67.22 dBc at tt (+1.12 dB), -58.12 / -58.72 at ss_cold (+0.61) and
+  -67.12 / -67.47 at ff_hot (+0.35): within 2 dB, and the model no longer the optimistic one.
+- **The settled amplitude at ss_cold.** After the trim bench's kick the amplitude at ss_cold
+  overshoots to 871 mV at 20 ns and falls to 854 mV by 59 ns, still about 1 mV a 10 ns. With
+  the slope above, the 30 to 60 ns window reads f about 50 ppm under the settled value there
+  (at tt and ff_hot the amplitude is flat to 0.1 % from 30 ns). The same window at every
+  temperature and supply, so the drift and pushing figures carry it alike; freq_trim_fine's
+  0.1 % is 20 times larger.
+
 ## Coil (coil/, make tank)
 
 - **The coil had no temperature coefficient, so the drift over temperature was understated.**
