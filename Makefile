@@ -7,7 +7,7 @@ PYTHON ?= python3
 MODEL_OSDI := build/model/ophlo_osc.osdi
 
 .PHONY: all sim test check signoff model spurcheck window headroom halfstep pushsplit layout \
-	netlists pictures crossings coil tank uncompensated datasheet tankrc macrosim clean
+	netlists pictures crossings coil tank uncompensated driftsplit datasheet tankrc macrosim clean
 
 all: test
 
@@ -74,6 +74,11 @@ window:
 # The trim bench with its largest time step halved (D13): compare with a normal run.
 halfstep:
 	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
+
+# The drift split at one corner: the oscillator trimmed at 27 C over -40..85 C, free and with
+# each path held at 27 C in turn, outside CI (about 40 min a corner; recorded in doc/notes.md).
+driftsplit: netlists
+	signoff sim signoff/ophlo.toml driftsplit --corner $(CORNER) --out build/driftsplit/$(CORNER)
 
 # The datasheet, doc/datasheet.md and its curves, from a sign-off run that you name:
 # make datasheet RUN="signoff run of commit abc1234" [SIGNOFF_RUN=build/signoff/ophlo]
