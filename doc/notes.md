@@ -537,6 +537,53 @@ CI's figures are in the README.
   temperature and supply, so the drift and pushing figures carry it alike; freq_trim_fine's
   0.1 % is 20 times larger.
 
+## Temperature drift and its compensation (A2-3)
+
+- **The drift split.** benches/driftsplit.py trims at 27 C, runs the oscillator at -40, -10,
+  27, 55 and 85 C, then again with one path at a time held at its 27 C state: the coil's
+  resistance (tc1 0), VCT (an ideal source at its 27 C mean), the banks' and the core's devices
+  (held at 27 C) and the amplitude (an added tail current, interpolated to the 27 C amplitude).
+  A path's share is the free drift less the drift left with it held. These runs were made on the
+  drawn macro before the fine bank (branch h-tc at commit a9ffef4, gear rule, 4 ps, 120 ns; the
+  crossings sf_85c and ss_bcs from crossings/corners.toml), in ppm from each run's 27 C value:
+
+  | corner (code) | T (C) | drift | coil R | VCT | bank | core | amplitude | rest |
+  |---|---|---|---|---|---|---|---|---|
+  | tt (8) | -40 | +1062 | +465 | +163 | +110 | +777 | -2175 | +1723 |
+  | tt (8) | 85 | -3467 | -2676 | -140 | -141 | -550 | +142 | -101 |
+  | ss_cold (12) | -40 | +1425 | +900 | +211 | +132 | +665 | -1725 | +1243 |
+  | ss_cold (12) | 85 | -3756 | -3009 | -151 | -171 | -516 | -194 | +285 |
+  | ff_hot (3) | -40 | +538 | -152 | +90 | +90 | +832 | -2792 | +2470 |
+  | ff_hot (3) | 85 | -2960 | -2127 | -106 | -111 | -652 | +703 | -667 |
+  | sf_85c (8) | -40 / 85 | +1418 / -3628 | +906 / -2928 | +140 / -94 | +116 / -144 | +728 / -569 | -1698 / -134 | +1226 / +241 |
+  | ss_bcs (3) | -40 / 85 | +1615 / -3706 | +1222 / -3123 | +97 / -52 | +94 / -121 | +654 / -507 | -1418 / -277 | +966 / +373 |
+
+  The shares overlap (the coil's resistance sets the amplitude), hence the large rest at
+  -40 C. The coil's resistance makes 72 to 84 % of the hot side and the core's devices most of
+  the rest; VCT and the bank give 50 to 170 ppm each. The amplitude does not make the hot side:
+  it bends the cold side, where it rises (865 mV at -40 C against 638 mV at 27 C at tt) and the
+  frequency falls about 1 % per 100 % of amplitude above about 650 mV. With the amplitude held,
+  the curves of all five runs nearly coincide and are nearly straight (+3033 to +3330 ppm at
+  -40 C, -3429 to -3663 at 85 C): one slope of +53.5 ppm/K would leave at most 560 ppm, while one
+  slope on the free drift leaves 1770 ppm at best. So amplitude regulation alone cannot help
+  (the amplitude-held run is an ideal one: +3237 / -3609 ppm at tt) and a linear term alone
+  cannot reach 1500 ppm; a clamp of the amplitude from above and a linear term together can.
+- **Attempt 1: the kit's hv varicap pair on a PTAT well bias.** A weak-inversion 1:8 PTAT cell
+  on VCT's rail drove the pair's well through 2 Mohm. At tt: code 11, -607 ppm at -40 C, and the
+  55 C transient failed. Cause: the varicap's well-to-substrate diode stops transients above
+  50 C ("Timestep too small ... dsubw", reproduced alone with the gear rule and reltol 1e-4).
+  Its fixed capacitance would also have pushed ss past code 15.
+- **Attempts 2 and 3: a thin-oxide PMOS accumulation pair (40 um / 0.5 um a side) on the same
+  PTAT bias, through 2 Mohm, then 300 kohm and a two-pole filter.** Widest 3527 and 3549 ppm at
+  tt, no better than without it. Cause: the pair was wired drain to the tank (XV1 TP MID MID
+  MID, ports d g s b): it conducted 0.2-0.8 uA from the tank into MID, which rose by up to
+  0.24 V and parked the varactor at its flat minimum. These two attempts therefore never tested
+  the varactor; wired gate to the tank (XV1 MID TP MID MID) the pair spans 78 to 191 fF a side
+  for 0.3 to 1.0 V of well-to-gate bias and leaks 0.1 nA.
+- **A new block breaks the command benches.** A command bench gets only the blocks in its cell
+  list, so an ophlo_tc in the macro failed every one of them ("unknown subckt ophlo_tc") until
+  it was added to each list as well as to [library].
+
 ## Coil (coil/, make tank)
 
 - **The coil had no temperature coefficient, so the drift over temperature was understated.**
