@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -13,6 +14,9 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.2
 TEMPS = (-40, -10, 27, 55, 85)
 VDDS = (1.14, 1.2, 1.32)
+# transients at a time, one ngspice thread each: the 14 points of the grid would take more than
+# signoff's 30 minutes a run one after the other on a loaded machine
+WORKERS = 3
 
 
 class DriftError(RuntimeError):
@@ -42,14 +46,19 @@ def header_at(text, temp):
     return pattern.sub(f".temp {temp:g}", text)
 
 
-def use_header(run_dir, base_header, temp):
-    """Write the header for `temp` into the run folder and point the trim bench's decks at it."""
+def header_file(run_dir, base_header, temp):
+    """Write the header for `temp` into the run folder; returns its path."""
     with open(base_header, encoding="ascii") as handle:
         text = handle.read()
     path = os.path.join(run_dir, f"header_{temp_tag(temp)}.spice")
     with open(path, "w", encoding="ascii") as handle:
         handle.write(header_at(text, temp))
-    os.environ["SIGNOFF_HEADER"] = path
+    return path
+
+
+def use_header(run_dir, base_header, temp):
+    """Write the header for `temp` and point the trim bench's decks at it."""
+    os.environ["SIGNOFF_HEADER"] = header_file(run_dir, base_header, temp)
 
 
 def main():
@@ -65,15 +74,18 @@ def main():
     freqs = {(TRIM_TEMP, TRIM_VDD): f_trim}
 
     # run those codes at each temperature and supply
-    for temp in TEMPS:
-        use_header(run_dir, base_header, temp)
-        for vdd in VDDS:
-            if (temp, vdd) in freqs:
-                continue
-            print(f"accuracy: code {code}, fine code {fine} at {temp} C and {vdd} V",
-                  file=sys.stderr, flush=True)
-            name = f"acc_{temp_tag(temp)}_{vdd_tag(vdd)}"
-            freqs[(temp, vdd)] = bench.transient(run_dir, name, vdd, code, fine)[0]
+    headers = {temp: header_file(run_dir, base_header, temp) for temp in TEMPS}
+
+    def point(temp, vdd):
+        print(f"accuracy: code {code}, fine code {fine} at {temp} C and {vdd} V",
+              file=sys.stderr, flush=True)
+        name = f"acc_{temp_tag(temp)}_{vdd_tag(vdd)}"
+        return bench.transient(run_dir, name, vdd, code, fine, headers[temp])[0]
+
+    grid = [(temp, vdd) for temp in TEMPS for vdd in VDDS if (temp, vdd) not in freqs]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for key, f in zip(grid, pool.map(lambda p: point(*p), grid)):
+            freqs[key] = f
 
     print(f"code = {code}")
     print(f"fine_code = {fine}")

@@ -49,10 +49,10 @@ FINE_BITS = 5
 FINE_MID = 1 << (FINE_BITS - 1)
 
 
-def deck_head(title, vdd, code, fine=FINE_MID):
+def deck_head(title, vdd, code, fine=FINE_MID, header=None):
     bits = " ".join(f"tb{b}={(code >> b) & 1}" for b in range(4))
     fine_bits = " ".join(f"tf{b}={(fine >> b) & 1}" for b in range(FINE_BITS))
-    header = os.environ["SIGNOFF_HEADER"]
+    header = header or os.environ["SIGNOFF_HEADER"]
     return "\n".join([
         f"* {title}",
         f".include {header}",
@@ -130,10 +130,10 @@ def predict_fine(run_dir, vdd, code):
     return [f * 1e6 for f in bank.parse_codes(log, count=1 << FINE_BITS)]
 
 
-def transient(run_dir, name, vdd, code, fine=FINE_MID):
+def transient(run_dir, name, vdd, code, fine=FINE_MID, header=None):
     """Frequency (Hz) and final differential amplitude (V) of a near-settled transient."""
     text = deck_head(f"OPHLO trim bench: transient at code {code}, fine code {fine}, VDD {vdd} V",
-                     vdd, code, fine)
+                     vdd, code, fine, header)
     text += "\n".join([
         "* near-settled start: a 1 ns, 1 mA differential kick puts ~0.3 V across the tank",
         "Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)",
