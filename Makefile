@@ -61,8 +61,23 @@ test: model
 # Tests, then `signoff run`, whole, on each configuration in signoff/.
 check: test signoff
 
+# The blocks' configurations run beside the whole circuit's, each whole, and each one's log is
+# printed once all have ended; any that fails fails the target.
+BLOCK_CONFIGS := $(filter-out signoff/ophlo.toml,$(SIGNOFF_CONFIGS))
 signoff: netlists model build/tank/ophlo_coil.spice
-	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/signoff-logs
+	@status=0; \
+	for c in $(BLOCK_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  (signoff run $$c > build/signoff-logs/$$n.log 2>&1; echo $$? > build/signoff-logs/$$n.rc) & \
+	done; \
+	echo "== signoff run signoff/ophlo.toml"; signoff run signoff/ophlo.toml || status=1; \
+	wait; \
+	for c in $(BLOCK_CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-logs/$$n.log; \
+	  test "$$(cat build/signoff-logs/$$n.rc 2>/dev/null)" = 0 || { echo "signoff run $$c failed"; status=1; }; \
+	done; \
+	exit $$status
 
 # The regulator's window at VDD 1.14, 1.2 and 1.32 V at every corner, into doc/window.md.
 window:
@@ -73,7 +88,7 @@ window:
 
 # The trim bench with its largest time step halved (D13): compare with a normal run.
 halfstep:
-	OPHLO_TRIM_STEP=2e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
+	OPHLO_TRIM_STEP=2.5e-12 signoff sim signoff/ophlo.toml trim --corner $(CORNER) --out build/halfstep/$(CORNER)
 
 # The drift split at one corner: the oscillator trimmed at 27 C over -40..85 C, free and with
 # each path held at 27 C in turn, outside CI (about 40 min a corner; recorded in doc/notes.md).

@@ -16,13 +16,14 @@ while code < 16
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4) - 2*floor(code/8)
   let b3 = floor(code/8)
-  alterparam tb0 = $&b0
-  alterparam tb1 = $&b1
-  alterparam tb2 = $&b2
-  alterparam tb3 = $&b3
-  reset
+  * set the bits' sources, which the next analysis's operating point takes up
+  alter et0 gain = $&b0
+  alter et1 gain = $&b1
+  alter et2 gain = $&b2
+  alter et3 gain = $&b3
   set c = "$&code"
-  ac lin 2001 0.8g 1.8g
+  * 5 MHz points: the crossing's linear interpolation is good to about 1 ppm
+  ac lin 201 0.8g 1.8g
   * resonance where the tank's susceptance crosses zero; the core moves only its conductance
   let yim = imag(1/v(x1.tp,x1.tn))
   let fres = 0

@@ -16,9 +16,9 @@ T_STOP = 60e-9
 T_MEAS = 30e-9
 MIN_CYCLES = 30
 # Largest time step, the same at every supply (D13); halving it is a recorded run, not CI.
-# The trapezoidal rule's phase error at 4 ps moves f by 56 ppm when the step is halved, the
-# gear rule's by 222 ppm (doc/notes.md).
-T_STEP = float(os.environ.get("OPHLO_TRIM_STEP", "4e-12"))
+# The trapezoidal rule's phase error moved f by 56 ppm when 4 ps was halved (the gear rule's by
+# 222 ppm), so about 90 ppm from 5 ps (doc/notes.md; make halfstep measures it).
+T_STEP = float(os.environ.get("OPHLO_TRIM_STEP", "5e-12"))
 METHOD = "trap"
 PDK_ROOT = os.environ["PDK_ROOT"]
 # the CLK load (sg13g2_buf_4): the kit's cell netlist, which $SIGNOFF_NETLIST does not carry
@@ -112,9 +112,8 @@ def predict_fine(run_dir, vdd, code):
              ".control",
              "set noaskquit"]
     for fine in range(1 << FINE_BITS):
-        lines += [f"alterparam tf{b} = {(fine >> b) & 1}" for b in range(FINE_BITS)]
-        lines += ["reset",
-                  "ac lin 401 0.8g 1.8g",
+        lines += [f"alter ef{b} gain = {(fine >> b) & 1}" for b in range(FINE_BITS)]
+        lines += ["ac lin 201 0.8g 1.8g",
                   "let yim = imag(1/v(x1.tp,x1.tn))",
                   "let fres = 0",
                   "meas ac fres when yim=0 cross=1",

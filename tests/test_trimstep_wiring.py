@@ -79,7 +79,8 @@ def test_deck_reads_the_signoff_files(bench, monkeypatch):
         assert re.search(rf"^\.include .*{re.escape(include)}$", text, re.M)
     assert ".param vdd=1.14" in text
     assert "method=gear reltol=1e-4" in text
-    assert re.search(r"^tran 4p \S+n 0 4p$", text, re.M)
+    step = f"{bench.trim_bench().T_STEP * 1e12:g}p"
+    assert re.search(rf"^tran {step} \S+n 0 {step}$", text, re.M)
 
 
 def test_deck_needs_the_supply(bench, monkeypatch):
