@@ -2,10 +2,11 @@
 
 .subckt ophlo_fine_unit TP TN G B VSS
 * tank-side MIMs, top plates outward
-* 3.2 um square: a 4.8 fF step, 0.079 % of f, once the switch's Coff and the wiring are taken off
-XC1 TP A cap_cmim w=3.2u l=3.2u
+* 3.1 um square: the widest step, at coarse code 15 and ss_cold, under 0.1 % of f once the
+* switch's Coff and the wiring are taken off
+XC1 TP A cap_cmim w=3.1u l=3.1u
 * 10 um2 keeps MIM mismatch near 0.3 %, far under the LSB's tolerance
-XC2 TN C cap_cmim w=3.2u l=3.2u
+XC2 TN C cap_cmim w=3.1u l=3.1u
 
 * series switch, bulk on VSS
 * 6 um in five fingers: 190 ohm on, unit Q above 60 at every corner with the wiring extracted

@@ -33,7 +33,7 @@ puts "ophlo_fine: drawing the unit cell"
 file delete -force ophlo_fine.mag ophlo_fine_unit.mag
 
 # match the cell's device sizes
-set unit_mim 3.2
+set unit_mim 3.1
 set fingers 7
 set finger_width 1.2
 set bits 5

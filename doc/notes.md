@@ -160,6 +160,11 @@ below are the plain FVF's, kept for their causes.
 - **DRC Slt.c.TM2, M1.b, M2.b, M2.e.** A 41 um wide TN bus needed slits; notches where the VSS
   pads met the ring; 0.235 um from the G riser to the C bar. Fix: the bus at 29.5 um, the pads
   on the ring's row, the riser at 0.27 um.
+- **The widest fine step over 0.1 % at ss_cold.** In the whole circuit the fine step is widest at
+  coarse code 15, where the tank is smallest: with 3.2 um MIMs it read 0.1039 % at most at
+  ss_cold over 30 mismatch samples (0.0986 % at tt), against the fine bank's own bench on a
+  fixed 3.05 pF tank (0.092 %). Fix: 3.1 um MIMs, 0.0950 / 0.0900 / 0.0844 % at ss_cold / tt /
+  ff_hot (fine bench, nominal), the fine range still 1.66 times the widest coarse step.
 - **The schematic misses the LSB rows at ss_cold.** Without the wiring the schematic's LSB reads
   6.37 fF (0.108 %) at ss_cold against 5.43 fF (0.092 %) drawn. The whole circuit simulates the
   drawn bank's extraction, never its schematic.
