@@ -290,15 +290,25 @@ they are cited.
    * - R13
      - A TRIM change while running empties the tank.
      - S
-     - Answered by the accuracy work of amendment A2 (trim steps while running), not built yet.
-     - Listed in signoff/pending.
-     - Open.
+     - Each coarse and fine unit has a 2 um (coarse) or 1.2 um (fine) NMOS from each switch node
+       to VSS gated by G, and the coarse bits' first inverters are 2 um / 4 um, so a unit that
+       turns on leaves partial conduction within about a nanosecond (doc/notes.md, "Capacitor
+       bank").
+     - Trim-step bench (benches/trimstep.py): coarse code 7 to 8 and back, then fine code 15 to
+       16 and back, with 100 ps edges; own rows trimstep_amplitude (>= 250 mV) and
+       trimstep_phase (>= 320 ps) at every corner, in CI. Before the fix the same coarse steps
+       dipped to 326 / 359 / 305 mV at tt / ss_cold / ff_hot and 214 mV at ss 85 C.
+     - Met in CI at every corner (README's results table).
    * - R14
      - The trim range has no margin for a real coil (L 3 % high, self-capacitance).
      - S
-     - Answered by the accuracy work of amendment A2 (range for a real coil), not built yet.
-     - Listed in signoff/pending.
-     - Open.
+     - The coil package estimates the coil's self-capacitance from its geometry and the kit's
+       TopMetal2 figures (47.7 fF between TP and TN) and ``make tank`` writes it into the coil's
+       subcircuit, with a global inductance scale lscale; the bank's fixed capacitor shrank to
+       30 x 18 um, so 1.2 GHz lies near code 7.5 at tt with the fine bank at its middle.
+     - Own row freq_trim_coil_range: the coarse code's error at lscale 0.97 and 1.06 at every
+       corner (trimrange bench), in CI; tests/test_coil_capacitance.py and tests/test_tank.py.
+     - Met in CI (README's results table).
    * - R15
      - The tail's headroom at the process crossings and at the ends of VREF's and IBIAS's
        tolerances was unknown, and neither tolerance was stated.
@@ -324,15 +334,26 @@ they are cited.
    * - R17
      - The model's spur lies 10.5 dB under the transistors' at ss_cold.
      - S
-     - Answered by the accuracy work of amendment A2 (the model's amplitude path), not built yet.
-     - Listed in signoff/pending.
-     - Open.
+     - The model's current limit and gm follow the tail current's transfer from VDD (an .ac of
+       the osc bench's tail replica, pole-zero fit) beyond the DC slopes; its capacitance
+       follows the stored energy's amplitude with the transistors' amplitude-to-frequency slope
+       (two transients at IBIAS 10 % either side) less its own; the coil's self-capacitance is
+       in c0 (doc/notes.md, "Model").
+     - ``make spurcheck`` at every corner with the ripple bench at the model bench's codes
+       (commit 026b009): model against transistors -66.10 / -67.22, -58.12 / -58.72 and
+       -67.12 / -67.47 dBc at tt, ss_cold and ff_hot; model tests in tests/test_model_va.py.
+     - Met: within 2 dB at every corner, the model now the more pessimistic of the two.
    * - A2-1
      - A 4-bit fine bank cannot meet both of its rows.
      - S
-     - Answered by the accuracy work (5 fine bits), not built yet.
-     - Listed in signoff/pending.
-     - Open.
+     - ophlo_fine: 5 binary bits of 3.1 um MIM units (31 units), driven like the coarse bank,
+       drawn and placed over the coarse bank in the macro.
+     - Own rows fine_lsb (widest fine step at coarse code 15 <= 0.1 % at every corner),
+       fine_overlap (fine range at coarse code 0 over the widest coarse step >= 1.25 in 30
+       mismatch samples at ss_cold, where the coarse step is widest, and ff_hot, where the fine
+       range is smallest) and freq_trim_fine (<= 0.1 % after the fine code), in CI; the fine
+       bank's own configuration signoff/ophlo_fine.toml.
+     - Met in CI (README's results table).
    * - A2-2
      - The analog blocks were to be disabled before the clock gate could close.
      - S
@@ -342,9 +363,13 @@ they are cited.
    * - A2-3
      - The drift is bowed, so a linear compensation cannot reach 1000 ppm.
      - S
-     - Answered by the accuracy work (drift split first, then compensation), not built yet.
-     - Listed in signoff/pending.
-     - Open.
+     - Drift split first (benches/driftsplit.py, ``make driftsplit``): the coil's resistance
+       makes 72-84 % of the hot side, the amplitude bends the cold side. The compensation
+       attempts are recorded in doc/notes.md ("Temperature drift and its compensation").
+     - Own rows drift_one_trim and accuracy_one_trim (accuracy bench, five temperatures and
+       three supplies at every corner), in CI.
+     - Open: both rows miss and stand in signoff/pending with their best figures and the
+       attempts' records.
    * - A2-4
      - Transistor-level logic would slow every whole-circuit transient with no CI budget.
      - S
@@ -356,6 +381,10 @@ they are cited.
    * - A2-5
      - The clock control would be timed at the wrong frequency and pulse width.
      - S
-     - Answered by the clock-control and accuracy work, not built yet.
-     - Listed in signoff/pending.
-     - Open.
+     - The trim-step bench's phase floor is 320 ps, the upper end of the 0.20-0.32 ns that this
+       finding gives for sg13g2_dfrbp_1's minimum pulse width on the slow Liberty (the Liberty
+       itself gives 0.18 ns high and 0.21 ns low on CLK at its fastest input slew, 19 ps); the
+       ctl's timing is the clock-control work's.
+     - Own row trimstep_phase at every corner, in CI. The ctl's timing: listed in
+       signoff/pending (ctl).
+     - Met for the trim steps; open for the ctl.

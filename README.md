@@ -1,7 +1,8 @@
 # OPHLO: 1.2 GHz LC clock oscillator with a regulated centre tap (IHP SG13G2)
 
 OPHLO is a 1.2 GHz LC clock oscillator IP for a crystal-less microcontroller on IHP SG13G2. A
-tail-biased cross-coupled NMOS pair drives a 5.76 nH, Q = 10 coil and a 4-bit MIM trim bank. The
+tail-biased cross-coupled NMOS pair drives a 5.76 nH, Q = 10 coil, a 4-bit coarse and a 5-bit fine
+MIM trim bank. The
 coil's centre tap VCT is fed by a local flipped-voltage-follower (FVF) regulator instead of VDD,
 so that logic noise on the 1.14-1.32 V digital rail stays out of the tank: the OPHLO
 specification allows the rail to move the frequency by at most 600 ppm (goal 200 ppm). A
@@ -21,6 +22,7 @@ differential-to-CMOS buffer on the raw rail gives the clock CLK.
  |                                                                  |                    |    |
  |                               TP <------------------------[ ophlo_core ]--------------|----|--> TP
  | TRIM[3:0] -->[ ophlo_bank, drivers on VCT ]-------------------- TP, TN ---------------|----|--> TN
+ | FTRIM[4:0] ->[ ophlo_fine, drivers on VCT ]-------------------- TP, TN               |    |
  |                               TN <------------------------[ ophlo_buf  ]--> CLK ------|----|--> CLK
  +-------------------------------------------------------------------------------------------+
                                                       TP ---[ ophlo_coil 2 x 2.88 nH ]--- TN
@@ -37,11 +39,12 @@ are split only by the loop bench, which places Tian's probe between them.
 |---|---|---|---|
 | ophlo_fvf | cells/ophlo_fvf.spice | current-mirror FVF: VCT ~ 0.9 V, regulator 0.76-0.81 mA, Cc 2.7 pF to VDD, 1.35 pF on VREF | layout/ophlo_fvf.tcl |
 | ophlo_core | cells/ophlo_core.spice | cross-coupled sg13_lv NMOS pair, 96 um/0.13 um each | layout/ophlo_core.tcl |
-| ophlo_bank | cells/ophlo_bank.spice | fixed MIM at the centre and 15 MIM-switch-MIM units (8-4-2-1), drivers on VCT | layout/ophlo_bank.tcl |
+| ophlo_bank | cells/ophlo_bank.spice | coarse trim: fixed MIM at the centre and 15 MIM-switch-MIM units (8-4-2-1), each with a fast discharge of its switch nodes, drivers on VCT | layout/ophlo_bank.tcl |
+| ophlo_fine | cells/ophlo_fine.spice | fine trim: 31 small MIM-switch-MIM units (16-8-4-2-1), under 0.1 % a step, drivers on VCT | layout/ophlo_fine.tcl |
 | ophlo_tail | cells/ophlo_tail.spice | reference diode on IBIAS, EN switch, 48:1 tail mirror, NB bus | layout/ophlo_tail.tcl |
 | ophlo_buf | cells/ophlo_buf.spice | NMOS pair, AC-coupled self-biased inverters (off with EN), latch, CLK gated by EN | layout/ophlo_buf.tcl |
 | ophlo_macro | cells/ophlo_macro.spice | every block but the coil, placed and strapped, with the coil's ports TP, TN and CT | layout/ophlo_macro.tcl |
-| ophlo_coil | cells/ophlo_coil.spice | lumped coil: two 2.88 nH halves with their loss (Q = 10 at 1.2 GHz) | outside the macro |
+| ophlo_coil | cells/ophlo_coil.spice | lumped coil: two 2.88 nH halves with their loss (Q = 10 at 1.2 GHz) and the spiral's own 47.7 fF | outside the macro |
 | ophlo | cells/ophlo.spice | top level: the macro and the coil | |
 
 ## Status
@@ -196,7 +199,7 @@ make check                                   # the tests, then signoff run on ev
 
 `make sim` prints the osc bench's figures and where its run folder is; `make check` ends with
 each configuration's verdict. The macro's GDS and LEF abstract are in build/layout/ after
-`make layout` (the macro is 552 um by 184 um; its pins are in doc/datasheet.md, "Layout").
+`make layout` (the macro is 552 um by 236 um; its pins are in doc/datasheet.md, "Layout").
 
 | pin | direction | level | use |
 |---|---|---|---|
@@ -206,16 +209,20 @@ each configuration's verdict. The macro's GDS and LEF abstract are in build/layo
 | IBIAS | input | 50 uA +-20 % into the pin | bias current; the reference diode holds it even while disabled |
 | TP, TN, CT | coil | TopMetal2 at the macro's right edge | the coil's ends and its centre tap; the coil itself is outside the macro |
 | EN | input | logic at VDD | high runs the oscillator; low parks it (CLK low, under 1 uA at typical besides IBIAS) |
-| TRIM0..TRIM3 | input | logic at VDD | static frequency trim, TRIM3 the MSB; a higher code gives a higher frequency, 1.1-1.2 % a step |
+| TRIM0..TRIM3 | input | logic at VDD | coarse frequency trim, TRIM3 the MSB; a higher code gives a higher frequency, 0.8-1.3 % a step |
+| FTRIM0..FTRIM4 | input | logic at VDD | fine frequency trim, FTRIM4 the MSB; a higher code gives a higher frequency, under 0.1 % a step over about 2 % |
 | CLK | output | CMOS at VDD | the clock, specified into a sg13g2_buf_4 and 20 fF of wire |
 
-VREF and IBIAS must be valid before EN rises, and EN and TRIM must be driven: they have no keepers.
+VREF and IBIAS must be valid before EN rises, and EN, TRIM and FTRIM must be driven: they have no
+keepers.
 Without VREF the centre tap sits at M1's Vsg alone and the core is starved, so CLK stays low.
 From EN the tank reaches 90 % of its amplitude within 87 ns at every corner (86.1 ns at ss_cold in
 CI); CLK follows once the buffer's self-biased inverters have settled (up to ~20 ns at ss_cold,
 inside that time).
-Choose the trim code once per part and temperature range with a frequency measurement; the trim
-bench shows the code that each corner needs.
+Choose the codes once per part with a frequency measurement: the coarse code with the fine code at
+its middle (16), then the fine code. The trim bench does the same at each corner. You may step
+either code while the clock runs (trim-step bench): the amplitude and CLK's phases stay within
+their rows.
 
 ## Using the model
 
@@ -223,23 +230,25 @@ bench shows the code that each corner needs.
 the transistors (long spectra, supply noise, calibration loops). `make model` compiles it with
 OpenVAF into `build/model/ophlo_osc.osdi`; load it in ngspice with `pre_osdi` (or an `osdi` line
 in `.spiceinit`) and place it as `N1 tp tn vdd ophlo_model` with a `.model ophlo_model ophlo_osc`
-card. It describes the tank as a charge q(v) = C0 (1 + kct (VCT - VCT0) + kdd (VDD - VDD0)) v +
-C2 v^3 / 3, the coil as L with a series R and its temperature coefficient, the core as
--Imax tanh(Gm v / Imax) with Imax and Gm moving with VDD and VCT, and the regulator as
-VCT = VCT0 + H(s) (VDD - VDD0) with one pole and one zero. It has no events, so it runs in any
+card. It describes the tank as a charge q(v) = C0 (1 + kct (VCT - VCT0) + kdd (VDD - VDD0) +
+kaf (A / a0 - 1)) v + C2 v^3 / 3, where A is the amplitude of the tank's stored energy, the coil
+as L with a series R and its temperature coefficient, the core as -Imax tanh(Gm v / Imax) with
+Imax and Gm moving with VDD, VCT and the tail current's coupling to VDD, and the regulator and the
+tail current as transfers from VDD with one pole and one zero each. It has no events, so it runs in any
 transient. The model is differential: TP and TN float, so give one of them a high resistance to
 ground.
 
 The model bench (`benches/model.py`) takes every parameter from block simulations of the same
 corner: an .ac C-V of the tank's blocks at the trimmed code (C0, C2, kct, kdd and the loss gp),
-DC sweeps of the core with its tail (Gm, Imax and their slopes), the psrr circuit's .ac (H) and
-the coil's subcircuit (L, R, tc1). It prints them all, so
+DC sweeps of the core with its tail (Gm, Imax and their slopes), the psrr circuit's .ac (the
+regulator's transfer), an .ac of the tail current against VDD, two transistor transients with
+IBIAS 10 % either side (the amplitude-to-frequency slope kaf) and the coil's subcircuit (L, R,
+tc1 and its own capacitance, added to C0). It prints them all, so
 `signoff sim signoff/ophlo.toml model --corner tt` gives you a parameter set for your corner. It
-then compares the model with the trim bench's transistor transient (4 ps step) and runs the model
-under 20 mV at 10 MHz on VDD for the spur. The model carries the supply's direct and regulated
-paths into the frequency, but not the capacitive coupling of VDD and EN into the tail's gate at
-10 MHz, so at tt its amplitude modulation reads 18 dB low and its spur 3.6 dB under the
-transistors' (`make spurcheck CORNER=tt`); see doc/notes.md ("Model").
+then compares the model with the trim bench's transistor transient and runs the model under
+20 mV at 10 MHz on VDD for the spur. `make spurcheck` puts the ripple bench's transistors at the
+same codes beside it: the model's spur lies within 2 dB of theirs at every corner (doc/notes.md,
+"Model").
 
 ## Using the coil package
 
@@ -258,7 +267,11 @@ with no inner diameter, and warns outside the expressions' other fit ranges (the
 has s = 1.9 um, under the 2 um of the fit). `make tank` writes the chosen coil into
 `cells/ophlo_coil.spice` as two halves and the centre tap, each half with the series R for Q = 10
 at 1.2 GHz and 27 C and TopMetal2's temperature coefficient (3800 ppm/K, from the kit's process
-specification); signoff checks that the committed file equals a fresh build.
+specification), and the spiral's own capacitance between TP and TN (coil/capacitance.py: the
+trace's TopMetal2 to substrate over 12 and the turns' coupling over n^2, from the kit's Magic
+extraction figures; 47.7 fF for the tank's coil). The halves' inductance carries the global
+parameter lscale (1 unless a bench sets it), with which the rows check a real coil from 3 % under
+to 6 % over. signoff checks that the committed file equals a fresh build.
 
 ## Tools and commands
 
@@ -272,8 +285,8 @@ Required: `signoff`, the project's sign-off command. Its last line is the verdic
 |---|---|
 | `make check` | the project's tests, then `signoff run` on each configuration in `signoff/`; the test command that CI (`.ci/run`) calls |
 | `make test` | the project's own tests (measurements, the finger merge, the loop bench's wiring, Tian's probe on a known loop) |
-| `make layout` | draws the five blocks with Magic from the kit's generators, then places and straps them into the macro, with its LEF, into `build/layout/` |
-| `make netlists` | signoff's extraction of each drawn cell with its parallel fingers merged (wire resistors shorted), for the whole circuit's benches |
+| `make layout` | draws the six blocks with Magic from the kit's generators, then places and straps them into the macro, with its LEF, into `build/layout/` |
+| `make netlists` | signoff's extraction of each drawn cell with its parallel fingers merged, wire resistors shorted, parallel capacitors summed and floating nets folded into their neighbours, for the whole circuit's benches |
 | `make sim CORNER=ss_cold` | builds the netlists, then the whole oscillator from enable at one corner (osc bench) |
 | `make window` | the regulator's operating window at 1.14, 1.2 and 1.32 V, into `doc/window.md` |
 | `make headroom` | the tail's and the pair's headroom over one cycle (with the sf and fs crossings), the tank's loss against VCT and the ripple bench at ss 85 C, into `doc/headroom.md` (not in CI) |
@@ -282,19 +295,21 @@ Required: `signoff`, the project's sign-off command. Its last line is the verdic
 | `make pictures` | the layout pictures in `doc/` |
 | `make halfstep CORNER=tt` | the trim bench with its time step halved |
 | `make model` | compiles the Verilog-A model with OpenVAF |
-| `make spurcheck CORNER=tt` | the model's spur against the ripple bench's transistors at one corner (not in CI) |
+| `make spurcheck CORNER=tt` | the model's spur against the ripple bench's transistors at the model bench's codes, at one corner (not in CI) |
 | `make coil ...` | a square spiral's inductance by both expressions |
 | `make tank` | writes the tank's coil subcircuit from the coil package |
 | `make pushsplit CORNER=tt` | the pushing split by path (regulator, buffer, bank, bias), into `doc/pushing_split.md` (not in CI) |
-| `make tempdrift` | the whole oscillator from -40 to 85 C at the code trimmed at 27 C, at three corners (not in CI) |
-| `make datasheet RUN="..."` | runs tempdrift and halfstep, then writes `doc/datasheet.md` and its curves from the sign-off run in `SIGNOFF_RUN` (default `build/signoff/ophlo`), naming it as `RUN` says (not in CI) |
+| `make driftsplit CORNER=tt` | the drift split: frequency from -40 to 85 C at the codes trimmed at 27 C, free and with each path held at 27 C (about 40 min a corner, not in CI) |
+| `make uncompensated` | the accuracy bench at every corner on the commit you check out, with its source state, for the datasheet's curves without compensation (not in CI) |
+| `make datasheet RUN="..."` | runs halfstep, then writes `doc/datasheet.md` and its curves from the sign-off run in `SIGNOFF_RUN` (default `build/signoff/ophlo`), naming it as `RUN` says (not in CI) |
 
 Configurations: `signoff/ophlo.toml` (kind models: the whole circuit on the macro's extraction
 and every row of the specification, with the project's own rows), `signoff/ophlo_macro.toml`
 (kind analog: DRC, LVS, extraction and the LEF of the macro, its own row and fault 5), and
-`signoff/ophlo_fvf.toml`, `ophlo_core.toml`, `ophlo_bank.toml`, `ophlo_tail.toml`,
-`ophlo_buf.toml` (kind analog: DRC, LVS and extraction of each drawn block, with one row on it;
-the bank and the core with wire resistance). `crossings/` and `outside/` hold configurations for runs
+`signoff/ophlo_fvf.toml`, `ophlo_core.toml`, `ophlo_bank.toml`, `ophlo_fine.toml`,
+`ophlo_tail.toml`, `ophlo_buf.toml` (kind analog: DRC, LVS and extraction of each drawn block,
+with its rows; the banks and the core with wire resistance). `make check` runs the blocks'
+configurations beside the whole circuit's and prints each one's log when all have ended. `crossings/` and `outside/` hold configurations for runs
 outside CI. Benches are in `benches/`, measurement code in `ophlo/` and `tools/`, tests in
 `tests/`.
 
