@@ -585,6 +585,22 @@ CI's figures are in the README.
   0.24 V and parked the varactor at its flat minimum. These two attempts therefore never tested
   the varactor; wired gate to the tank (XV1 MID TP MID MID) the pair spans 78 to 191 fF a side
   for 0.3 to 1.0 V of well-to-gate bias and leaks 0.1 nA.
+- **Attempt 4: the varactor pair wired gate to the tank, on a PTAT well bias with gain, and an
+  amplitude clamp into TAIL (branch h-tc2, commit 555ca52, on schematic).** 46 um / 0.5 um a
+  side, about 100-115 fF a side at 27 C; the well bias MID runs from about 0.09 V at -40 C to
+  0.6 V at 85 C (a PTAT copy off VCT's rail less a constant current from NB, into rhigh); the
+  clamp compares detector followers on TP and TN with a replica on VCT and pushes current from
+  VCT into TAIL. Drift at 1.2 V from the 27 C point (trim bench's transient): tt +236 / +124 /
+  +430 / -406 ppm at -40 / -10 / 55 / 85 C (430 ppm widest, against 3620 without), ss_cold
+  +894 / +726 / -503 / -377 (894 ppm), but ff_hot -1638 / -921 / -777 / -2617 (2617 ppm, at code
+  8 fine 16 without a trim search). The accuracy bench itself timed out at its 30 minutes at tt
+  and ss_cold on the loaded machine; the 85 C points above are its decks rerun by hand. Cause of
+  the ff_hot miss: MID is referred to VSS while the varactor's gate sits at VCT, which is lower
+  at ff (0.80 V at 85 C) while the resistors' corner lifts MID, so the hot side lies in the
+  varactor's flat region. The clamp also regulates at every temperature (its pair left weak
+  inversion), which took the amplitude at 27 C from 638 to 539 mV at tt. Untried fix: the bias
+  as a drop below VCT (VCT - MID = R I with I falling with temperature, one resistor type for
+  both currents). Pushing, spur and phase noise were not measured for it, so it was not kept.
 - **A new block breaks the command benches.** A command bench gets only the blocks in its cell
   list, so an ophlo_tc in the macro failed every one of them ("unknown subckt ophlo_tc") until
   it was added to each list as well as to [library].
