@@ -49,95 +49,105 @@ are split only by the loop bench, which places Tian's probe between them.
 
 ## Status
 
-OPHLO is one drawn macro, ophlo_macro (552 um by 184 um), that an integrator places as it is and
-lands the coil on. Its five blocks are drawn with the kit's generators, each signed off in its
-own configuration (DRC with the kit's whole KLayout deck, LVS, extraction and one row on that
-block; the bank and the core with their wire resistance extracted), and the macro is signed off
+OPHLO is one drawn macro, ophlo_macro (552 um by 236 um), that an integrator places as it is and
+lands the coil on. Its six blocks are drawn with the kit's generators, each signed off in its
+own configuration (DRC with the kit's whole KLayout deck, LVS, extraction and its rows on that
+block; the banks and the core with their wire resistance extracted), and the macro is signed off
 in its configuration (DRC, LVS, extraction, its LEF abstract, the regulator's rejection on its
 own extraction and fault 5). The whole circuit, every row of the OPHLO specification with the
 project's own rows and the model's two rows, is signed off with every block simulated from its
 own extraction and the macro's straps from its schematic. The macro cannot be listed there:
 signoff then holds each bench to the macro alone, and the locked rows about the regulator, the
-bank and the buffer could not be judged (a tool row in `signoff/pending`). The whole circuit on
-the macro's own extraction is run by `make macrosim` and recorded in doc/notes.md ("Macro").
+bank and the buffer could not be judged (a tool row in `signoff/pending`).
 
-`signoff/pending`, which CI prints, also holds the plan's budget of 3x critical gm for the pair
-(1.75x at tt; the core's own row, 1.5x at every corner, is met; attempts in doc/attempts.md) and
-the tail's headroom at the sf crossing (below, "Outside CI") and the parts of amendment A2
-that are not built yet (fine trim, trim steps while running, the coil's range, temperature
-compensation, the model's amplitude path, clock control). The datasheet is doc/datasheet.md.
+A part is trimmed once at test, at 27 C and 1.2 V, with a 4-bit coarse and a 5-bit fine code.
+The coarse codes cover a real coil from 3 % under to 6 % over its 5.76 nH with the spiral's own
+capacitance, the fine code lands within 0.1 % of 1.2 GHz at every corner, and either code may be
+stepped while the clock runs. The frequency then drifts with temperature by the figures of the
+row drift_one_trim below: no temperature compensation is built yet. The drift split and four
+recorded compensation attempts are in doc/notes.md ("Temperature drift and its compensation");
+the rows drift_one_trim and accuracy_one_trim stay open in `signoff/pending` with their best
+figures. `signoff/pending`, which CI prints, also holds the plan's budget of 3x critical gm for
+the pair (1.75x at tt; the core's own row, 1.5x at every corner, is met; attempts in
+doc/attempts.md), the tail's headroom at the sf crossing (below, "Outside CI") and the parts of
+amendment A2 that belong to the clock-control work (clock control, the coil package's other
+sources). The datasheet is doc/datasheet.md.
 
 ![ophlo_macro layout](doc/layout_ophlo_macro.png)
 
 ## Results
 
-All figures in this table are from one run: `.ci/run` on a clean clone of commit fcdc447
-(2026-12-26, exit 0, `make check` 1412 s on 8 cores, empty HOME, ../shared beside the clone),
-`signoff run` of each configuration in `signoff/`. Every configuration ended SIGNOFF PASS. The
-commits after fcdc447 change documents (this README, doc/, the datasheet and its curves made from
-that run), the list in signoff/pending, and in the datasheet generator (tools/datasheet.py) two
-sentences, the pin table and the LEF reader's skipping of comments (with its test case). The
-review commits after them move two column splits of the regulator's script into one proc (its
-GDS is the same on every layer, by a KLayout XOR), drop a repeated extraction from `make tankrc`
-and reword a docstring of the model bench, with no change to a circuit, a drawn shape, a bench's
-deck or a configuration. `.ci/run` on a clean clone of commit 5db26f3 (2026-12-26, exit 0,
-`make check` 1243 s, empty HOME) gave every configuration SIGNOFF PASS and the same
-spec/values.csv in each, byte for byte. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot
-(ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged at both ends
-of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V, VREF 0.4275 /
-0.4725 V, IBIAS 40 / 60 uA).
+All figures in this table are from one run: `.ci/run` on a clean clone of commit 0fa4dd9
+(2026-12-26, empty HOME, ../shared beside the clone, 8 cores), `signoff run` of each configuration
+in `signoff/`. The run exited 2 after 3587 s. Every block's configuration and the macro's ended
+SIGNOFF PASS; the whole circuit's ended SIGNOFF FAIL on the regulator's phase margin, which the
+accuracy work lowered (phase_margin 49.2 / 61.8 / 45.2 deg against 50; below and in
+signoff/pending), and on drift_one_trim and accuracy_one_trim, which stand open in
+signoff/pending. The five faults were all caught. The run took 60 minutes, twice the 30 that the
+accuracy work allows (doc/notes.md, "CI time"). The commits after 0fa4dd9 change documents, the
+pending list and outside/tank.toml only. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V,
+-40 C), ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged
+at both ends of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V,
+VREF 0.4275 / 0.4725 V, IBIAS 40 / 60 uA, the coil's inductance 0.97 / 1.06 of 5.76 nH). The
+trim bench's codes were 7 / 10 / 2 coarse and 11 / 16 / 23 fine.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| clock_typical: CLK at code 8 | 1140-1260 MHz | 1197.9 | - | - |
-| clock_duty | 40-60 % | 51.8 | 54.7 | 50.3 |
-| clock_swing | >= 90 % of VDD | 93.3 | 92.5 | 94.2 |
-| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 65.6 | 91.8 | 43.4 |
-| startup_amplitude (R5): differential peak | >= 250 mV | 636 | 796 | 557 |
+| clock_typical: CLK at code 8 | 1140-1260 MHz | 1215.2 | - | - |
+| clock_duty | 40-60 % | 51.9 | 54.9 | 50.3 |
+| clock_swing | >= 90 % of VDD | 93.2 | 92.3 | 94.2 |
+| startup_time (R5): EN to 90 % amplitude | <= 300 ns | 41.5 | 47.4 | 39.8 |
+| startup_amplitude (R5): differential peak | >= 250 mV | 647 | 813 | 562 |
 | supply_current (R6), buffer and bias included | <= 5 mA | 3.75 | - | - |
-| freq_trim (R1): error at the chosen code | <= 1 % | 0.055 | 0.57 | 0.26 |
-| pushing (R2): 1.14-1.32 V at that code | <= 600 ppm | 36.3 | 100.7 | 22.2 |
-| pushing_goal (S2, stretch) | <= 200 ppm | 36.3 | 100.7 | 22.2 |
-| bank_step: largest step, 30 mismatch samples a corner | <= 2 % | 1.16-1.27 over the 90 runs | | |
+| freq_trim (R1): error at the chosen codes | <= 1 % | 0.026 | 0.039 | 0.008 |
+| freq_trim_fine (own): the same, after the fine code | <= 0.1 % | 0.026 | 0.039 | 0.008 |
+| freq_trim_coil_range (own): coarse code only, coil 3 % low / 6 % high | <= 1 % | 0.23 / 0.42 | 0.36 / 0.57 | 0.12 / 0.48 |
+| pushing (R2): 1.14-1.32 V at those codes | <= 600 ppm | 23.9 | 79.7 | 17.3 |
+| pushing_goal (S2, stretch) | <= 200 ppm | 23.9 | 79.7 | 17.3 |
+| bank_step: largest coarse step, 30 mismatch samples a corner | <= 2 % | 1.25-1.25 (30 runs) | 1.31-1.31 (30 runs) | 1.18-1.19 (30 runs) |
+| fine_lsb (own): widest fine step, at coarse code 15 | <= 0.1 % | 0.0900 | 0.0950 | 0.0844 |
+| fine_overlap (own): fine range over widest coarse step, 30 samples | >= 1.25 | - | 1.66-1.66 (30 runs) | 1.67-1.68 (30 runs) |
+| trimstep_amplitude (own): least amplitude over the code steps | >= 250 mV | 493 | 606 | 423 |
+| trimstep_phase (own): CLK's shortest phase over the code steps | >= 320 ps | 362 | 349 | 364 |
+| drift_one_trim (own, open): largest distance from 27 C at 1.2 V | <= 1500 ppm | 3543 | 3881 | 3028 |
+| accuracy_one_trim (own, open): largest error from 1.2 GHz, -40..85 C, 1.14-1.32 V | <= 0.25 % | 0.381 | 0.349 | 0.326 |
 | psrr_dc (R3) | >= 30 dB | 55.1 | 48.5 | 52.2 |
 | psrr_dc_supply_ends (own) | >= 30 dB | 59.4 / 54.4 | 48.5 / 63.9 | 50.4 / 52.2 |
-| psrr_dc_mismatch (own), 30 samples, both supply ends | >= 30 dB | 46.4 worst of the 180 runs | | |
+| psrr_dc_mismatch (own), 30 samples, both supply ends | >= 30 dB | 53.4-64.9 (60 runs) | 45.7-69.9 (60 runs) | 49.5-53.3 (60 runs) |
 | psrr_10mhz (R3) | >= 20 dB | 37.9 | 31.8 | 39.7 |
 | psrr_10mhz_supply_ends (own) | >= 20 dB | 36.3 / 39.4 | 31.8 / 39.0 | 38.1 / 39.7 |
 | psrr_10mhz_vref_range (own), VREF at 1 ohm / 1 kohm | >= 20 dB | 38.0 / 37.9 | 31.9 / 31.8 | 39.8 / 39.7 |
-| phase_margin (R4) | >= 50 deg | 65.5 | 73.4 | 61.9 |
-| phase_margin_supply_ends (own) | >= 50 deg | 67.3 / 63.7 | 73.4 / 66.4 | 63.6 / 61.9 |
-| phase_margin_vref_range (own), VREF at 1 ohm / 1 kohm | >= 50 deg | 68.1 / 65.5 | 77.5 / 73.4 | 64.2 / 61.9 |
-| buffer_duty_mismatch (own), 30 samples | 40-60 % | 47.3-56.0 over the 90 runs | | |
+| phase_margin (R4) | >= 50 deg | 49.2 | 61.8 | 45.2 |
+| phase_margin_supply_ends (own) | >= 50 deg | 51.8 / 46.9 | 61.8 / 50.2 | 47.5 / 45.2 |
+| phase_margin_vref_range (own), VREF at 1 ohm / 1 kohm | >= 50 deg | 54.6 / 49.2 | 66.8 / 61.8 | 51.0 / 45.2 |
+| buffer_duty_mismatch (own), 30 samples | 40-60 % | 49.4-51.5 (30 runs) | 47.3-56.0 (30 runs) | 48.9-50.9 (30 runs) |
 | buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.17 | 0.21 | 0.18 |
 | idd_disabled (own): EN low, IBIAS's 50 uA not counted | <= 1 uA | 0.018 | - | - |
-| spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -66.4 | -57.5 | -67.2 |
-| tail_headroom (own): tail Vds over Vdsat, least over the settled cycle | >= 0 mV | 78.9 | 130.9 | 23.0 |
-| startup_time at VREF's ends (own) | <= 300 ns | 67.2 / 64.0 | 94.3 / 89.3 | 44.2 / 42.7 |
-| startup_amplitude at VREF's ends (own) | >= 250 mV | 631 / 640 | 790 / 802 | 553 / 561 |
-| tail_headroom at VREF's ends (own) | >= 0 mV | 59.5 / 98.4 | 111.2 / 150.7 | 4.3 / 41.9 |
-| startup_time at IBIAS's ends (own) | <= 300 ns | 72.8 / 60.2 | 100.9 / 86.0 | 49.6 / 40.0 |
-| startup_amplitude at IBIAS's ends (own) | >= 250 mV | 504 / 759 | 639 / 940 | 440 / 666 |
-| tail_headroom at IBIAS's ends (own) | >= 0 mV | 98.9 / 59.4 | 148.0 / 113.4 | 45.6 / 1.8 |
-| spur (R7), model at the trimmed code | <= -40 dBc | -73.1 | -67.8 | -73.0 |
-| model_agreement: model against transistors at the trimmed code, 4 ps | <= 0.5 % | 0.002 | 0.154 | 0.059 |
-| phase_noise (S1, stretch), Leeson estimate at code 8 | <= -95 dBc/Hz | -126.1 | -130.0 | -123.4 |
+| spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -67.0 | -59.9 | -67.0 |
+| tail_headroom (own): tail Vds over Vdsat, least over the settled cycle | >= 0 mV | 76.4 | 127.0 | 21.5 |
+| startup_time at VREF's ends (own) | <= 300 ns | 42.3 / 41.5 | 47.4 / 47.4 | 40.6 / 39.8 |
+| startup_amplitude at VREF's ends (own) | >= 250 mV | 642 / 651 | 807 / 819 | 558 / 566 |
+| tail_headroom at VREF's ends (own) | >= 0 mV | 57.1 / 95.9 | 107.4 / 146.5 | 2.9 / 40.4 |
+| startup_time at IBIAS's ends (own) | <= 300 ns | 52.4 / 37.7 | 53.4 / 42.5 | 46.7 / 36.9 |
+| startup_amplitude at IBIAS's ends (own) | >= 250 mV | 514 / 771 | 655 / 958 | 444 / 672 |
+| tail_headroom at IBIAS's ends (own) | >= 0 mV | 97.0 / 56.9 | 144.9 / 108.9 | 44.3 / 0.4 |
+| spur (R7), model at the trimmed coarse code | <= -40 dBc | -66.2 | -58.0 | -66.8 |
+| model_agreement: model against transistors at that code | <= 0.5 % | 0.007 | 0.110 | 0.074 |
+| phase_noise (S1, stretch), Leeson estimate at code 8 | <= -95 dBc/Hz | -125.7 | -129.6 | -123.0 |
 | macro_psrr_dc (own, extracted macro with the coil) | >= 30 dB | 55.1 | 48.5 | 52.2 |
 | fvf_dc_rejection (own, extracted regulator alone at its load) | >= 36 dB | 58.9 / 54.0 | 48.3 / 63.0 | 50.1 / 51.8 |
 | core_gm_ratio (own, extracted core with wire resistance) | >= 1.5 x critical | 1.75 | 1.97 | 1.61 |
 | tail_current (own, extracted tail) | 2.0-2.4 mA | 2.27 | 2.23 | 2.29 |
-| nb_settling (own, extracted tail): NB after EN | <= 50 ns | 21.1 | 23.8 | 24.3 |
-| unit_q (own, extracted bank with wire resistance): one unit's Q at 1.2 GHz | >= 50 | 71.3 | 59.2 | 80.7 |
+| nb_settling (own, extracted tail): NB after EN | <= 50 ns | 21.0 | 23.8 | 24.3 |
+| unit_q (own, extracted bank with wire resistance) | >= 50 | 75.8 | 62.6 | 85.8 |
+| fine_unit_q (own, extracted fine bank with wire resistance) | >= 50 | 86.7 | 69.3 | 99.6 |
+| fine_lsb (own, fine bank alone on a 3.05 pF tank) | 3.8-6.0 fF | 4.41 | 5.00 | 3.83 |
 | buffer_duty (own, extracted buffer alone at 250 mV) | 40-60 % | 50.5 | 51.5 | 50.0 |
 
-The last seven rows are the macro's and the drawn blocks' own configurations, in the same CI
-run; the rows above them simulate every block from its own extraction and the macro's straps
-from its schematic. The least margin is the tail's headroom at ff_hot with IBIAS 20 % high
-(1.8 mV over saturation). Fault 1 (M1's n-well on VDD) is caught on psrr_dc and psrr_10mhz,
-fault 2 (Cc to VSS) on psrr_10mhz and its supply-end and VREF-range rows, fault 3 (a dropped
-cross-coupling via in the core's script) on the core's LVS, and fault 5 (the macro's VCT strap to
-the bank left out) on the macro's LVS, in that run. Faults 1 and 2 patch the regulator's
-schematic and its layout script together, so the run rebuilds and extracts them.
+The last nine rows are the macro's and the drawn blocks' own configurations, in the same CI run;
+the rows above them simulate every block from its own extraction and the macro's straps from its
+schematic. doc/datasheet.md is still the one made from the CI run of commit fcdc447, before the
+fine bank; it is not regenerated from this run.
 
 Outside CI:
 
@@ -153,21 +163,17 @@ Outside CI:
   -39 mV at the ends of VREF's or IBIAS's tolerance, and -0.6 / -1.6 mV at ss 85 C with VREF 5 %
   low or IBIAS 20 % high, while start-up and amplitude hold there (490 mV and 52 ns at sf). It
   stays open in signoff/pending (doc/notes.md, "Tail headroom at the process crossings").
-- The model's spur against the transistors' (`make spurcheck CORNER=tt` on commit 731d8e9, the
-  circuit as signed off): -69.9 dBc for the model, -66.2 dBc for the ripple bench, 3.6 dB apart,
-  outside the 3 dB aimed for. The frequency parts
-  agree (-70.7 and -69.4 dBc); the model's amplitude part is 18 dB low, because it takes its
-  amplitude slopes from DC sweeps and leaves out the capacitive path from the supplies to NB at
-  10 MHz (doc/notes.md, "The model's spur lies 3.6 dB under the transistors' at tt").
+- The model's spur against the transistors' (`make spurcheck` at every corner on commit
+  026b009, the ripple bench at the model bench's codes): -66.10 / -67.22, -58.12 / -58.72 and
+  -67.12 / -67.47 dBc (model / transistors) at tt, ss_cold and ff_hot, within the 2 dB aimed for,
+  the model the more pessimistic (doc/notes.md, "Model").
+- The drift split (`make driftsplit` on branch h-tc, commit a9ffef4, before the fine bank) and
+  four compensation attempts are in doc/notes.md ("Temperature drift and its compensation").
 - The tail's and the pair's headroom over one cycle, the tank's loss against VCT and the
   ripple bench at the ss 85 C crossing (`make headroom` on commit fcdc447, doc/headroom.md): the
   tail stays saturated over the whole cycle at tt, ss_cold, ss 85 C (least margin 18 mV) and fs
   -40 C, and leaves it by 20 mV at sf 85 C (VCT 0.830 V). Why the first circuit's amplitude
   followed the supply, and what removed it, is in doc/notes.md ("Spur from VDD ripple").
-- Frequency against temperature at the code trimmed at 27 C (`make tempdrift` on commit fcdc447,
-  in doc/datasheet.md): from -40 to 85 C it moves by 4529, 5181 and 3498 ppm at the tt, ss_cold
-  and ff_hot process and supply (4483, 5149 and 3393 ppm on commit fed811b, before the bank was
-  redrawn and the regulator and buffer drawn).
 - The whole circuit on the macro's own extraction (`make macrosim` on commit fcdc447,
   outside/macro.toml, doc/notes.md "Macro"): every figure inside its row's limit; CLK at code 8
   1195.7 MHz at tt, trim codes 8 / 12 / 4 with 0.24 / 0.35 / 0.04 % error and 57.6 / 147.1 /

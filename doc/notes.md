@@ -691,4 +691,31 @@ CI's figures are in the README.
   tools/fingers.py folds each floating net into the nets round it (c_ik c_jk / C_k between each
   pair of its neighbours, exact for a node that only capacitors reach) and sums parallel
   capacitors: 77 s, with the same frequency to 0.005 ppm and the same amplitude.
+- **The regulator's phase margin fell under 50 deg with the accuracy work.** The CI run of commit
+  0fa4dd9 read 49.2 / 61.8 / 45.2 deg at tt / ss_cold / ff_hot (65.5 / 73.4 / 61.9 deg in the
+  CI run of fcdc447), with the unity-gain frequency at 167 MHz at ff_hot. Partial causes, from
+  the loop deck of that run at ff_hot rerun by hand: without the fine bank 48.8 deg (the fine
+  bank's drivers and bias network hang on VCT), and with the coarse bits' first PMOS back at
+  1 um 47.1 deg (the stronger inverters bring the switch gates' capacitance closer to VCT), and
+  with the coarse units' discharge devices also left out 54.9 deg, 60.4 deg with neither those
+  nor the fine bank. Cause of the largest part: an on-unit's discharge devices tie its switch
+  nodes to VSS, so its two MIMs (about 180 fF each) hang from TP and TN to ground, and the
+  tank's common mode, which VCT drives through the coil's centre tap, sees about 2.5 pF more at
+  code 8. Untried fix: discharge devices that conduct only through the turn-on (a delayed copy of
+  G), or long ones whose resistance stays well above the MIMs' 2.7 kohm at the loop's unity-gain
+  frequency. Not mended in this issue; the rows stand in signoff/pending.
+
+## CI time
+
+- **The whole run took 60 minutes against 30.** `.ci/run` on a clean clone of 0fa4dd9: 3587 s
+  on 8 cores, the whole circuit's configuration 3362 s of it, the blocks' configurations beside
+  it done within 10 minutes. Sums of the runs' wall times over that run: accuracy 48 min (three
+  corners, 19 transients each), trim 37, bank 27, model 23, trimrange 22, osc 17, the ripple
+  bench about 45. The fine bank doubles the whole circuit's devices (113 MOS besides about 100),
+  so every whole-circuit transient runs about twice as long as before it. Cuts made before the
+  run: parallel capacitors summed and floating nets folded (2.3 times faster, exact), the banks'
+  .ac benches on 201 points with their bits' sources altered instead of reset (12.3 against
+  16.9 s a sample), a 5 ps step for the trim transients, the fine overlap under mismatch at two
+  corners. What is left to cut is a table of runs rebuilt around the accuracy and trim benches,
+  which is open.
 
