@@ -298,7 +298,9 @@ they are cited.
        16 and back, with 100 ps edges; own rows trimstep_amplitude (>= 250 mV) and
        trimstep_phase (>= 320 ps) at every corner, in CI. Before the fix the same coarse steps
        dipped to 326 / 359 / 305 mV at tt / ss_cold / ff_hot and 214 mV at ss 85 C.
-     - Met in CI at every corner (README's results table).
+     - Met in CI at every corner (README's results table). The discharge devices lowered the
+       regulator's phase margin under its 50 deg (they hang each on-unit's MIMs on the tank's
+       common mode): open, in signoff/pending (doc/notes.md).
    * - R14
      - The trim range has no margin for a real coil (L 3 % high, self-capacitance).
      - S
