@@ -684,6 +684,11 @@ CI's figures are in the README.
   ripple benches keep the gear rule at their fixed step. A 60 ns transient read from 30 ns
   gives the frequency of a 120 ns one read from 30 ns to 0.12 ppm (25 to 45 ns: 0.08 ppm, 15 to
   35 ns: 4.9 ppm), so the trim transients stop at 60 ns.
+- **The trim bench at 5 ps.** To save CI time the trim transients moved from 4 to 5 ps. Halved to
+  2.5 ps by hand (`make halfstep CORNER=tt` on commit 40aae8b, stopped after its first three
+  transients, since at 2.5 ps the whole bench outruns signoff's 20 minutes), code 7, fine code 11
+  read 1199.79346 MHz at 1.2 V and 1199.78052 MHz at 1.14 V, against 1199.68934 and 1199.67645 MHz
+  in the CI run of 0fa4dd9 at 5 ps: 86.8 and 86.7 ppm, under the 100 ppm asked of the step.
 - **The whole circuit ran 4.5 times slower with the drawn fine bank.** 100 ns of the ripple deck
   at ss_cold took 177 s against 39 s without the fine bank and 54 s with its schematic. Cause:
   101 floating nets (metal joined to no device, which the extraction ties to ground through
