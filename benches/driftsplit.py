@@ -127,7 +127,7 @@ def transient(run_dir, name, vdd, code, fine, fix, netlist, lines=()):
     vd = np.asarray(data["vd"])
     freq = measure.frequency(t, vd, 0.0, t_from=bench.T_MEAS, min_cycles=bench.MIN_CYCLES)
     amp = measure.final_amplitude(t, vd, SETTLED)
-    vct = driftsplit.mean_level(t, np.asarray(data["vct"]), SETTLED)
+    vct = measure.mean_level(t, np.asarray(data["vct"]), SETTLED)
     return freq, amp, vct
 
 

@@ -89,23 +89,6 @@ def free_centre_tap(text, net="CTF"):
     return pattern.sub(lambda m: f"{m.group(1)} {net}{m.group(2)}", text)
 
 
-def mean_level(t, v, window):
-    """Time-weighted mean of v over the last `window` seconds of a waveform."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise SplitError("time and value must be 1-D arrays of equal length >= 2")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise SplitError("non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise SplitError("time must increase strictly")
-    if not 0 < window < t[-1] - t[0]:
-        raise SplitError(f"window {window!r} does not fit in the waveform")
-    sel = t >= t[-1] - window
-    ts, vs = t[sel], v[sel]
-    return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
-
-
 def at_amplitude(points, target):
     """Frequency at amplitude `target` by the straight line through two (amplitude, frequency)
     points of different amplitude."""

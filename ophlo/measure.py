@@ -155,6 +155,16 @@ def mean_over_cycles(t, i, edges):
     return float(area / (b - a))
 
 
+def mean_level(t, v, window):
+    """Time-weighted mean of v over the last `window` seconds of a waveform."""
+    t, v = _arrays(t, v)
+    if not 0 < window < t[-1] - t[0]:
+        raise MeasureError(f"window {window!r} does not fit in the waveform")
+    sel = t >= t[-1] - window
+    ts, vs = t[sel], v[sel]
+    return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+
+
 def least_margin(v, v_sat, where):
     """Least of v - v_sat over the samples that `where` selects: a device's drain-source
     voltage over its saturation voltage, negative where it leaves saturation."""

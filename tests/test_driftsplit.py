@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from ophlo import driftsplit
+from ophlo import driftsplit, measure
 
 NETLIST = """\
 .subckt ophlo_core TP TN TAIL VSS
@@ -84,13 +84,13 @@ def test_free_centre_tap():
 def test_mean_level():
     t = np.linspace(0, 100e-9, 10001)
     v = 0.9 + 0.05 * np.sin(2 * np.pi * 1.2e9 * t) + np.where(t > 50e-9, 0.01, 0.0)
-    assert driftsplit.mean_level(t, v, 20e-9) == pytest.approx(0.91, abs=2e-4)
-    with pytest.raises(driftsplit.SplitError):
-        driftsplit.mean_level(t, v, 200e-9)
-    with pytest.raises(driftsplit.SplitError):
-        driftsplit.mean_level(t[::-1], v, 20e-9)
-    with pytest.raises(driftsplit.SplitError):
-        driftsplit.mean_level(t, v[:-1], 20e-9)
+    assert measure.mean_level(t, v, 20e-9) == pytest.approx(0.91, abs=2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_level(t, v, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_level(t[::-1], v, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_level(t, v[:-1], 20e-9)
 
 
 def test_at_amplitude_both_orders():
