@@ -3,7 +3,6 @@
 import math
 import re
 
-import numpy as np
 
 HOLD_TEMP = 27.0
 
