@@ -142,6 +142,21 @@ below are the plain FVF's, kept for their causes.
   capacitance-only extraction the code-8 capacitance agrees within 0.4 fF and the LSB within
   0.05 fF.
 
+- **A trim step while running emptied the tank (R13).** Code 7 to 8 and back with 100 ps edges
+  dipped the amplitude to 326 / 359 / 305 mV at tt / ss_cold / ff_hot and 214 mV at ss 85 C
+  (trim-step bench, scratch run of the last at 85 C). Cause: a unit turning on had G at VCT while
+  A and C still sat at VCT and drained only through 114 kohm, so its switch spent tens of ns in
+  lossy partial conduction. Fix: a 2 um NMOS from A and from C to VSS, gated by G, in every unit.
+- **The discharge devices alone were not enough.** 421 mV at tt and 305 mV at ss 85 C. Cause: the
+  1 um PMOS of G's driver had to charge eight switch gates and the Miller charge as A and C fell,
+  so G3 stalled near 0.55 V for about 10 ns. Fix: the first inverter at 2 um / 4 um (G3 at half
+  VCT in 1.2 ns): 491 / 615 / 426 mV at tt / ss_cold / ff_hot and 363 mV at ss 85 C.
+- **LVS: VCT shorted to G3.** The VCT rail, raised to clear the 2 um NMOS ring, crossed the drain
+  strip of the 4 um PMOS. Fix: the rail ends on the left side of the last PMOS ring.
+- **The discharge devices cost the regulator's phase margin.** See "The regulator's phase margin
+  fell under 50 deg with the accuracy work" below: an on-unit's MIMs now hang from TP and TN to
+  ground on the tank's common mode. Open.
+
 ## Fine bank (ophlo_fine)
 
 - **LVS: top plates open from TP and TN.** A 1.7 um TopVia2 box over each 4.3 um plate got no
