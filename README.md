@@ -85,7 +85,9 @@ accuracy work lowered (phase_margin 49.2 / 61.8 / 45.2 deg against 50; below and
 signoff/pending), and on drift_one_trim and accuracy_one_trim, which stand open in
 signoff/pending. The five faults were all caught. The run took 60 minutes, twice the 30 that the
 accuracy work allows (doc/notes.md, "CI time"). The commits after 0fa4dd9 change documents, the
-pending list and outside/tank.toml only. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V,
+pending list and outside/tank.toml, and move the drift split's mean-level measure into
+ophlo/measure.py (the drift split bench, which no row reads, and its tests); no CI run was made
+after them. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V,
 -40 C), ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged
 at both ends of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V,
 VREF 0.4275 / 0.4725 V, IBIAS 40 / 60 uA, the coil's inductance 0.97 / 1.06 of 5.76 nH). The
@@ -222,9 +224,8 @@ each configuration's verdict. The macro's GDS and LEF abstract are in build/layo
 VREF and IBIAS must be valid before EN rises, and EN, TRIM and FTRIM must be driven: they have no
 keepers.
 Without VREF the centre tap sits at M1's Vsg alone and the core is starved, so CLK stays low.
-From EN the tank reaches 90 % of its amplitude within 87 ns at every corner (86.1 ns at ss_cold in
-CI); CLK follows once the buffer's self-biased inverters have settled (up to ~20 ns at ss_cold,
-inside that time).
+From EN the tank reaches 90 % of its amplitude within 48 ns at every corner (47.4 ns at ss_cold in
+the CI run of 0fa4dd9); CLK follows once the buffer's self-biased inverters have settled.
 Choose the codes once per part with a frequency measurement: the coarse code with the fine code at
 its middle (16), then the fine code. The trim bench does the same at each corner. You may step
 either code while the clock runs (trim-step bench): the amplitude and CLK's phases stay within
