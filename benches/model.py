@@ -271,19 +271,14 @@ def tail_parameters(tb, run_dir, vdd, code, fine):
 def transistor_af_slope(tb, run_dir, vdd, code, fine, reference):
     """d(ln f)/d(ln A) of the whole circuit: the trim bench's transient with IBIAS AF_STEP
     either side of its 50 uA, against the reference (f, A) at 50 uA."""
-    base = os.environ["SIGNOFF_HEADER"]
-    with open(base, encoding="ascii") as handle:
+    with open(os.environ["SIGNOFF_HEADER"], encoding="ascii") as handle:
         header = handle.read()
     points = []
-    try:
-        for sign, tag in ((-1, "lo"), (1, "hi")):
-            path = os.path.join(run_dir, f"header_ibias_{tag}.spice")
-            with open(path, "w", encoding="ascii") as handle:
-                handle.write(header + f".param ibias={IBIAS * (1 + sign * AF_STEP):g}\n")
-            os.environ["SIGNOFF_HEADER"] = path
-            points.append(tb.transient(run_dir, f"ibias_{tag}", vdd, code, fine))
-    finally:
-        os.environ["SIGNOFF_HEADER"] = base
+    for sign, tag in ((-1, "lo"), (1, "hi")):
+        path = os.path.join(run_dir, f"header_ibias_{tag}.spice")
+        with open(path, "w", encoding="ascii") as handle:
+            handle.write(header + f".param ibias={IBIAS * (1 + sign * AF_STEP):g}\n")
+        points.append(tb.transient(run_dir, f"ibias_{tag}", vdd, code, fine, path))
     return modelfit.log_slope(points[0], points[1], reference)
 
 
