@@ -55,10 +55,12 @@ own configuration (DRC with the kit's whole KLayout deck, LVS, extraction and it
 block; the banks and the core with their wire resistance extracted), and the macro is signed off
 in its configuration (DRC, LVS, extraction, its LEF abstract, the regulator's rejection on its
 own extraction and fault 5). The whole circuit, every row of the OPHLO specification with the
-project's own rows and the model's two rows, is signed off with every block simulated from its
-own extraction and the macro's straps from its schematic. The macro cannot be listed there:
-signoff then holds each bench to the macro alone, and the locked rows about the regulator, the
-bank and the buffer could not be judged (a tool row in `signoff/pending`).
+project's own rows and the model's two rows, is judged by signoff with every block simulated from
+its own extraction and the macro's straps from its schematic. The macro's extraction cannot
+stand in that run: signoff then holds each bench to the macro alone, and the locked rows about
+the regulator, the bank and the buffer could not be judged (a tool row in `signoff/pending`).
+The whole circuit fails the regulator's phase margin (phase_margin and its supply-end and
+VREF-range rows), which stands in `signoff/pending`.
 
 A part is trimmed once at test, at 27 C and 1.2 V, with a 4-bit coarse and a 5-bit fine code.
 The coarse codes cover a real coil from 3 % under to 6 % over its 5.76 nH with the spiral's own
@@ -71,7 +73,8 @@ figures. `signoff/pending`, which CI prints, also holds the plan's budget of 3x 
 the pair (1.75x at tt; the core's own row, 1.5x at every corner, is met; attempts in
 doc/attempts.md), the tail's headroom at the sf crossing (below, "Outside CI") and the parts of
 amendment A2 that belong to the clock-control work (clock control, the coil package's other
-sources). The datasheet is doc/datasheet.md.
+sources). The datasheet, doc/datasheet.md, describes the design of commit fcdc447, before the
+fine bank; this README's pin table and results are the current ones.
 
 ![ophlo_macro layout](doc/layout_ophlo_macro.png)
 
@@ -86,8 +89,9 @@ signoff/pending), and on drift_one_trim and accuracy_one_trim, which stand open 
 signoff/pending. The five faults were all caught. The run took 60 minutes, twice the 30 that the
 accuracy work allows (doc/notes.md, "CI time"). The commits after 0fa4dd9 change documents, the
 pending list and outside/tank.toml, and move the drift split's mean-level measure into
-ophlo/measure.py (the drift split bench, which no row reads, and its tests); no CI run was made
-after them. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V,
+ophlo/measure.py (the drift split bench, which no row reads, and its tests), and hand the model
+bench's IBIAS headers to its transients directly. The landing of fc45817 ran CI, which exited 0
+after 3383 s; its figures were not kept. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V,
 -40 C), ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged
 at both ends of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V,
 VREF 0.4275 / 0.4725 V, IBIAS 40 / 60 uA, the coil's inductance 0.97 / 1.06 of 5.76 nH). The
@@ -148,8 +152,7 @@ trim bench's codes were 7 / 10 / 2 coarse and 11 / 16 / 23 fine.
 
 The last nine rows are the macro's and the drawn blocks' own configurations, in the same CI run;
 the rows above them simulate every block from its own extraction and the macro's straps from its
-schematic. doc/datasheet.md is still the one made from the CI run of commit fcdc447, before the
-fine bank; it is not regenerated from this run.
+schematic.
 
 Outside CI:
 
@@ -207,7 +210,8 @@ make check                                   # the tests, then signoff run on ev
 
 `make sim` prints the osc bench's figures and where its run folder is; `make check` ends with
 each configuration's verdict. The macro's GDS and LEF abstract are in build/layout/ after
-`make layout` (the macro is 552 um by 236 um; its pins are in doc/datasheet.md, "Layout").
+`make layout` (the macro is 552 um by 236 um with 18 pins; the table below is the current one,
+while doc/datasheet.md, "Layout", places the pins of fcdc447, without FTRIM0..FTRIM4).
 
 | pin | direction | level | use |
 |---|---|---|---|
