@@ -4,10 +4,10 @@ OPHLO review table
 Every finding of the reviews of OPHLO in one table: design review 1 (D1-D17, the plan), the
 second plan review (P1, P2), design review 2 (R1-R10, the first circuit), the review of
 amendment A1 (A1-1 to A1-3), review 3 (R11-R17, the specification as built) and the review of
-amendment A2 (A2-1 to A2-5), and one finding on the documents (DOC1). Severity S marks a serious finding, which needs a test or a run of
-the project. "CI" means the whole ``signoff run`` of each configuration in signoff/ in the CI run
-that the README's results table names; its figures are in that table. Other runs are named where
-they are cited.
+amendment A2 (A2-1 to A2-5), and one finding on the documents (DOC1). Severity S marks a serious
+finding, which needs a test or a run of the project. "CI" means the whole ``signoff run`` of
+each configuration in signoff/ in the CI run that the README's results table names; its figures
+are in that table. Other runs are named where they are cited.
 
 .. list-table::
    :header-rows: 1

@@ -210,8 +210,7 @@ make check                                   # the tests, then signoff run on ev
 
 `make sim` prints the osc bench's figures and where its run folder is; `make check` ends with
 each configuration's verdict. The macro's GDS and LEF abstract are in build/layout/ after
-`make layout` (the macro is 552 um by 236 um with 18 pins; the table below is the current one,
-while doc/datasheet.md, "Layout", places the pins of fcdc447, without FTRIM0..FTRIM4).
+`make layout` (the macro is 552 um by 236 um; the table below holds its 18 pins as they are now).
 
 | pin | direction | level | use |
 |---|---|---|---|
