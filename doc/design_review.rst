@@ -1,13 +1,13 @@
 OPHLO review table
 ==================
 
-Every finding of the reviews of OPHLO in one table: design review 1 (D1-D17, the plan), the
-second plan review (P1, P2), design review 2 (R1-R10, the first circuit), the review of
-amendment A1 (A1-1 to A1-3), review 3 (R11-R17, the specification as built) and the review of
-amendment A2 (A2-1 to A2-5), and one finding on the documents (DOC1). Severity S marks a serious
-finding, which needs a test or a run of the project. "CI" means the whole ``signoff run`` of
-each configuration in signoff/ in the CI run that the README's results table names; its figures
-are in that table. Other runs are named where they are cited.
+Every finding of the reviews of OPHLO in one table: design review 1 (D1-D17, the plan), the second
+plan review (P1, P2), design review 2 (R1-R10, the first circuit), the review of amendment A1
+(A1-1 to A1-3), review 3 (R11-R17, the specification as built) and the review of amendment A2
+(A2-1 to A2-5), one finding on the documents (DOC1) and one on the layout (LAY1). Severity S marks
+a serious finding, which needs a test or a run of the project. "CI" means the whole
+``signoff run`` of each configuration in signoff/ in the CI run that the README's results table
+names; its figures are in that table. Other runs are named where they are cited.
 
 .. list-table::
    :header-rows: 1
@@ -397,3 +397,13 @@ are in that table. Other runs are named where they are cited.
      - Datasheet's opening paragraph and README's status corrected.
      - None (documents).
      - Closed.
+   * - LAY1
+     - The bank's TopMetal2 buses ran 4.5 um apart over 155.6 and 135.4 um, in the bank and in the
+       macro, against the 5 um that wide-line spacing asks over a run of 50 um.
+     - S
+     - Buses held 5.0 um apart; only a tab as wide as a fixed plate (29.6 um) reaches closer, and
+       the layout script stops if a tab comes within 2 um of the other bus.
+     - ``make layout`` (the script's stop); signoff's drc in CI, whose deck did not report this
+       rule before the fix either; the buses' edges read from the GDS in this finding's work,
+       outside CI.
+     - Buses at 16.6 and 21.6 um in the GDS; bank and macro pass signoff's drc in CI.

@@ -260,27 +260,28 @@ rect m6 [expr {$left_end - 1.0}] 0.3 [expr {$plate2_left + 1.0}] $strip_tn_top
 rect m6 [expr {$plate2_right - 1.0}] $row_tn_bottom $last_plate $row_tn_top
 
 # cover both halves with TopMetal2, TP over XCF1 and TN over XCF2
-# The halves keep 5 um apart, the spacing of wide lines that run side by side over 50 um.
+# The buses keep 5 um apart, the spacing of wide lines that run side by side over 50 um. Each
+# reaches over its own fixed plate in a tab as wide as the plate, a run under 50 um, and stays
+# at least 2 um from the other bus there.
 set bus_left 0.0
 set bus_right $array_right
+set tn_bus_top 16.6
+set tp_bus_bottom 21.6
 set tp_over_cf1 [expr {$plate1_bottom - 0.5}]
-set tn_under_cf1 [expr {$tp_over_cf1 - 2.0}]
 set tn_over_cf2 [expr {$plate2_top + 0.5}]
-set tp_above_cf2 [expr {$tn_over_cf2 + 2.0}]
-rect m7 $bus_left $tp_above_cf2 $bus_right 37.9
-rect m7 $bus_left 21.6 $plate1_right $tp_above_cf2
-rect m7 $plate1_left $tp_over_cf1 $plate1_right 21.6
-rect m7 [expr {$plate2_right + 2.0}] 21.6 $bus_right $tp_above_cf2
-rect m7 $bus_left -0.3 $bus_right $tn_under_cf1
-rect m7 $bus_left $tn_under_cf1 [expr {$plate1_left - 2.0}] 16.6
-rect m7 $plate2_left $tn_under_cf1 $plate2_right $tn_over_cf2
-rect m7 $plate2_left $tn_under_cf1 $bus_right 16.6
+if {$tp_over_cf1 - 2.0 < $tn_bus_top || $tn_over_cf2 + 2.0 > $tp_bus_bottom} {
+    error "ophlo_bank: a fixed plate's tab comes within 2 um of the other bus"
+}
+rect m7 $bus_left $tp_bus_bottom $bus_right 37.9
+rect m7 $plate1_left $tp_over_cf1 $plate1_right $tp_bus_bottom
+rect m7 $bus_left -0.3 $bus_right $tn_bus_top
+rect m7 $plate2_left $tn_bus_top $plate2_right $tn_over_cf2
 
 # join both top metals over the fixed plates and strips
 rect via6 [expr {$plate1_left + 0.5}] [expr {$plate1_bottom + 0.5}] [expr {$plate1_right - 0.5}] [expr {$cf1_y + $cf_height - 1.3}]
 rect via6 [expr {$plate2_left + 0.5}] [expr {$cf2_y + 1.3}] [expr {$plate2_right - 0.5}] [expr {$plate2_top - 0.5}]
-rect via6 $cf1_x 0.8 [expr {$cf1_x + $cf_width}] [expr {$tn_under_cf1 - 0.5}]
-rect via6 $cf2_x [expr {$tp_above_cf2 + 0.5}] [expr {$cf2_x + $cf_width}] 37.1
+rect via6 $cf1_x 0.8 [expr {$cf1_x + $cf_width}] [expr {$tn_bus_top - 0.5}]
+rect via6 $cf2_x [expr {$tp_bus_bottom + 0.5}] [expr {$cf2_x + $cf_width}] 37.1
 
 puts "ophlo_bank: bit drivers"
 

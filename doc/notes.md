@@ -300,6 +300,14 @@ the block's configuration, or `signoff run --only drc,lvs` on it.
   on the schematics). Cause: the core's extracted wiring (42.6 fF from each tank node to TAIL,
   12.2 fF to VSS) is several times its old estimate of 4 fF. Not re-centred: the trim range
   (1104.8-1289.2 MHz at tt) covers every corner, and the trim bench chooses the code.
+- **TopMetal2 buses 4.5 um apart beside the bank's fixed capacitor, over 155.6 and 135.4 um**
+  (bank and macro; wide-line spacing asks 5 um between lines wider than 5 um that run side by side
+  over 50 um). Cause: each bus's edge was set 2 um from the other net's plate tab, and with the
+  fixed plates cut to 18 um that put the edges at 16.7 and 21.2 um in place of 16.6 and 21.6.
+  signoff's drc passed both GDS in the CI run of 0919609, and the kit's deck run by hand on them
+  with its recommended rules (TM2.bR among them) reported nothing. Fix: the buses are held at 16.6
+  and 21.6 um (5.0 um apart), and only a tab as wide as a plate (29.6 um) reaches over it, 2.1 and
+  2.4 um clear of the other bus; the script stops if a plate brings a tab within 2 um.
 
 ## Macro (ophlo_macro)
 
