@@ -80,43 +80,39 @@ fine bank; this README's pin table and results are the current ones.
 
 ## Results
 
-All figures in this table are from one run: `.ci/run` on a clean clone of commit 0fa4dd9
-(2026-12-26, empty HOME, ../shared beside the clone, 8 cores), `signoff run` of each configuration
-in `signoff/`. The run exited 2 after 3587 s. Every block's configuration and the macro's ended
-SIGNOFF PASS; the whole circuit's ended SIGNOFF FAIL on the regulator's phase margin, which the
-accuracy work lowered (phase_margin 49.2 / 61.8 / 45.2 deg against 50; below and in
-signoff/pending), and on drift_one_trim and accuracy_one_trim, which stand open in
-signoff/pending. The five faults were all caught. The run took 60 minutes, twice the 30 that the
-accuracy work allows (doc/notes.md, "CI time"). The commits after 0fa4dd9 change documents, the
-pending list and outside/tank.toml, and move the drift split's mean-level measure into
-ophlo/measure.py (the drift split bench, which no row reads, and its tests), and hand the model
-bench's IBIAS headers to its transients directly. The landing of fc45817 ran CI, which exited 0
-after 3383 s; its figures were not kept. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V,
--40 C), ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged
-at both ends of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V,
-VREF 0.4275 / 0.4725 V, IBIAS 40 / 60 uA, the coil's inductance 0.97 / 1.06 of 5.76 nH). The
-trim bench's codes were 7 / 10 / 2 coarse and 11 / 16 / 23 fine.
+All figures in this table are from one run: `.ci/run` on a clean clone of commit ce942d2
+(2026-12-27, empty HOME, ../shared beside the clone, 8 cores), `signoff run` of each configuration
+in `signoff/`. The run exited 0 after 3876 s. Every block's configuration and the macro's ended
+SIGNOFF PASS; the whole circuit's ended SIGNOFF OPEN, every failure on the pending list: the
+regulator's phase margin, which the accuracy work lowered (phase_margin 49.2 / 61.8 / 45.2 deg
+against 50, with its supply-end and VREF-range rows), drift_one_trim and accuracy_one_trim. The five
+faults were all caught. The run took 65 minutes, over twice the 30 that the accuracy work allows
+(doc/notes.md, "CI time"; ci_time in signoff/pending). Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs,
+1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is
+judged at both ends of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V,
+VREF 0.4275 / 0.4725 V, IBIAS 40 / 60 uA, the coil's inductance 0.97 / 1.06 of 5.76 nH). The trim
+bench's codes were 7 / 10 / 2 coarse and 11 / 16 / 23 fine.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| clock_typical: CLK at code 8 | 1140-1260 MHz | 1215.2 | - | - |
+| clock_typical: CLK at code 8 | 1140-1260 MHz | 1215.4 | - | - |
 | clock_duty | 40-60 % | 51.9 | 54.9 | 50.3 |
 | clock_swing | >= 90 % of VDD | 93.2 | 92.3 | 94.2 |
 | startup_time (R5): EN to 90 % amplitude | <= 300 ns | 41.5 | 47.4 | 39.8 |
 | startup_amplitude (R5): differential peak | >= 250 mV | 647 | 813 | 562 |
 | supply_current (R6), buffer and bias included | <= 5 mA | 3.75 | - | - |
-| freq_trim (R1): error at the chosen codes | <= 1 % | 0.026 | 0.039 | 0.008 |
-| freq_trim_fine (own): the same, after the fine code | <= 0.1 % | 0.026 | 0.039 | 0.008 |
-| freq_trim_coil_range (own): coarse code only, coil 3 % low / 6 % high | <= 1 % | 0.23 / 0.42 | 0.36 / 0.57 | 0.12 / 0.48 |
+| freq_trim (R1): error at the chosen codes | <= 1 % | 0.009 | 0.023 | 0.026 |
+| freq_trim_fine (own): the same, after the fine code | <= 0.1 % | 0.009 | 0.023 | 0.026 |
+| freq_trim_coil_range (own): coarse code only, coil 3 % low / 6 % high | <= 1 % | 0.21 / 0.40 | 0.37 / 0.59 | 0.14 / 0.48 |
 | pushing (R2): 1.14-1.32 V at those codes | <= 600 ppm | 23.9 | 79.7 | 17.3 |
 | pushing_goal (S2, stretch) | <= 200 ppm | 23.9 | 79.7 | 17.3 |
 | bank_step: largest coarse step, 30 mismatch samples a corner | <= 2 % | 1.25-1.25 (30 runs) | 1.31-1.31 (30 runs) | 1.18-1.19 (30 runs) |
-| fine_lsb (own): widest fine step, at coarse code 15 | <= 0.1 % | 0.0900 | 0.0950 | 0.0844 |
+| fine_lsb (own): widest fine step, at coarse code 15 | <= 0.1 % | 0.0901 | 0.0950 | 0.0845 |
 | fine_overlap (own): fine range over widest coarse step, 30 samples | >= 1.25 | - | 1.66-1.66 (30 runs) | 1.67-1.68 (30 runs) |
-| trimstep_amplitude (own): least amplitude over the code steps | >= 250 mV | 493 | 606 | 423 |
+| trimstep_amplitude (own): least amplitude over the code steps | >= 250 mV | 494 | 606 | 423 |
 | trimstep_phase (own): CLK's shortest phase over the code steps | >= 320 ps | 362 | 349 | 364 |
-| drift_one_trim (own, open): largest distance from 27 C at 1.2 V | <= 1500 ppm | 3543 | 3881 | 3028 |
-| accuracy_one_trim (own, open): largest error from 1.2 GHz, -40..85 C, 1.14-1.32 V | <= 0.25 % | 0.381 | 0.349 | 0.326 |
+| drift_one_trim (own, open): largest distance from 27 C at 1.2 V | <= 1500 ppm | 3541 | 3885 | 3025 |
+| accuracy_one_trim (own, open): largest error from 1.2 GHz, -40..85 C, 1.14-1.32 V | <= 0.25 % | 0.364 | 0.419 | 0.309 |
 | psrr_dc (R3) | >= 30 dB | 55.1 | 48.5 | 52.2 |
 | psrr_dc_supply_ends (own) | >= 30 dB | 59.4 / 54.4 | 48.5 / 63.9 | 50.4 / 52.2 |
 | psrr_dc_mismatch (own), 30 samples, both supply ends | >= 30 dB | 53.4-64.9 (60 runs) | 45.7-69.9 (60 runs) | 49.5-53.3 (60 runs) |
@@ -130,15 +126,15 @@ trim bench's codes were 7 / 10 / 2 coarse and 11 / 16 / 23 fine.
 | buffer_cin_change (own): input C per tank node, 1.14 to 1.32 V | <= 0.6 fF | 0.17 | 0.21 | 0.18 |
 | idd_disabled (own): EN low, IBIAS's 50 uA not counted | <= 1 uA | 0.018 | - | - |
 | spur_transistors (own): worse sideband from 20 mV at 10 MHz on VDD, code 8 | <= -46 dBc | -67.0 | -59.9 | -67.0 |
-| tail_headroom (own): tail Vds over Vdsat, least over the settled cycle | >= 0 mV | 76.4 | 127.0 | 21.5 |
+| tail_headroom (own): tail Vds over Vdsat, least over the settled cycle | >= 0 mV | 76.4 | 126.9 | 21.4 |
 | startup_time at VREF's ends (own) | <= 300 ns | 42.3 / 41.5 | 47.4 / 47.4 | 40.6 / 39.8 |
-| startup_amplitude at VREF's ends (own) | >= 250 mV | 642 / 651 | 807 / 819 | 558 / 566 |
+| startup_amplitude at VREF's ends (own) | >= 250 mV | 642 / 651 | 807 / 820 | 558 / 566 |
 | tail_headroom at VREF's ends (own) | >= 0 mV | 57.1 / 95.9 | 107.4 / 146.5 | 2.9 / 40.4 |
 | startup_time at IBIAS's ends (own) | <= 300 ns | 52.4 / 37.7 | 53.4 / 42.5 | 46.7 / 36.9 |
 | startup_amplitude at IBIAS's ends (own) | >= 250 mV | 514 / 771 | 655 / 958 | 444 / 672 |
-| tail_headroom at IBIAS's ends (own) | >= 0 mV | 97.0 / 56.9 | 144.9 / 108.9 | 44.3 / 0.4 |
-| spur (R7), model at the trimmed coarse code | <= -40 dBc | -66.2 | -58.0 | -66.8 |
-| model_agreement: model against transistors at that code | <= 0.5 % | 0.007 | 0.110 | 0.074 |
+| tail_headroom at IBIAS's ends (own) | >= 0 mV | 97.0 / 56.8 | 144.9 / 108.9 | 44.3 / 0.4 |
+| spur (R7), model at the trimmed coarse code | <= -40 dBc | -66.0 | -58.0 | -66.8 |
+| model_agreement: model against transistors at that code | <= 0.5 % | 0.007 | 0.111 | 0.073 |
 | phase_noise (S1, stretch), Leeson estimate at code 8 | <= -95 dBc/Hz | -125.7 | -129.6 | -123.0 |
 | macro_psrr_dc (own, extracted macro with the coil) | >= 30 dB | 55.1 | 48.5 | 52.2 |
 | fvf_dc_rejection (own, extracted regulator alone at its load) | >= 36 dB | 58.9 / 54.0 | 48.3 / 63.0 | 50.1 / 51.8 |
@@ -228,7 +224,7 @@ VREF and IBIAS must be valid before EN rises, and EN, TRIM and FTRIM must be dri
 keepers.
 Without VREF the centre tap sits at M1's Vsg alone and the core is starved, so CLK stays low.
 From EN the tank reaches 90 % of its amplitude within 48 ns at every corner (47.4 ns at ss_cold in
-the CI run of 0fa4dd9); CLK follows once the buffer's self-biased inverters have settled.
+the CI run of ce942d2); CLK follows once the buffer's self-biased inverters have settled.
 Choose the codes once per part with a frequency measurement: the coarse code with the fine code at
 its middle (16), then the fine code. The trim bench does the same at each corner. You may step
 either code while the clock runs (trim-step bench): the amplitude and CLK's phases stay within

@@ -746,4 +746,5 @@ CI's figures are in the README.
   16.9 s a sample), a 5 ps step for the trim transients, the fine overlap under mismatch at two
   corners. What is left to cut is a table of runs rebuilt around the accuracy and trim benches,
   which is open.
+- **The CI run of ce942d2 took 3876 s** (65 minutes); no cut was made after 0fa4dd9.
 
