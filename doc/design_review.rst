@@ -42,22 +42,23 @@ names; its figures are in that table. Other runs are named where they are cited.
        ss_cold.
      - psrr at_10mhz_db and loop phase_margin_deg at every corner (rows psrr_10mhz,
        phase_margin and their supply-end and VREF-range rows).
-     - Met in CI. The crossover at ss_cold is 132 MHz at 1.14 V and 191 MHz at 1.32 V (loop
-       bench ugf_mhz in that run).
+     - Rejection at 10 MHz met in CI; the phase margin rows miss (the regression listed in
+       signoff/pending). The crossover at ss_cold is 127.6 MHz at 1.14 V and 168.9 MHz at
+       1.32 V (loop bench ugf_mhz in that run).
    * - D4
      - DC rejection falls where the pass is in triode.
      - S
      - Amendment A1, cascoded sink and MN.
      - psrr dc_db at every corner (row psrr_dc); fault 1 (M1's n-well on VDD) on psrr_dc.
-     - Met in CI (48.7 dB worst, ss_cold); fault 1 caught on psrr_dc and psrr_10mhz.
+     - Met in CI (48.5 dB worst, ss_cold); fault 1 caught on psrr_dc and psrr_10mhz.
    * - D5
      - The spur row had no budget.
      - S
      - Design number (1/f) df/dVCT <= 2 %/V and >= 20 dB at 10 MHz.
      - The model bench's spur_dbc (row spur), with kct and kdd printed at each corner.
-     - Met in CI: -69.9/-66.1/-73.3 dBc (tt/ss_cold/ff_hot). The tank's (1/C) dC/dVCT is
-       -0.25/-0.42/-0.03 %/V, so (1/f) df/dVCT is 0.02-0.21 %/V against the 2 %/V design
-       number; rejection at 10 MHz 37.9/31.8/39.8 dB.
+     - Met in CI: -66.0/-58.0/-66.8 dBc (tt/ss_cold/ff_hot). The tank's (1/C) dC/dVCT (model
+       bench kct) is -0.36/-0.50/-0.08 %/V, so (1/f) df/dVCT is 0.04-0.25 %/V against the 2 %/V
+       design number; rejection at 10 MHz 37.9/31.8/39.7 dB.
    * - D6
      - The loop bench could not break the loop inside the regulator.
      - S
@@ -73,7 +74,7 @@ names; its figures are in that table. Other runs are named where they are cited.
      - Load drop <= 0.35 V; the buffer's share of pushing is 0.6 fF per tank node.
      - bufcap bench: the large-signal input capacitance at the fundamental at 1.14 and 1.32 V,
        every corner (own row buffer_cin_change); tests/test_bufcap.py on known capacitances.
-     - Met in CI: 0.24-0.28 fF.
+     - Met in CI: 0.17-0.21 fF.
    * - D8
      - Buffer duty failed at typical.
      - S
@@ -90,7 +91,7 @@ names; its figures are in that table. Other runs are named where they are cited.
        from DC sweeps of the core with its tail; H from the psrr circuit's .ac; L, R and tc1
        from the coil's subcircuit. The trim bench's transient is the reference only; no
        parameter is read from it. tests/test_modelfit.py and tests/test_model_va.py.
-     - Met in CI: model_agreement 0.031/0.201/0.114 % (tt/ss_cold/ff_hot).
+     - Met in CI: model_agreement 0.007/0.111/0.073 % (tt/ss_cold/ff_hot).
    * - D10
      - Start-up at slow and hot; NB's settling.
      - minor
@@ -100,7 +101,8 @@ names; its figures are in that table. Other runs are named where they are cited.
      - Start-up at ss 85 C and core_gm_ratio there are in doc/crossings.md. NB settled in 57.7 ns
        at ss_cold on the first tail; with the EN switches four times wider it settles in
        21.0/23.8/24.3 ns (tt/ss_cold/ff_hot, extracted tail, own row nb_settling, met in CI).
-       The whole start-up stays under 87 ns at every corner in CI.
+       From EN the tank reaches 90 % of its amplitude within 53.4 ns at every corner and at
+       the ends of VREF's and IBIAS's tolerances in CI.
    * - D11
      - Disabled state and missing inputs.
      - minor
@@ -124,7 +126,7 @@ names; its figures are in that table. Other runs are named where they are cited.
      - S
      - VCT 200, buffer 100, bank 60, bias 40, reserve 200 ppm.
      - trim pushing_ppm at every corner (row pushing); ``make pushsplit`` (doc/pushing_split.md).
-     - Met in CI (33.8-137.4 ppm). Split at tt (``make pushsplit`` on commit 5c6b2eb): VCT
+     - Met in CI (17.3-79.7 ppm). Split at tt (``make pushsplit`` on commit 5c6b2eb): VCT
        +21.7, buffer +21.8, bank +0.0, bias -1.5 ppm, all +47.6 ppm (doc/pushing_split.md).
    * - D15
      - Block currents did not add up.
@@ -155,14 +157,16 @@ names; its figures are in that table. Other runs are named where they are cited.
      - S
      - 1.35 pF MIM on VREF; at most 1 kohm in the datasheet; benches drive VREF through 1 kohm.
      - Own rows phase_margin_vref_range and psrr_10mhz_vref_range at 1 ohm and 1 kohm.
-     - Met in CI.
+     - psrr_10mhz_vref_range met in CI; phase_margin_vref_range misses (45.2 deg at ff_hot with
+       1 kohm), listed in signoff/pending.
    * - R1
      - DC rejection was judged only at each corner's own supply; at 1.32 V it was 24.0 dB (tt).
      - S
      - Amendment A1; own rows at both supply ends.
      - Rows psrr_dc_supply_ends, psrr_10mhz_supply_ends and phase_margin_supply_ends at VDD
        1.14 and 1.32 V, every corner.
-     - Met in CI.
+     - The two psrr rows met in CI; phase_margin_supply_ends misses (46.9 deg at tt and 45.2 deg
+       at ff_hot, both at 1.32 V), listed in signoff/pending.
    * - R2
      - The plain FVF's window was not closed (M1 38 mV out of saturation at ff_hot, 1.32 V).
      - S
@@ -203,7 +207,7 @@ names; its figures are in that table. Other runs are named where they are cited.
      - The model bench: its reference is the trim bench's transient of the trimmed code (4 ps
        largest step), and the model runs at the same step; the datasheet states the step's
        effect (``make halfstep``, doc/attempts.md).
-     - Met in CI: 0.031/0.201/0.114 % (tt/ss_cold/ff_hot), against 0.5 %.
+     - Met in CI: 0.007/0.111/0.073 % (tt/ss_cold/ff_hot), against 0.5 %.
    * - R8
      - Frequency drift with temperature at a fixed code is not reported.
      - minor
@@ -227,7 +231,7 @@ names; its figures are in that table. Other runs are named where they are cited.
        circuit's ripple and headroom runs named in doc/notes.md; ``make headroom``
        (doc/headroom.md). The model bench for the model's part (Imax and Gm with their VDD and
        VCT slopes), and ``make spurcheck CORNER=tt`` (doc/notes.md, "Model").
-     - The envelope moves 0.068/0.087/0.064 % (tt/ss_cold/ff_hot, CI), against 1.66 % at
+     - The envelope moves 0.074/0.124/0.068 % (tt/ss_cold/ff_hot, CI), against 1.66 % at
        ss_cold on the first circuit. ``make spurcheck CORNER=tt`` (commit 731d8e9): the model's
        spur -69.9 dBc against the transistors' -66.2 dBc, 3.6 dB apart, outside the 3 dB aimed
        at. The frequency parts agree within 1.3 dB; the model's amplitude part reads 18 dB low,
@@ -241,7 +245,7 @@ names; its figures are in that table. Other runs are named where they are cited.
        cascode) removed it, and no decap was put on VCT.
      - Ripple bench with its own row spur_transistors (at most -46 dBc) at every corner; the
        ss 85 C crossing in ``make headroom`` (doc/headroom.md).
-     - Met in CI: -66.2/-55.6/-67.8 dBc (tt/ss_cold/ff_hot). Before the tail's EN switches were
+     - Met in CI: -67.0/-59.9/-67.0 dBc (tt/ss_cold/ff_hot). Before the tail's EN switches were
        widened for NB's settling (D10) the same bench gave -68.1/-56.6/-73.1 dBc (CI of commit
        317f069): the wider switches couple more of EN's ripple into NB. -62.4 dBc at the ss 85 C
        crossing (``make headroom`` on commit 57f945b, before that change), -60.0 dBc after it
@@ -257,8 +261,9 @@ names; its figures are in that table. Other runs are named where they are cited.
      - S
      - Cc 2.7 pF puts the ff_hot crossover at or under 236 MHz, MD's pole near 2.4 GHz.
      - phase_margin at both supply ends and over VREF's source range at every corner.
-     - Met in CI. The diode stages take about 7 degrees at the ff_hot crossover (a split of the
-       loop deck in the regulator designer's run).
+     - Missed in CI (45.2 deg at ff_hot; the regression listed in signoff/pending). The diode
+       stages took about 7 degrees at the ff_hot crossover (a split of the loop deck in the
+       regulator designer's run, before the accuracy work).
    * - A1-3
      - The current budgets contradicted each other.
      - S
@@ -322,7 +327,7 @@ names; its figures are in that table. Other runs are named where they are cited.
      - Own rows tail_headroom, startup_time, startup_amplitude and tail_headroom at both ends of
        each tolerance (``*_vref_tolerance``, ``*_ibias_tolerance``) at every corner, in CI;
        ``make crossings`` and ``make headroom`` outside CI.
-     - Met in CI at every corner; the least margin is 1.8 mV at ff_hot with IBIAS 20 % high.
+     - Met in CI at every corner; the least margin is 0.4 mV at ff_hot with IBIAS 20 % high.
        Open at the crossings (``make crossings`` and ``make headroom`` on commit fcdc447): the
        tail leaves saturation by 21 mV at sf 85 C (39 mV at the tolerances' ends) and by up to
        1.6 mV at ss 85 C with VREF low or IBIAS high, while start-up and amplitude hold; listed
