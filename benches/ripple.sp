@@ -11,7 +11,8 @@ Ikick x1.tp x1.tn PWL(0 0 0.1n 1m 1n 1m 1.1n 0)
 
 * a fixed 10 ps step: trtol=1e6 turns off the truncation-error step control, whose steps follow
 * the ripple and move the transient's frequency error with it
-.option method=gear reltol=1e-4 trtol=1e6
+* KLU: the same figures as the sparse solver at tt in 867 s against 1274 s (no .noise here)
+.option method=gear reltol=1e-4 trtol=1e6 klu
 .save v(x1.tp) v(x1.tn) v(x1.vct) v(x1.xmacro.nb) v(x1.xmacro.tail)
 .control
 set noaskquit

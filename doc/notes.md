@@ -747,4 +747,11 @@ CI's figures are in the README.
   corners. What is left to cut is a table of runs rebuilt around the accuracy and trim benches,
   which is open.
 - **The CI run of ce942d2 took 3876 s** (65 minutes); no cut was made after 0fa4dd9.
+- **The ripple bench timed out in CI** (the run of 0ca18c2: ngspice had not finished at tt after
+  signoff's 30 minutes, and spur_transistors gave no value). In the run of ce942d2 its three
+  corners took 1478-1555 s, so the time-out was near. Cause: 110,000 fixed 10 ps steps of the
+  whole circuit on the sparse solver, beside seven other runs. Fix: the bench uses KLU (it runs no
+  .noise). `signoff sim signoff/ophlo.toml ripple --corner tt`, the two run side by side on
+  commit 0ca18c2: 867 s with KLU against 1274 s with the sparse solver, with the same printed
+  figures (spur_dbc -66.952, am_pct 0.074).
 
