@@ -87,11 +87,15 @@ SIGNOFF PASS; the whole circuit's ended SIGNOFF OPEN, every failure on the pendi
 regulator's phase margin, which the accuracy work lowered (phase_margin 49.2 / 61.8 / 45.2 deg
 against 50, with its supply-end and VREF-range rows), drift_one_trim and accuracy_one_trim. The five
 faults were all caught. The run took 65 minutes, over twice the 30 that the accuracy work allows
-(doc/notes.md, "CI time"; ci_time in signoff/pending). Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs,
-1.14 V, -40 C), ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is
-judged at both ends of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V,
-VREF 0.4275 / 0.4725 V, IBIAS 40 / 60 uA, the coil's inductance 0.97 / 1.06 of 5.76 nH). The trim
-bench's codes were 7 / 10 / 2 coarse and 11 / 16 / 23 fine.
+(doc/notes.md, "CI time"; ci_time in signoff/pending). The commits after ce942d2 change documents
+and run the ripple bench on KLU. The CI run of a1afa9c exited 0 after 4863 s with every other figure
+of this table unchanged, but the accuracy bench did not finish within signoff's 30 minutes at two
+corners, so drift_one_trim and accuracy_one_trim (open) gave no value there, and the ripple bench
+ended 13 s inside that limit at ss_cold. Corners: tt (1.2 V, 27 C), ss_cold (ss, wcs, 1.14 V, -40
+C), ff_hot (ff, bcs, 1.32 V, 85 C). VREF through 1 kohm in every bench. Where a row is judged at
+both ends of a range, the two figures are given as low end / high end (VDD 1.14 / 1.32 V, VREF
+0.4275 / 0.4725 V, IBIAS 40 / 60 uA, the coil's inductance 0.97 / 1.06 of 5.76 nH). The trim bench's
+codes were 7 / 10 / 2 coarse and 11 / 16 / 23 fine.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -185,9 +189,9 @@ Outside CI:
   (629 against 636 mV at tt) and 250 ppm of frequency, and leave the start-up time where it was.
   The osc bench at ss_cold and the trim bench at tt did not complete on the resistance-extracted
   netlists (a failed operating point; a transient over the trim bench's 600 s limit).
-- `make sim CORNER=ss_cold` from a fresh clone of commit fcdc447 with an empty HOME, after the
-  pip install above: the netlists built and the osc bench ran, in 3 min 6 s on 8 cores shared
-  with a CI run.
+- `make sim CORNER=ss_cold` from a fresh clone of commit 0ca18c2 with an empty HOME, after the
+  pip install above: the netlists built and the osc bench ran and met its rows, in 12 min 29 s on
+  8 cores shared with a CI run.
 - Pushing split by path (`make pushsplit CORNER=tt` on commit 5c6b2eb, doc/pushing_split.md,
   core, tail and bank extracted): VCT +21.7, buffer +21.8, bank +0.0, bias -1.5 ppm, all
   together +47.6 ppm, against budgets of 200, 100, 60 and 40 ppm.

@@ -753,5 +753,8 @@ CI's figures are in the README.
   whole circuit on the sparse solver, beside seven other runs. Fix: the bench uses KLU (it runs no
   .noise). `signoff sim signoff/ophlo.toml ripple --corner tt`, the two run side by side on
   commit 0ca18c2: 867 s with KLU against 1274 s with the sparse solver, with the same printed
-  figures (spur_dbc -66.952, am_pct 0.074).
+  figures (spur_dbc -66.952, am_pct 0.074). Not enough: in the CI run of a1afa9c the three ripple
+  runs took 1705, 1787 and 1702 s beside the accuracy bench's own three transients a corner (about
+  14 ngspice runs on 8 cores), and the accuracy bench did not finish within 30 minutes at two
+  corners. Open with ci_time: the table of runs is to be rebuilt so that no run nears the time-out.
 
